@@ -1,0 +1,106 @@
+# poise_rf build and test
+
+BUILD := build
+RTL_SO := $(BUILD)/rtl/rf_cal_cosim.so
+
+.PHONY: all rtl cells benches test test-scripts macro late-trial clean
+
+all: rtl cells benches
+
+rtl: $(RTL_SO)
+
+RTL_SOURCES := rtl/rf_cal.sv rtl/rf_cal_cosim.sv
+NGSPICE_SHIM := $(dir $(shell command -v ngspice))../share/ngspice/scripts/src
+
+# The stock shim shifts a plain int when it packs port bits, so any vector
+# wider than 32 bits aliases onto its low bits. Build from a copy that shifts a
+# 64-bit one. vlnggen takes the first shim on its sourcepath, and only an
+# absolute path survives the Verilator make. vlnggen names the library after
+# a .v source only, so a .sv build comes out as a bare .so.
+$(RTL_SO): $(RTL_SOURCES)
+	rm -rf $(@D)
+	mkdir -p $(@D)/shim
+	cp -r $(NGSPICE_SHIM)/ngspice $(NGSPICE_SHIM)/verilator_main.cpp $(@D)/shim/
+	sed 's/(1 << /(1ULL << /g' $(NGSPICE_SHIM)/verilator_shim.cpp > $(@D)/shim/verilator_shim.cpp
+	printf 'set num_threads=1\nset sourcepath = ( %s $$sourcepath )\n' $(abspath $(@D)/shim) > $(@D)/.spiceinit
+	cd $(@D) && ngspice -- vlnggen --build-jobs 2 $(abspath $(RTL_SOURCES)) \
+	  < /dev/null > vlnggen.log 2>&1; test -f .so || { cat vlnggen.log; exit 1; }
+	mv $(@D)/.so $@
+
+CELLS := rf_cell rf_precharge rf_sense_amp rf_out_latch rf_write_driver \
+	rf_predecode rf_wordline rf_latch rf_dff rf_mux2 rf_sae_flag rf_write_ctl \
+	rf_clock rf_buf rf_delay_line rf_bias rf_wl_delay
+
+cells: $(CELLS:%=$(BUILD)/cells/%.spice)
+
+# Undo is kept in memory because parallel xschem runs share ~/.xschem, and
+# top_is_subckt makes the top cell a real .subckt that can be included.
+$(BUILD)/cells/%.spice: cells/%.sch cells/xschemrc $(wildcard cells/*.sch cells/*.sym)
+	mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile cells/xschemrc \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o $(@D) --netlist_filename $(@F) $< > $(@D)/$*.log 2>&1
+	grep -q '^\.subckt $* ' $@ || { cat $(@D)/$*.log; rm -f $@; exit 1; }
+
+# Each case lists the deck parameters it changes. A tlong of 17 keeps every
+# code inside the cycle.
+COSIM_CASES := t0=0 t0=1 t0=5 t0=13 t0=16 t0=10,tlong=12 \
+	t0=16,tlong_a=8 t0=16,tlong_b=8 \
+	t0_a=0,t0_b=9,failing_read=1 t0_a=9,t0_b=0,failing_read=2
+
+.PHONY: cosim-test
+cosim-test: $(RTL_SO)
+	rm -rf $(BUILD)/cosim
+	mkdir -p $(BUILD)/cosim
+	cp tests/cases/cosim_search.sp $(BUILD)/cosim/
+	echo 'set num_threads=1' > $(BUILD)/cosim/.spiceinit
+	@cd $(BUILD)/cosim && passed=0 failed=0; \
+	for c in $(COSIM_CASES); do \
+	  log=search_$$(echo $$c | tr ',=' '__').log; \
+	  if ngspice -b $$(echo ",$$c" | sed 's/,/ -D /g') cosim_search.sp \
+	      < /dev/null > $$log 2>&1 && grep -q '^PASS ' $$log; then \
+	    passed=$$((passed + 1)); \
+	  else \
+	    failed=$$((failed + 1)); \
+	  fi; \
+	  echo "case $$c"; \
+	  grep -E '^[a-z0-9_]+ = ' $$log | paste -sd ' '; \
+	  grep -E '^(PASS|FAIL) ' $$log || echo "FAIL cosim_search, see $(BUILD)/cosim/$$log"; \
+	done; \
+	echo "cosim_search: $$passed passed, $$failed failed"; \
+	test $$failed -eq 0
+
+benches: $(BUILD)/benches/array_ic.inc $(BUILD)/benches/power_vectors.txt
+
+$(BUILD)/benches/array_ic.inc: scripts/array_ic.tcl
+	mkdir -p $(@D)
+	tclsh $< $@
+
+$(BUILD)/benches/power_vectors.txt: scripts/power_vectors.tcl
+	mkdir -p $(@D)
+	tclsh $< $@
+
+# DESIGN RUNS
+macro: all
+	signoff sim signoff/poise_rf.toml macro --corner tt
+
+# Training with the high phase just above the access time at the applied code,
+# so that the first trials come too late. Recorded outside CI.
+LATE_HIGH ?= 1.6n
+late-trial: all
+	signoff sim signoff/poise_rf.toml macro --corner tt --at high=$(LATE_HIGH) --out $(BUILD)/signoff/late_trial
+
+# TESTS
+test-scripts:
+	tclsh tests/test_count_transistors.tcl
+
+test: all test-scripts cosim-test
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config -j 4 || status=1; \
+	done; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	exit $${status:-0}
+
+clean:
+	rm -rf $(BUILD)
