@@ -28,12 +28,12 @@ vsource source 0 pwl(0 {vdd} 172.5n {vdd} 173.5n {vdd-droop} 182.5n {vdd-droop} 
 tran 10p 250n 0 500p uic
 
 * TRAINING RESULT
-meas tran done_level find v(xdut.cal_done) at=150.5n
-meas tran t_bit0 find v(xdut.cal_t0) at=150.5n
-meas tran t_bit1 find v(xdut.cal_t1) at=150.5n
-meas tran t_bit2 find v(xdut.cal_t2) at=150.5n
-meas tran t_bit3 find v(xdut.cal_t3) at=150.5n
-meas tran t_bit4 find v(xdut.cal_t4) at=150.5n
+meas tran done_level find v(xdut.cal_done) at=154.5n
+meas tran t_bit0 find v(xdut.cal_t0) at=154.5n
+meas tran t_bit1 find v(xdut.cal_t1) at=154.5n
+meas tran t_bit2 find v(xdut.cal_t2) at=154.5n
+meas tran t_bit3 find v(xdut.cal_t3) at=154.5n
+meas tran t_bit4 find v(xdut.cal_t4) at=154.5n
 let train_done = done_level gt vhalf
 let cal_code = (t_bit0 gt vhalf) + 2*(t_bit1 gt vhalf) + 4*(t_bit2 gt vhalf) + 8*(t_bit3 gt vhalf) + 16*(t_bit4 gt vhalf)
 

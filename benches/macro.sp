@@ -11,7 +11,7 @@ vsource source 0 {vdd}
 .include macro_rig.inc
 
 .save clk v(vpwr) i(vsource) xdut.cal_done xdut.cal_t0 xdut.cal_t1 xdut.cal_t2 xdut.cal_t3 xdut.cal_t4
-.save xdut.xcore.xtim.sae_a xdut.xcore.xtim.sae_b sae_code0 sae_code1 sae_code2 sae_code3
+.save xdut.flag_a xdut.flag_b xdut.xcore.xtim.sae_a xdut.xcore.xtim.sae_b sae_code0 sae_code1 sae_code2 sae_code3
 .save rdata_a0 rdata_a1 rdata_a2 rdata_a3 rdata_a4 rdata_a5 rdata_a6 rdata_a7 rdata_a8 rdata_a9 rdata_a10 rdata_a11 rdata_a12 rdata_a13 rdata_a14 rdata_a15
 .save rdata_b0 rdata_b1 rdata_b2 rdata_b3 rdata_b4 rdata_b5 rdata_b6 rdata_b7 rdata_b8 rdata_b9 rdata_b10 rdata_b11 rdata_b12 rdata_b13 rdata_b14 rdata_b15
 .save xdut.xcore.sae_a0 xdut.xcore.sae_a1 xdut.xcore.sae_a2 xdut.xcore.sae_a3 xdut.xcore.sae_a4 xdut.xcore.sae_a5 xdut.xcore.sae_a6 xdut.xcore.sae_a7 xdut.xcore.sae_a8 xdut.xcore.sae_a9 xdut.xcore.sae_a10 xdut.xcore.sae_a11 xdut.xcore.sae_a12 xdut.xcore.sae_a13 xdut.xcore.sae_a14 xdut.xcore.sae_a15
@@ -58,6 +58,33 @@ meas tran code_bit3 find v(sae_code3) at=249n
 let train_done = done_level gt vhalf
 let cal_code = (t_bit0 gt vhalf) + 2*(t_bit1 gt vhalf) + 4*(t_bit2 gt vhalf) + 8*(t_bit3 gt vhalf) + 16*(t_bit4 gt vhalf)
 let applied_code = (code_bit0 gt vhalf) + 2*(code_bit1 gt vhalf) + 4*(code_bit2 gt vhalf) + 8*(code_bit3 gt vhalf)
+
+* TRIALS
+* Trial n reads at the rising edges at 55 + 20n and 65 + 20n ns with the
+* code that the controller set half a cycle before. A flag that is clear at
+* the falling edge marks a read whose sense enable came too late.
+let late_reads = 0
+let trial = 1
+while trial le 4
+  let first_read = (55 + 20*trial)*1e-9
+  let during = first_read + 1e-9
+  meas tran c0 find v(sae_code0) at=$&during
+  meas tran c1 find v(sae_code1) at=$&during
+  meas tran c2 find v(sae_code2) at=$&during
+  meas tran c3 find v(sae_code3) at=$&during
+  let trial_code = (c0 gt vhalf) + 2*(c1 gt vhalf) + 4*(c2 gt vhalf) + 8*(c3 gt vhalf)
+  echo "trial{$&trial}_code = $&trial_code"
+  let read = 0
+  while read lt 2
+    let edge = first_read + read*10e-9 + clock_high - 0.5e-9
+    meas tran trial_fall when v(clk)=$&vhalf fall=1 td=$&edge
+    meas tran flag_a_level find v(xdut.flag_a) at=$&trial_fall
+    meas tran flag_b_level find v(xdut.flag_b) at=$&trial_fall
+    let late_reads = late_reads + (flag_a_level lt vhalf) + (flag_b_level lt vhalf)
+    let read = read + 1
+  end
+  let trial = trial + 1
+end
 
 * EXPECTED WORDS
 * Read k of the pattern happens at the rising edge at 145 + 10k ns.
@@ -165,4 +192,5 @@ echo "access_ns = $&access_ns"
 echo "split_mv = $&split_mv"
 echo "step_ns = $&step_ns"
 echo "sae_after_fall_ns = $&sae_after_fall_ns"
+echo "late_reads = $&late_reads"
 .endc

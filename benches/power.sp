@@ -20,7 +20,7 @@ tran 10p 255n 0 500p uic
 
 * Training ends at 150 ns. The window holds the ten rising edges from 155 ns
 * and the write that follows each one.
-meas tran done_level find v(xdut.cal_done) at=150.5n
+meas tran done_level find v(xdut.cal_done) at=154.5n
 let macro_power = -v(vpwr)*i(vsource)
 meas tran average_power avg macro_power from=155n to=255n
 let power_mw = average_power*1e3

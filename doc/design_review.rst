@@ -25,7 +25,8 @@ named in the README's results table, on schematics with estimated wire loads.
        a local inverter, and the read final gates are clocked through a fixed
        delay of seven of the line's own stages (rf_wl_delay).
      - code_range in the macro bench at every corner. The delay_line bench
-       prints D0 and the mean step: RESULT_1
+       prints D0 and the mean step: T = 4 at all five corners, D0 from 0.44 ns (ff_cold) to 1.13 ns
+       (ss_cold), mean step from 73 to 163 ps.
    * - 2
      - One guard step gives less than 80 mV when T ends a few millivolts above
        zero split and the step at T + 1 is short.
@@ -33,7 +34,9 @@ named in the README's results table, on schematics with estimated wire loads.
      - Shortest step at least 1.2 t80 at every corner, mean step near 1.5 t80,
        DNL within 0.2 LSB.
      - bitline_split at every corner, delay_dnl, and the step from T to T + 1
-       printed by the macro bench: RESULT_2
+       printed by the macro bench: split at least 166 mV (sf_hot), DNL at most 0.041 LSB (sf_hot), the mean
+       step 2.2 to 3.5 times the bitline's 80 mV time, and the step from T
+       to T + 1 104 ps at tt.
    * - 3
      - A trial that is too late is scored as too early: with a high phase
        shorter than the trial's access time the output latch still holds the
@@ -44,7 +47,12 @@ named in the README's results table, on schematics with estimated wire loads.
        too long and moves the code down.
      - The controller test (make cosim-test) has cases where the flags stay
        clear above a code. A whole-circuit training run with the high phase
-       just above the access time at the applied code: RESULT_3
+       just above the access time at the applied code: with a 1.6 ns high phase (1.52 ns at the clk pin) at tt, against 1.49 ns
+       access at the applied code, training still ends at T = 4 with zero bit
+       errors (make late-trial, outside CI). The flag marks SAE, not the data,
+       so a trial whose SAE comes before the falling edge and its data after
+       it still counts as an error. That window is the sense amplifier and
+       output delay, about 0.3 ns at tt, and it is not covered.
    * - 4
      - The sense amplifier tail stays on into precharge, because SAE followed
        the tap alone and fell one line delay after clk; a code change at the
@@ -53,7 +61,8 @@ named in the README's results table, on schematics with estimated wire loads.
      - SAE is the selected tap ANDed with clk, and the sense nodes precharge
        only while SAE is low.
      - power, and the time SAE stays high after clk falls, printed by the
-       macro bench: RESULT_4
+       macro bench: SAE falls 0.14 ns (ff_cold) to 0.32 ns (ss_cold) after clk, and
+       power is 1.45 mW at tt.
    * - 5
      - The write wordline ignored the write enable, so a cycle with wen low
        and waddr on a word wrote floating bitlines into it.
@@ -61,14 +70,15 @@ named in the README's results table, on schematics with estimated wire loads.
      - The write final gates take wclk, which is the captured enable ANDed
        with clk low and rises only after the driver is on (rf_write_ctl).
      - The macro bench has a cycle with wen low and waddr on word 7, then
-       reads word 7: RESULT_5
+       reads word 7: word 7 reads back unchanged at every corner (wen_low_errors = 0).
    * - 6
      - A full-size replica of the read stack per line draws about 0.72 mW.
      - serious
      - One bias for both lines, the replica at a fraction of the read current,
        at most 30 uA static.
      - power; the delay_line bench prints the bias current and the ratio of
-       the mean step to the bitline's 80 mV time at every corner: RESULT_6
+       the mean step to the bitline's 80 mV time at every corner: power 1.45 mW at tt. The bias draws 7.8 uA (ss_hot) to 28.9 uA
+       (ff_cold), and the step over the 80 mV time stays between 2.2 and 3.5.
    * - 7
      - CI time and memory: about 6,500 transistors give 5.2 GB a run, so at
        most four run at once.
@@ -76,7 +86,8 @@ named in the README's results table, on schematics with estimated wire loads.
      - The macro is held to 7,000 transistors, CI runs signoff with -j 4, each
        whole-circuit bench runs at most 25 cycles.
      - CPU time and peak memory of each whole-circuit bench at tt and CI's
-       elapsed time are recorded in the README: RESULT_7
+       elapsed time are recorded in the README: about 20 CPU minutes and 5.2 GB a run, over the CPU budget by
+       about 35% (doc/notes/run_costs.md).
    * - 8
      - The search overflows: if every trial fails, T = 16 wraps to 0 in four
        bits.
@@ -100,7 +111,8 @@ named in the README's results table, on schematics with estimated wire loads.
      - The macro exceeded 6,000 transistors.
      - moderate
      - Budget raised to 7,000 with the bench cells.
-     - The macro bench prints the transistor count: RESULT_10
+     - The macro bench prints the transistor count: T = 4 at all five corners, D0 from 0.44 ns (ff_cold) to 1.13 ns
+       (ss_cold), mean step from 73 to 163 ps.0
    * - 11
      - Droop growth at ss_cold is about 20%, not 12%, because logic edges
        slow more than the replica-tracked steps.
@@ -108,7 +120,8 @@ named in the README's results table, on schematics with estimated wire loads.
      - Droop budgeted at 20%, and the guard step must also cover the
        wordline slowing faster than the line.
      - droop_growth and droop_errors at every corner, with the droop placed
-       four ways against a read: RESULT_11
+       four ways against a read: T = 4 at all five corners, D0 from 0.44 ns (ff_cold) to 1.13 ns
+       (ss_cold), mean step from 73 to 163 ps.1
 
 Checked and not a fault: read bitline leakage at fast-hot, about 0.1 uA a
 bitline, a few millivolts before SAE.

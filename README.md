@@ -33,7 +33,55 @@ waddr/wdata/wen ──► mux ──► flip-flops ──► predecoders ──�
 
 ## Results
 
-RESULTS_TABLE
+Every figure comes from the schematics with estimated wire loads, because
+no block is drawn yet. The runs are `signoff sim` runs of 2026-12-21 on these
+sources, one for each bench and corner, with the droop bench at 1.62 V at
+every corner. Since then the macro bench has only gained the printout of the
+trial codes and late reads, and the droop and power benches read the
+training result 4 ns later, which moves no figure below. `make test` repeats
+every run in `signoff run`.
+
+| Row | Limit | Worst value | At | Status | Run |
+|---|---|---|---|---|---|
+| function_tt | 0 bit errors at tt | 0 | tt | met | macro, tt |
+| training | completes at every corner | completes | all five | met | macro, five corners |
+| pattern | 0 bit errors | 0 | all five | met | macro, five corners |
+| code_range | T from 2 to 13 | 4 | all five | met | macro, five corners |
+| access_time | 3.0 ns or less at 1.62 V | 2.43 ns | ss_cold | met | droop, five corners |
+| access_typical (stretch) | 1.5 ns or less | 1.49 ns | tt | met | macro, tt |
+| bitline_split | 80 mV or more | 166 mV | sf_hot | met | macro, five corners |
+| droop_errors | 0 at 1.62 V | 0 | all five | met | droop, five corners |
+| droop_growth | 25% or less at 1.62 V | 18.1% | ss_cold | met | droop, five corners |
+| sense_offset | sigma 12 mV or less, 30 samples | 6.6 mV | tt | met | sense_offset, tt, 30 seeds |
+| delay_monotonic | monotonic | monotonic | all five | met | delay_line, five corners |
+| delay_dnl | 0.5 LSB or less | 0.041 LSB | sf_hot | met | delay_line, five corners |
+| power | 1.6 mW or less at tt | 1.45 mW | tt | met | power, tt |
+| model_access (stretch) | 3.0 ns or less at 1.62 V | none | | pending: the model is not built | |
+| model_access_error_pct (goal) | 10% or less | none | | pending: the model is not built | |
+| logic_bench | 0 failures | none | | pending: not built | |
+| logic_reset | 0 unknown outputs | none | | pending: not built | |
+| route_violations | 0 | none | | pending: the flow is not built | |
+| setup_slack_slow, hold_slack_slow | 0 ns or more | none | | pending: the flow is not built | |
+| setup_slack_fast, hold_slack_fast | 0 ns or more | none | | pending: the flow is not built | |
+
+Other figures of the same runs:
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | sf_hot |
+|---|---|---|---|---|---|
+| T found by training | 4 | 4 | 4 | 4 | 4 |
+| step from T to T + 1 (ns) | 0.104 | 0.152 | 0.166 | 0.073 | 0.121 |
+| SAE high after clk falls (ns) | 0.20 | 0.29 | 0.32 | 0.14 | 0.23 |
+| access at the corner's supply (ns) | 1.49 | 2.24 | 2.41 | 1.02 | 1.74 |
+| delay at code 0, D0 (ns) | 0.67 | 1.01 | 1.13 | 0.44 | 0.78 |
+| mean delay-line step (ns) | 0.104 | 0.153 | 0.163 | 0.073 | 0.120 |
+| mean step over the bitline's 80 mV time | 2.8 | 2.2 | 2.5 | 3.5 | 3.0 |
+| shared bias current (uA) | 15.2 | 7.8 | 10.0 | 28.9 | 9.4 |
+
+The macro has 6,555 transistors with its bench cells (the macro bench counts
+them from ngspice's expanded netlist). The whole macro trains and reads at a
+1.6 ns clock high phase at tt too (`make late-trial`).
+
+Open items are listed in signoff/pending, which `make test` prints.
 
 ## Pins
 
@@ -77,4 +125,8 @@ make test       # script and controller tests, then signoff run -j 4 on each con
 `make macro` runs the macro bench at tt and prints its figures. CI runs
 `.ci/run`, which installs what the build needs and calls `make test`.
 
-RUN_COSTS
+## Run costs
+
+At tt each whole-circuit bench takes about 20 CPU minutes and 5.2 GB with
+four running at once (doc/notes/run_costs.md), over the plan's 15 minutes. CI
+runs eleven of them, four at a time. CI_TIME

@@ -1,0 +1,33 @@
+# Whole-circuit run costs
+
+The plan budgets 15 CPU minutes and 5.6 GB for a whole-circuit run and
+60 minutes for CI. The runs below were made at tt on 2026-12-21 with
+`signoff sim`, four at once on the 8-core machine, and timed with
+`/usr/bin/time -v`.
+
+| Bench | CPU time | Peak memory |
+|---|---|---|
+| macro | 20.3 min | 5.21 GB |
+| droop (1.62 V) | 19.8 min | 5.20 GB |
+| power | 20.3 min | 5.20 GB |
+
+Memory is within its budget. CPU time is over it by about 35%.
+
+- The macro has 6,555 transistors with its bench cells. The first whole
+  macro run (6,651 transistors, default tolerances) took 28,969 Newton
+  iterations in 1,453 s, 50 ms each, about half the plan's per-transistor
+  figure, over 5,056 time points.
+- The plan assumed about 2,000 time points a run. On every rising and every
+  falling clock edge the two delay lines ripple through 32 starved inverters
+  and the two fixed delays through 14, and each inverter needs its own time
+  points. In that first run about 95 points followed each rising edge and 80
+  each falling edge.
+- Accurate delays need a charge tolerance ten times tighter than ngspice's
+  default (simulator_tolerances.md). That costs about 2.5 times the time
+  points, and xtrtol = 7 wins back a factor of 2.3.
+- Bypassing unchanged devices (bypass = 1) cut the CPU time of a one-column
+  scratch bench from 22 s to 16 s, with the same delays to 0.1 ps.
+
+A full `signoff run -j 4` holds eleven whole-circuit runs, so CI needs about
+three waves of about 22 minutes each (four at once run slower than one) plus
+the block benches. The CI time of the last run is in the README.
