@@ -39,8 +39,13 @@ vsource source 0 {vdd}
 .csparam clock_high={high}
 
 .control
+* TRANSISTORS
+* A failed count must void the run, which an error line does.
 listing e > listing.txt
 shell tclsh $ROOT/scripts/count_transistors.tcl listing.txt
+if $shellstatus gt 0
+  echo "Error: the transistor count failed"
+end
 
 tran 10p 251n 0 500p uic
 

@@ -87,7 +87,7 @@ named in the README's results table, on schematics with estimated wire loads.
        whole-circuit bench runs at most 25 cycles.
      - CPU time and peak memory of each whole-circuit bench at tt and CI's
        elapsed time are recorded in the README: about 20 CPU minutes and 5.2 GB a run, over the CPU budget by
-       about 35% (doc/notes/run_costs.md).
+       about 35%. CI took 60 min 34 s (doc/notes/run_costs.md).
    * - 8
      - The search overflows: if every trial fails, T = 16 wraps to 0 in four
        bits.

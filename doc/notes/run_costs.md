@@ -28,6 +28,8 @@ Memory is within its budget. CPU time is over it by about 35%.
 - Bypassing unchanged devices (bypass = 1) cut the CPU time of a one-column
   scratch bench from 22 s to 16 s, with the same delays to 0.1 ps.
 
-A full `signoff run -j 4` holds eleven whole-circuit runs, so CI needs about
-three waves of about 22 minutes each (four at once run slower than one) plus
-the block benches. The CI time of the last run is in the README.
+A full `signoff run -j 4` holds eleven whole-circuit runs, so CI needs three
+waves of about 22 minutes each (four at once run slower than one) plus the
+block benches. The CI run of 2026-12-21 took 60 min 34 s, 1% over the plan's
+60 minutes, and twice the specification's aim of 30 minutes. Reaching 30
+minutes would need each whole-circuit run near 10 CPU minutes.

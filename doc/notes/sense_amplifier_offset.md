@@ -11,7 +11,10 @@ the inputs precharged near vpwr the input pair is far above threshold and
 gives little gain before the latch turns on, so the cross-coupled nfets'
 mismatch reaches the input almost undivided.
 
-Sweeps of 24 seeds at tt (input pair, latch nfet, latch pfet, tail, in um):
+Sweeps of 24 seeds at tt, made with a one-off deck that is not kept (a lone
+amplifier whose inputs are set through 20 kohm onto 25 fF, bisection on the
+split as in the sense_offset bench). Sizes are W/L of the input pair, the
+latch nfet and the latch pfet, then the tail width, in um:
 
 | Sizes | Sigma (mV) | Resolve at 100 mV (ps) |
 |---|---|---|
@@ -24,5 +27,8 @@ A double-tail latch was tried as well and did worse (over 45 mV), because its
 first stage discharges too fast at this input level to build gain.
 
 Fix: the last row. The sense_offset bench gives 6.6 mV sigma at tt over its
-30 samples. The input pair adds about 27 fF to each read bitline, which the
-delay line tracks.
+30 samples (CI run of 2026-12-21). The mean of those samples is -16 mV, a
+bias toward reading a one, which the output latch's unequal loads on outp
+and outn may explain. It is not a row, and the guard step leaves more than
+150 mV of split at every corner. The input pair adds about 27 fF to each
+read bitline, which the delay line tracks.

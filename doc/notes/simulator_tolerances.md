@@ -1,8 +1,8 @@
 # Time-step tolerances for the starved delay chains
 
-With ngspice's default charge tolerance (chgtol = 1e-14 C) and a 500 ps
-maximum step, the delay line's code-15 delay came out 10% longer than with a
-5 ps step. The starved nodes move only a few femtocoulombs, so the truncation
+In a scratch bench of one delay line with its bias, with ngspice's default
+charge tolerance (chgtol = 1e-14 C) and a 500 ps maximum step, the code-15
+delay came out 10% longer than with a 5 ps step. The starved nodes move only a few femtocoulombs, so the truncation
 error test never cut the step.
 
 Fix: chgtol = 1e-15 in every run, which brings the code-15 delay within 1% of
