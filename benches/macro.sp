@@ -10,7 +10,7 @@ vsource source 0 {vdd}
 .model vectors d_source(input_file="$ROOT/tests/cases/macro_vectors.txt")
 .include macro_rig.inc
 
-.save clk v(vpwr) i(vsource) xdut.cal_done xdut.cal_t0 xdut.cal_t1 xdut.cal_t2 xdut.cal_t3 xdut.cal_t4
+.save clk train wen v(vpwr) i(vsource) xdut.cal_done xdut.cal_t0 xdut.cal_t1 xdut.cal_t2 xdut.cal_t3 xdut.cal_t4
 .save xdut.flag_a xdut.flag_b xdut.xcore.xtim.sae_a xdut.xcore.xtim.sae_b sae_code0 sae_code1 sae_code2 sae_code3
 .save rdata_a0 rdata_a1 rdata_a2 rdata_a3 rdata_a4 rdata_a5 rdata_a6 rdata_a7 rdata_a8 rdata_a9 rdata_a10 rdata_a11 rdata_a12 rdata_a13 rdata_a14 rdata_a15
 .save rdata_b0 rdata_b1 rdata_b2 rdata_b3 rdata_b4 rdata_b5 rdata_b6 rdata_b7 rdata_b8 rdata_b9 rdata_b10 rdata_b11 rdata_b12 rdata_b13 rdata_b14 rdata_b15
@@ -37,6 +37,7 @@ vsource source 0 {vdd}
 .option noinit
 .csparam vhalf={vdd/2}
 .csparam clock_high={high}
+.csparam clock_period={period}
 
 .control
 * TRANSISTORS
@@ -174,6 +175,18 @@ foreach port a b
   let port_index = port_index + 1
 end
 
+* FIRST USER WRITE
+* Edges are counted from the first rising edge that sees train low, as a user
+* without a busy pin must count them. The bench's train falls just after a
+* falling edge, the synchroniser's slowest case, and the word written at the
+* counted edge (word 0) is read back among the pattern reads. The last fall
+* of train is taken, because the input buffers start from the uic state.
+meas tran train_fall when v(train)=$&vhalf fall=last
+meas tran write_start when v(wen)=$&vhalf rise=1 td=$&train_fall
+meas tran edge_one when v(clk)=$&vhalf rise=1 td=$&train_fall
+meas tran write_edge when v(clk)=$&vhalf rise=1 td=$&write_start
+let first_write_edge = 1 + floor((write_edge - edge_one)/clock_period + 0.5)
+
 * STEP FROM T TO T + 1
 let step = 0
 if (cal_code ge 0) and (cal_code le 14)
@@ -198,4 +211,5 @@ echo "split_mv = $&split_mv"
 echo "step_ns = $&step_ns"
 echo "sae_after_fall_ns = $&sae_after_fall_ns"
 echo "late_reads = $&late_reads"
+echo "first_write_edge = $&first_write_edge"
 .endc

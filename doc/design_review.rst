@@ -87,7 +87,8 @@ named in the README's results table, on schematics with estimated wire loads.
        whole-circuit bench runs at most 25 cycles.
      - CPU time and peak memory of each whole-circuit bench at tt and CI's
        elapsed time are recorded in the README: about 20 CPU minutes and 5.2 GB a run, over the CPU budget by
-       about 35%. CI took 60 min 34 s (doc/notes/run_costs.md).
+       about 35%. CI took 60 min 34 s here and 75 min 57 s on the CI machine
+       (doc/notes/run_costs.md).
    * - 8
      - The search overflows: if every trial fails, T = 16 wraps to 0 in four
        bits.
@@ -111,8 +112,8 @@ named in the README's results table, on schematics with estimated wire loads.
      - The macro exceeded 6,000 transistors.
      - moderate
      - Budget raised to 7,000 with the bench cells.
-     - The macro bench prints the transistor count: T = 4 at all five corners, D0 from 0.44 ns (ff_cold) to 1.13 ns
-       (ss_cold), mean step from 73 to 163 ps.0
+     - The macro bench prints the transistor count from ngspice's expanded
+       netlist: 6,555 with the bench cells.
    * - 11
      - Droop growth at ss_cold is about 20%, not 12%, because logic edges
        slow more than the replica-tracked steps.
@@ -120,11 +121,54 @@ named in the README's results table, on schematics with estimated wire loads.
      - Droop budgeted at 20%, and the guard step must also cover the
        wordline slowing faster than the line.
      - droop_growth and droop_errors at every corner, with the droop placed
-       four ways against a read: T = 4 at all five corners, D0 from 0.44 ns (ff_cold) to 1.13 ns
-       (ss_cold), mean step from 73 to 163 ps.1
+       four ways against a read: zero errors at every corner, and the
+       growth at most 18.1% (ss_cold).
 
 Checked and not a fault: read bitline leakage at fast-hot, about 0.1 uA a
 bitline, a few millivolts before SAE.
+
+Second reading of the plan
+--------------------------
+
+A second reading of the plan, with no simulation, raised two cases that held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, and result so far
+   * - 12
+     - The controller's half-cycle paths to and from the macro are never
+       timed. With a high phase just over the access time at code 15, the
+       compare and next-code logic get a fraction of a nanosecond, and the
+       Verilated controller, having no gate delay, can't show it.
+     - serious
+     - The datasheet gives the rules for both training phases. The flow, when
+       built, runs at those phases with input delays of the access time at
+       code 15 and output delays covering the training mux, latches and
+       predecoders.
+     - An unsized Yosys mapping timed in OpenSTA needs 4.6 ns from the read
+       words to the flip-flops at ss, -40 C, against about 4.0 ns of access
+       at code 15 at ss_cold (doc/notes/controller_half_cycle.md). The
+       phases stay open as controller_phases in signoff/pending until the
+       flow runs.
+   * - 13
+     - A user who waits the plan's 11 cycles after training writes while the
+       training mux still selects the controller, and the write is lost.
+     - serious
+     - The datasheet gives the first usable edge: the 14th rising edge,
+       counting the first that samples train low, for train falling just
+       after a falling edge. The controller's start state takes one cycle
+       more than the plan counted.
+     - The macro bench counts edges from train, not busy, writes word 0 at
+       the 14th and reads it back among the pattern reads, and prints
+       first_write_edge, an own row of at most 14. At tt the first write
+       lands at the 14th edge and reads back with zero bit errors
+       (signoff sim, 2026-12-22).
 
 Changes after the review
 ------------------------

@@ -46,6 +46,7 @@ listed as pending. `make test` repeats every run.
 | training | completes at every corner | completes | all five | met | macro, five corners |
 | pattern | 0 bit errors | 0 | all five | met | macro, five corners |
 | code_range | T from 2 to 13 | 4 | all five | met | macro, five corners |
+| first_write_edge (own row) | 14 or less | 14 | tt | met | macro, tt, `signoff sim` of 2026-12-22, because the row is newer than the CI run |
 | access_time | 3.0 ns or less at 1.62 V | 2.43 ns | ss_cold | met | droop, five corners |
 | access_typical (stretch) | 1.5 ns or less | 1.49 ns | tt | met | macro, tt |
 | bitline_split | 80 mV or more | 166 mV | sf_hot | met | macro, five corners |
@@ -89,12 +90,39 @@ Open items are listed in signoff/pending, which `make test` prints.
 | clk | in | 1 | all timing counts from the rising edge |
 | raddr_a, raddr_b | in | 4 each | read addresses, set up before the rising edge |
 | waddr, wdata, wen | in | 4, 16, 1 | write, captured at the rising edge and done in the low phase after it |
-| train | in | 1 | high for at least two clock cycles resets the controller; training starts when it falls and takes 11 cycles |
+| train | in | 1 | high for at least two clock cycles resets the controller, and training starts when it falls |
 | rdata_a, rdata_b | out | 16 each | read words, held from one sense enable to the next |
 | sae_code | out | 4 | sense-enable code in use; 15 after training marks a failed search |
 | vpwr, vgnd | supply | | named so because ngspice confuses a node called vdd with the parameter vdd (doc/notes/supply_pin_names.md) |
 
-Training overwrites words 14 and 15.
+## Training and clock phases
+
+Training starts when train falls. Counting the first rising edge that samples
+train low as edge 1, the controller owns the array up to edge 13, and edge 14
+is the first whose reads and writes are the user's. This holds for the
+synchroniser's slowest case, train falling just after a falling edge. There is
+no busy pin, so the user counts edges. Training overwrites words 14 and 15.
+
+The controller samples the read words at the falling edge that ends each
+training read and sets the next code and addresses at that edge. While
+training, the clock's phases must therefore meet two rules:
+
+- The high phase must exceed the access time at code 15 plus the controller's
+  path from the read words through its compare and next-code logic to its
+  flip-flops, with their setup.
+- The low phase must exceed the controller's clock-to-output delay plus the
+  training mux, the read-address latches and the predecoders, and also the
+  delay line's reset time at code 15.
+
+The access time at code 15 is about 4.0 ns at ss_cold, taken as D0 plus 15
+mean steps from the delay_line run plus the sense-to-data time of the trained
+reads, both from the CI run at commit 6185241.
+The controller's own figures come from its flow, which is not built yet, so
+the minimum phases are still open (signoff/pending, controller_phases). An
+unsized mapping of the controller already needs up to 4.6 ns from the read
+words to its flip-flops at ss, -40 C (doc/notes/controller_half_cycle.md), so
+training at ss_cold needs a longer high phase than 5 ns with such a netlist.
+After training, the reads only need the access time at the applied code.
 
 ## Layout of the sources
 
@@ -130,3 +158,4 @@ At tt each whole-circuit bench takes about 20 CPU minutes and 5.2 GB with
 four running at once (doc/notes/run_costs.md), over the plan's 15 minutes. CI
 runs eleven of them, four at a time, and took 60 min 34 s on 2026-12-21,
 just over the plan's 60 minutes and twice the specification's aim of 30.
+The CI machine's run of the same commit took 75 min 57 s.

@@ -31,5 +31,7 @@ Memory is within its budget. CPU time is over it by about 35%.
 A full `signoff run -j 4` holds eleven whole-circuit runs, so CI needs three
 waves of about 22 minutes each (four at once run slower than one) plus the
 block benches. The CI run of 2026-12-21 took 60 min 34 s, 1% over the plan's
-60 minutes, and twice the specification's aim of 30 minutes. Reaching 30
+60 minutes, and twice the specification's aim of 30 minutes. The CI machine's run
+of the same commit took 75 min 57 s, 27% over the plan. Its load and cores
+are not known to us, so that run is not compared with ours. Reaching 30
 minutes would need each whole-circuit run near 10 CPU minutes.
