@@ -87,7 +87,8 @@ named in the README's results table, on schematics with estimated wire loads.
        whole-circuit bench runs at most 25 cycles.
      - CPU time and peak memory of each whole-circuit bench at tt and CI's
        elapsed time are recorded in the README: about 20 CPU minutes and 5.2 GB a run, over the CPU budget by
-       about 35%. CI took 60 min 34 s here and 75 min 57 s on the CI machine
+       about 35%. CI took 60 min 34 s here and 75 min 57 s on the CI machine at
+       commit 6185241, and 68 min 46 s here at d8772a3
        (doc/notes/run_costs.md).
    * - 8
      - The search overflows: if every trial fails, T = 16 wraps to 0 in four
@@ -166,9 +167,9 @@ A second reading of the plan, with no simulation, raised two cases that held.
        more than the plan counted.
      - The macro bench counts edges from train, not busy, writes word 0 at
        the 14th and reads it back among the pattern reads, and prints
-       first_write_edge, an own row of at most 14. At tt the first write
-       lands at the 14th edge and reads back with zero bit errors
-       (signoff sim, 2026-12-22).
+       first_write_edge, an own row of at most 14. At all five corners the
+       first write lands at the 14th edge and reads back with zero bit
+       errors (CI run at d8772a3).
 
 Changes after the review
 ------------------------

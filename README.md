@@ -34,11 +34,11 @@ waddr/wdata/wen ──► mux ──► flip-flops ──► predecoders ──�
 ## Results
 
 Every figure comes from the schematics with estimated wire loads, because
-no block is drawn yet. The figures are those of the CI run of 2026-12-21
-(`signoff run -j 4` at commit 6185241), one run for each bench and corner,
-with the droop bench at 1.62 V at every corner. It ended in SIGNOFF FAIL
-only because the stretch row model_access, which gates nothing, was also
-listed as pending. `make test` repeats every run.
+no block is drawn yet. The figures are those of the CI run of 2026-12-22
+(`signoff run -j 4` at commit d8772a3), one run for each bench and corner,
+with the droop bench at 1.62 V at every corner. It ended in SIGNOFF OPEN.
+The CI run of 2026-12-21 at commit 6185241, on the same circuit, gave the
+same figures. `make test` repeats every run.
 
 | Row | Limit | Worst value | At | Status | Run |
 |---|---|---|---|---|---|
@@ -46,7 +46,7 @@ listed as pending. `make test` repeats every run.
 | training | completes at every corner | completes | all five | met | macro, five corners |
 | pattern | 0 bit errors | 0 | all five | met | macro, five corners |
 | code_range | T from 2 to 13 | 4 | all five | met | macro, five corners |
-| first_write_edge (own row) | 14 or less | 14 | tt | met | macro, tt, `signoff sim` of 2026-12-22, because the row is newer than the CI run |
+| first_write_edge (own row) | 14 or less | 14 | all five | met | macro, five corners |
 | access_time | 3.0 ns or less at 1.62 V | 2.43 ns | ss_cold | met | droop, five corners |
 | access_typical (stretch) | 1.5 ns or less | 1.49 ns | tt | met | macro, tt |
 | bitline_split | 80 mV or more | 166 mV | sf_hot | met | macro, five corners |
@@ -116,8 +116,7 @@ training, the clock's phases must therefore meet two rules:
 
 The access time at code 15 is about 4.0 ns at ss_cold, taken as D0 plus 15
 mean steps from the delay_line run plus the sense-to-data time of the trained
-reads, both from the CI run at commit 6185241.
-The controller's own figures come from its flow, which is not built yet, so
+reads, both from the CI run at commit d8772a3. The controller's own figures come from its flow, which is not built yet, so
 the minimum phases are still open (signoff/pending, controller_phases). An
 unsized mapping of the controller already needs up to 4.6 ns from the read
 words to its flip-flops at ss, -40 C (doc/notes/controller_half_cycle.md), so
@@ -158,4 +157,5 @@ At tt each whole-circuit bench takes about 20 CPU minutes and 5.2 GB with
 four running at once (doc/notes/run_costs.md), over the plan's 15 minutes. CI
 runs eleven of them, four at a time, and took 60 min 34 s on 2026-12-21,
 just over the plan's 60 minutes and twice the specification's aim of 30.
-The CI machine's run of the same commit took 75 min 57 s.
+The CI machine's run of that commit took 75 min 57 s, and the run of
+2026-12-22 at commit d8772a3 took 68 min 46 s here.

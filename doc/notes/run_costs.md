@@ -33,5 +33,7 @@ waves of about 22 minutes each (four at once run slower than one) plus the
 block benches. The CI run of 2026-12-21 took 60 min 34 s, 1% over the plan's
 60 minutes, and twice the specification's aim of 30 minutes. The CI machine's run
 of the same commit took 75 min 57 s, 27% over the plan. Its load and cores
-are not known to us, so that run is not compared with ours. Reaching 30
+are not known to us, so that run is not compared with ours. The run of
+2026-12-22 here, at commit d8772a3 with the same benches and one more
+figure, took 68 min 46 s, 15% over the plan. Reaching 30
 minutes would need each whole-circuit run near 10 CPU minutes.
