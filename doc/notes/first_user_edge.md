@@ -1,0 +1,22 @@
+# First user edge after training
+
+The datasheet said that training takes 11 cycles after train falls. A user
+who counted on it would write while the training mux still selects the
+controller, and the write would be lost without any sign, because the macro
+has no busy pin.
+
+Cause: the count left out cycles. train passes two falling-edge flip-flops,
+the start state takes one more falling edge, then come two writes and four
+trials of two reads. Counting the first rising edge that samples train low
+as edge 1, and with train falling just after a falling edge, the controller
+releases the array at the falling edge after edge 13.
+
+Fix: the datasheet gives edge 14 as the first usable edge. The macro bench
+writes its first word there by its stimulus, not by watching busy, reads it
+back with the pattern, and prints first_write_edge, which an own row holds to
+at most 14.
+
+The first run of that figure printed 16 at tt. With `uic` the train buffer's
+output starts low and rises in the first picoseconds, so `fall=1` found that
+edge at 2 ps. The bench now takes the last fall of train, and the same run
+then printed 14, as the CI run at commit d8772a3 did at all five corners.
