@@ -3,9 +3,9 @@
 BUILD := build
 RTL_SO := $(BUILD)/rtl/rf_cal_cosim.so
 
-.PHONY: all rtl cells benches test test-scripts macro late-trial clean
+.PHONY: all rtl cells benches layout pictures test test-scripts macro late-trial clean
 
-all: rtl cells benches
+all: rtl cells benches layout
 
 rtl: $(RTL_SO)
 
@@ -28,7 +28,7 @@ $(RTL_SO): $(RTL_SOURCES)
 	mv $(@D)/.so $@
 
 CELLS := rf_cell rf_precharge rf_sense_amp rf_out_latch rf_write_driver \
-	rf_predecode rf_wordline rf_latch rf_dff rf_mux2 rf_sae_flag rf_write_ctl \
+	rf_predecode rf_wordline rf_rwordline rf_latch rf_dff rf_mux2 rf_sae_flag rf_write_ctl \
 	rf_clock rf_buf rf_delay_line rf_bias rf_wl_delay
 
 cells: $(CELLS:%=$(BUILD)/cells/%.spice)
@@ -70,6 +70,23 @@ cosim-test: $(RTL_SO)
 	echo "cosim_search: $$passed passed, $$failed failed"; \
 	test $$failed -eq 0
 
+# LAYOUT
+# The drawn timing core. Each script writes its GDS under build/layout, where
+# the kit's device cells are shared by name, so the scripts run one at a time.
+DRAWN := rf_delay_line rf_wl_delay rf_sense_amp rf_precharge rf_bias
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(DRAWN:%=$(BUILD)/layout/%.gds)
+
+$(BUILD)/layout/%.gds: layout/%.tcl
+	mkdir -p $(@D)
+	$(MAGIC) $< < /dev/null > $(@D)/$*.log 2>&1
+	test -s $@ || { cat $(@D)/$*.log; exit 1; }
+
+# One picture of each drawn cell for the datasheet, committed
+pictures: layout
+	for cell in $(DRAWN); do tclsh scripts/layout_png.tcl $$cell || exit 1; done
+
 benches: $(BUILD)/benches/array_ic.inc $(BUILD)/benches/power_vectors.txt
 
 $(BUILD)/benches/array_ic.inc: scripts/array_ic.tcl
@@ -94,13 +111,28 @@ late-trial: all
 test-scripts:
 	tclsh tests/test_count_transistors.tcl
 
+# The whole-circuit runs need about 5 GB each, so poise_rf runs four at once,
+# and the drawn core's short benches take two of the cores that leaves idle.
 test: all test-scripts cosim-test
-	for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
-	  signoff run $$config -j 4 || status=1; \
-	done; \
+	mkdir -p $(BUILD)
+	signoff run signoff/timing_core.toml -j 2 > $(BUILD)/timing_core.log 2>&1 & core=$$!; \
+	signoff run signoff/poise_rf.toml -j 4 || status=1; \
+	wait $$core || status=1; \
+	cat $(BUILD)/timing_core.log; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $${status:-0}
 
 clean:
 	rm -rf $(BUILD)
+
+# CROSSINGS
+# Corners that the ranges allow and CI leaves out, run once outside CI: the
+# short benches at every crossing, then the macro at the worst of them.
+CROSSINGS := ss_cold_rc_low,ff_hot_low_supply,fs_hot,sf_cold,ff_cold_rc_high
+CROSSING_BENCHES := delay_line sense_offset bias_start write_margin weak_cell
+WORST_CROSSING ?= ss_cold_rc_low
+.PHONY: crossings
+crossings: all
+	signoff sim crossings/poise_rf.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 4 \
+	  --out $(BUILD)/crossings/blocks
+	signoff sim crossings/poise_rf.toml macro --corner $(WORST_CROSSING) --out $(BUILD)/crossings/macro

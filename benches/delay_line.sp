@@ -1,6 +1,6 @@
 poise_rf delay line bench: delay at all 16 codes, DNL, bias current and tracking of the bitline
 
-.param period=10n
+.param period=12n
 
 * SUPPLY
 vsource vpwr 0 {vdd}
@@ -8,20 +8,28 @@ vbias_supply vbias 0 {vdd}
 vbench vbench 0 {vdd}
 
 * CLOCK
+* A 12 ns period, so that the longest codes fire inside the high phase at
+* the slow corners and the whole curve is measured.
 vclock clock_in 0 pulse(0 {vdd} {period/2} 100p 100p {period/2-100p} {period})
 xbuf_clk clock_in 0 0 vbench vbench clk sky130_fd_sc_hd__buf_2
 
 * CODE
 * Code k is applied 1 ns after the falling edge that precedes rising edge k,
 * as the controller does, and reaches the tree through the macro's buffers.
-vcode0 code0_s 0 pwl(0 0 11n 0 11.1n {vdd} 21n {vdd} 21.1n 0 31n 0 31.1n {vdd} 41n {vdd} 41.1n 0
-+ 51n 0 51.1n {vdd} 61n {vdd} 61.1n 0 71n 0 71.1n {vdd} 81n {vdd} 81.1n 0 91n 0 91.1n {vdd}
-+ 101n {vdd} 101.1n 0 111n 0 111.1n {vdd} 121n {vdd} 121.1n 0 131n 0 131.1n {vdd} 141n {vdd} 141.1n 0
-+ 151n 0 151.1n {vdd})
-vcode1 code1_s 0 pwl(0 0 21n 0 21.1n {vdd} 41n {vdd} 41.1n 0 61n 0 61.1n {vdd} 81n {vdd} 81.1n 0
-+ 101n 0 101.1n {vdd} 121n {vdd} 121.1n 0 141n 0 141.1n {vdd})
-vcode2 code2_s 0 pwl(0 0 41n 0 41.1n {vdd} 81n {vdd} 81.1n 0 121n 0 121.1n {vdd})
-vcode3 code3_s 0 pwl(0 0 81n 0 81.1n {vdd})
+vcode0 code0_s 0 pwl(0 0 {1*period+1n} 0 {1*period+1.1n} {vdd} {2*period+1n} {vdd}
++ {2*period+1.1n} 0 {3*period+1n} 0 {3*period+1.1n} {vdd} {4*period+1n} {vdd} {4*period+1.1n} 0
++ {5*period+1n} 0 {5*period+1.1n} {vdd} {6*period+1n} {vdd} {6*period+1.1n} 0 {7*period+1n} 0
++ {7*period+1.1n} {vdd} {8*period+1n} {vdd} {8*period+1.1n} 0 {9*period+1n} 0 {9*period+1.1n}
++ {vdd} {10*period+1n} {vdd} {10*period+1.1n} 0 {11*period+1n} 0 {11*period+1.1n} {vdd}
++ {12*period+1n} {vdd} {12*period+1.1n} 0 {13*period+1n} 0 {13*period+1.1n} {vdd} {14*period+1n}
++ {vdd} {14*period+1.1n} 0 {15*period+1n} 0 {15*period+1.1n} {vdd})
+vcode1 code1_s 0 pwl(0 0 {2*period+1n} 0 {2*period+1.1n} {vdd} {4*period+1n} {vdd}
++ {4*period+1.1n} 0 {6*period+1n} 0 {6*period+1.1n} {vdd} {8*period+1n} {vdd} {8*period+1.1n} 0
++ {10*period+1n} 0 {10*period+1.1n} {vdd} {12*period+1n} {vdd} {12*period+1.1n} 0 {14*period+1n}
++ 0 {14*period+1.1n} {vdd})
+vcode2 code2_s 0 pwl(0 0 {4*period+1n} 0 {4*period+1.1n} {vdd} {8*period+1n} {vdd}
++ {8*period+1.1n} 0 {12*period+1n} 0 {12*period+1.1n} {vdd})
+vcode3 code3_s 0 pwl(0 0 {8*period+1n} 0 {8*period+1.1n} {vdd})
 xbuf_code0 code0_s c0 cb0 vpwr 0 rf_buf
 xbuf_code1 code1_s c1 cb1 vpwr 0 rf_buf
 xbuf_code2 code2_s c2 cb2 vpwr 0 rf_buf
@@ -40,7 +48,6 @@ cgate_cb cb vgnd 12f
 xbias vbp vbn vbias 0 rf_bias
 xdl clk c0 cb0 c1 cb1 c2 cb2 c3 cb3 vbp vbn sae saeb
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 vpwr 0 rf_delay_line
-cw_saeb saeb 0 20f
 
 * SAE LOAD
 * 16 sense amplifiers on balanced inputs, the flag and the read clock gate
@@ -63,6 +70,9 @@ xsa15 vpwr vpwr sl15 o15 ob15 vpwr 0 rf_sense_amp
 xflag sae clk flag vpwr 0 rf_sae_flag
 xrclk clk saeb vbp vbn rclk vpwr 0 rf_wl_delay
 cw_rclk rclk 0 15f
+* stop gates of the port's 16 read wordline drivers, and their wire
+xstop vpwr saeb vpwr vpwr sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.6 ps=77.2
+cw_stop saeb 0 10f
 
 * BITLINE
 * One column of port A with its cell 0 read by a wordline that rises with
@@ -94,8 +104,8 @@ xcell14 0 wbl wblb 0 rbl rblb 0 rbl_b rblb_b vpwr 0 rf_cell
 xcell15 0 wbl wblb 0 rbl rblb 0 rbl_b rblb_b vpwr 0 rf_cell
 xprecharge clk rbl rblb vpwr rf_precharge
 xsense rbl rblb 0 so sob vpwr 0 rf_sense_amp
-cw_rbl rbl 0 8f
-cw_rblb rblb 0 8f
+cw_rbl rbl 0 7.4f
+cw_rblb rblb 0 7.4f
 cw_wbl wbl 0 8f
 cw_wblb wblb 0 8f
 cw_rbl_b rbl_b 0 8f
@@ -104,12 +114,14 @@ cw_rblb_b rblb_b 0 8f
 
 .option chgtol=2e-16
 .csparam vhalf={vdd/2}
+.csparam clock_period={period}
+.csparam stop_time={16.5*period}
 .save clk sae rbl rblb word i(vbias_supply)
 .save xdl.t0 xdl.t1 xdl.t2 xdl.t3 xdl.t4 xdl.t5 xdl.t6 xdl.t7
 .save xdl.t8 xdl.t9 xdl.t10 xdl.t11 xdl.t12 xdl.t13 xdl.t14 xdl.t15
 
 .control
-tran 10p 165n 0 100p
+tran 10p $&stop_time 0 100p
 
 * BIAS
 meas tran bias_current avg i(vbias_supply) from=2n to=4n
@@ -119,7 +131,7 @@ let bias_ua = -bias_current*1e6
 let delay = vector(16)
 let k = 0
 while k lt 16
-  let start = (k + 0.5)*10e-9 - 1e-9
+  let start = (k + 0.5)*clock_period - 1e-9
   meas tran clock_rise when v(clk)=$&vhalf rise=1 td=$&start
   meas tran sense_rise when v(sae)=$&vhalf rise=1 td=$&clock_rise
   let delay[k] = sense_rise - clock_rise

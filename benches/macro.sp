@@ -48,7 +48,7 @@ if $shellstatus gt 0
   echo "Error: the transistor count failed"
 end
 
-tran 10p 251n 0 500p uic
+tran 10p 252n 0 500p uic
 
 * TRAINING RESULT
 meas tran done_level find v(xdut.cal_done) at=249n

@@ -31,8 +31,8 @@ xcell12 0 wbl wblb 0 rbl rblb 0 rbl_b rblb_b vpwr 0 rf_cell
 xcell13 0 wbl wblb 0 rbl rblb 0 rbl_b rblb_b vpwr 0 rf_cell
 xcell14 0 wbl wblb 0 rbl rblb 0 rbl_b rblb_b vpwr 0 rf_cell
 xcell15 0 wbl wblb 0 rbl rblb 0 rbl_b rblb_b vpwr 0 rf_cell
-cw_rbl rbl 0 8f
-cw_rblb rblb 0 8f
+cw_rbl rbl 0 7.4f
+cw_rblb rblb 0 7.4f
 cw_wbl wbl 0 8f
 cw_wblb wblb 0 8f
 cw_rbl_b rbl_b 0 8f

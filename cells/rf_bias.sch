@@ -6,12 +6,13 @@ S {}
 E {}
 T {replica branch
 two series devices with gates at
-vpwr, as the read stack, at L 3.3 so
+vpwr, as the read stack, at L 2.64 so
 that both branches stay within 30 uA
-at ff_cold and 1.98 V} 20 -150 0 0 0.3 0.3 {}
+at ff_cold and 1.98 V with the drawn
+line's wiring on its taps} 20 -150 0 0 0.3 0.3 {}
 T {mirror to vbn
-diodes at minimum, the
-starving devices are 21x} 350 -150 0 0 0.3 0.3 {}
+L 0.6 for matching, the vbn branch
+at half the replica current} 350 -150 0 0 0.3 0.3 {}
 N 140 -50 140 -30 {lab=vpwr}
 N 140 30 140 70 {lab=vbp}
 N 140 70 140 110 {lab=vbp}
@@ -59,7 +60,7 @@ C {devices/lab_pin.sym} 530 140 0 1 {name=l14 sig_type=std_logic lab=vgnd}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l15 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 380 140 0 0 {name=l16 sig_type=std_logic lab=vbn}
 C {sky130_fd_pr/nfet_01v8.sym} 120 140 0 0 {name=rep1
-L=3.3
+L=2.64
 W=0.42
 nf=1
 mult=1
@@ -73,7 +74,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 120 280 0 0 {name=rep2
-L=3.3
+L=2.64
 W=0.42
 nf=1
 mult=1
@@ -87,8 +88,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 120 0 0 0 {name=pd
-L=0.15
-W=0.42
+L=0.6
+W=1.68
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -101,8 +102,8 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 440 0 0 0 {name=pm
-L=0.15
-W=0.42
+L=0.6
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -115,8 +116,8 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 440 140 0 0 {name=nd
-L=0.15
-W=0.42
+L=0.6
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -4,7 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {output driver} 20 -110 0 0 0.3 0.3 {}
+T {output driver
+nfet as wide as the pfet, so that rclk
+falls fast once SAE fires} 20 -130 0 0 0.3 0.3 {}
 N 110 -50 110 -30 {lab=vpwr}
 N 110 30 110 70 {lab=y}
 N 110 70 110 110 {lab=y}
@@ -43,7 +45,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 90 140 0 0 {name=n
 L=0.15
-W=2
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

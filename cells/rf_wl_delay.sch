@@ -189,7 +189,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 700 750 0 0 {name=p3
 L=0.15
-W=2
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -33,11 +33,14 @@ xsab rblb rblbb sae_b outpb outnb vpwr vgnd rf_sense_amp
 xolb outpb outnb rdata_b vpwr vgnd rf_out_latch
 
 * BITLINE WIRE
-* 16 cells at 4.2 um and the periphery, about 70 um of metal 2 at 0.11 fF/um
-cw_rbla rbla vgnd 8f
-cw_rblba rblba vgnd 8f
-cw_rblb rblb vgnd 8f
-cw_rblbb rblbb vgnd 8f
+* Read bitlines over 16 cells at 4.2 um, about 67 um of metal 2 at 0.11 fF/um.
+* The drawn amplifier and precharge carry their own wiring.
+cw_rbla rbla vgnd 7.4f
+cw_rblba rblba vgnd 7.4f
+cw_rblb rblb vgnd 7.4f
+cw_rblbb rblbb vgnd 7.4f
+
+* Write bitlines over the cells and the write driver
 cw_wbl wbl vgnd 8f
 cw_wblb wblb vgnd 8f
 .ends

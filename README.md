@@ -131,21 +131,25 @@ After training, the reads only need the access time at the applied code.
 | spice/ | hand-written levels above the leaves, up to the macro poise_rf |
 | rtl/ | the calibration controller and its d_cosim top |
 | benches/ | plain ngspice testbenches |
-| scripts/ | Tcl: the bench power-up state, the power bench's random vectors, the transistor count |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | the controller's cosimulation test, the script tests and their cases |
-| doc/ | the design review table and the design notes |
+| layout/ | one Magic Tcl script for each drawn cell of the timing core |
+| scripts/ | Tcl: the bench power-up state, the power bench's random vectors, the transistor count, the layout pictures |
+| signoff/ | the two sign-off configurations (poise_rf for the macro, timing_core for the drawn cells alone), the locked limits and the pending list |
+| crossings/ | the configuration of the corners that CI leaves out, run by `make crossings` |
+| tests/ | the controller's cosimulation test, the script tests, their cases and the planted faults |
+| doc/ | the design review table, the design notes and the layout pictures |
 
 ## Running
 
 The project needs `signoff`, the sign-off command installed on this machine,
-with ngspice 45, xschem, Verilator and the sky130A kit under $PDK_ROOT. Only a
+with ngspice 45, xschem, Verilator, Magic and the sky130A kit under $PDK_ROOT. Only a
 run whose last line is SIGNOFF PASS is signed off. Everything else (OPEN,
 PARTIAL, FAIL) is not.
 
 ```
-make            # controller library, cell netlists, bench inputs
-make test       # script and controller tests, then signoff run -j 4 on each configuration
+make            # controller library, cell netlists, layouts, bench inputs
+make test       # script and controller tests, then signoff run on both configurations
+make pictures   # doc/layout_CELL.png from the layouts, with scripts/layout_png.tcl
+make crossings  # the short benches at the corners CI leaves out, then the macro at the worst
 ```
 
 `make macro` runs the macro bench at tt and prints its figures. CI runs
