@@ -28,7 +28,7 @@ $(RTL_SO): $(RTL_SOURCES)
 	mv $(@D)/.so $@
 
 CELLS := rf_cell rf_precharge rf_sense_amp rf_out_latch rf_write_driver \
-	rf_predecode rf_wordline rf_rwordline rf_latch rf_dff rf_mux2 rf_sae_flag rf_write_ctl \
+	rf_predecode rf_wordline rf_latch rf_dff rf_mux2 rf_sae_flag rf_write_ctl \
 	rf_clock rf_buf rf_delay_line rf_bias rf_wl_delay
 
 cells: $(CELLS:%=$(BUILD)/cells/%.spice)

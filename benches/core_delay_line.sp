@@ -54,8 +54,8 @@ xdl clk c0 cb0 c1 cb1 c2 cb2 c3 cb3 vbp vbn sae saeb
 
 * SAE LOAD
 * 16 drawn sense amplifiers on balanced inputs and the drawn read clock delay.
-* Kit cells and devices stand in for the flag on sae, the enable gates of the
-* port's 16 read wordlines on rclk and their stop gates on saeb, with wires.
+* Kit cells and devices stand in for the flag on sae and the enable gates of
+* the port's 16 read wordlines on rclk, with their wire.
 xsa0 vpwr vpwr sl0 o0 ob0 vpwr 0 rf_sense_amp
 xsa1 vpwr vpwr sl1 o1 ob1 vpwr 0 rf_sense_amp
 xsa2 vpwr vpwr sl2 o2 ob2 vpwr 0 rf_sense_amp
@@ -77,8 +77,6 @@ xrclk clk saeb vbp vbn rclk vpwr 0 rf_wl_delay
 xen_p vpwr rclk vpwr vpwr sky130_fd_pr__pfet_01v8 w=13.44 l=0.15 nf=16 ad=1.95 as=2.19 pd=18.1 ps=20.4
 xen_n 0 rclk 0 0 sky130_fd_pr__nfet_01v8 w=20.16 l=0.15 nf=16 ad=2.92 as=3.29 pd=24.6 ps=27.6
 cw_rclk rclk 0 15f
-xstop vpwr saeb vpwr vpwr sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.6 ps=77.2
-cw_stop saeb 0 10f
 
 .csparam vhalf={vdd/2}
 .csparam clock_period={period}

@@ -70,9 +70,6 @@ xsa15 vpwr vpwr sl15 o15 ob15 vpwr 0 rf_sense_amp
 xflag sae clk flag vpwr 0 rf_sae_flag
 xrclk clk saeb vbp vbn rclk vpwr 0 rf_wl_delay
 cw_rclk rclk 0 15f
-* stop gates of the port's 16 read wordline drivers, and their wire
-xstop vpwr saeb vpwr vpwr sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.6 ps=77.2
-cw_stop saeb 0 10f
 
 * BITLINE
 * One column of port A with its cell 0 read by a wordline that rises with

@@ -31,7 +31,6 @@ xdl clk c0 cb0 c1 cb1 c2 cb2 c3 cb3 vbp vbn sae saeb
 xrclk clk saeb vbp vbn rclk vpwr 0 rf_wl_delay
 xflag sae clk flag vpwr 0 rf_sae_flag
 cw_rclk rclk 0 15f
-cw_stop saeb 0 10f
 
 * WORDLINES
 * Word k is selected in cycle k, from the falling edge before its rising edge.
@@ -51,197 +50,197 @@ vselect12 select12 0 pulse(0 {vdd} {(10*12+0.5)*1n} 100p 100p 9.6n 200n)
 vselect13 select13 0 pulse(0 {vdd} {(10*13+0.5)*1n} 100p 100p 9.6n 200n)
 vselect14 select14 0 pulse(0 {vdd} {(10*14+0.5)*1n} 100p 100p 9.6n 200n)
 vselect15 select15 0 pulse(0 {vdd} {(10*15+0.5)*1n} 100p 100p 9.6n 200n)
-xword0 select0 vpwr rclk saeb wl0 vpwr 0 rf_rwordline
+xword0 select0 vpwr rclk wl0 vpwr 0 rf_wordline
 cw_wl0 wl0 0 12f
-xword1 select1 vpwr rclk saeb wl1 vpwr 0 rf_rwordline
+xword1 select1 vpwr rclk wl1 vpwr 0 rf_wordline
 cw_wl1 wl1 0 12f
-xword2 select2 vpwr rclk saeb wl2 vpwr 0 rf_rwordline
+xword2 select2 vpwr rclk wl2 vpwr 0 rf_wordline
 cw_wl2 wl2 0 12f
-xword3 select3 vpwr rclk saeb wl3 vpwr 0 rf_rwordline
+xword3 select3 vpwr rclk wl3 vpwr 0 rf_wordline
 cw_wl3 wl3 0 12f
-xword4 select4 vpwr rclk saeb wl4 vpwr 0 rf_rwordline
+xword4 select4 vpwr rclk wl4 vpwr 0 rf_wordline
 cw_wl4 wl4 0 12f
-xword5 select5 vpwr rclk saeb wl5 vpwr 0 rf_rwordline
+xword5 select5 vpwr rclk wl5 vpwr 0 rf_wordline
 cw_wl5 wl5 0 12f
-xword6 select6 vpwr rclk saeb wl6 vpwr 0 rf_rwordline
+xword6 select6 vpwr rclk wl6 vpwr 0 rf_wordline
 cw_wl6 wl6 0 12f
-xword7 select7 vpwr rclk saeb wl7 vpwr 0 rf_rwordline
+xword7 select7 vpwr rclk wl7 vpwr 0 rf_wordline
 cw_wl7 wl7 0 12f
-xword8 select8 vpwr rclk saeb wl8 vpwr 0 rf_rwordline
+xword8 select8 vpwr rclk wl8 vpwr 0 rf_wordline
 cw_wl8 wl8 0 12f
-xword9 select9 vpwr rclk saeb wl9 vpwr 0 rf_rwordline
+xword9 select9 vpwr rclk wl9 vpwr 0 rf_wordline
 cw_wl9 wl9 0 12f
-xword10 select10 vpwr rclk saeb wl10 vpwr 0 rf_rwordline
+xword10 select10 vpwr rclk wl10 vpwr 0 rf_wordline
 cw_wl10 wl10 0 12f
-xword11 select11 vpwr rclk saeb wl11 vpwr 0 rf_rwordline
+xword11 select11 vpwr rclk wl11 vpwr 0 rf_wordline
 cw_wl11 wl11 0 12f
-xword12 select12 vpwr rclk saeb wl12 vpwr 0 rf_rwordline
+xword12 select12 vpwr rclk wl12 vpwr 0 rf_wordline
 cw_wl12 wl12 0 12f
-xword13 select13 vpwr rclk saeb wl13 vpwr 0 rf_rwordline
+xword13 select13 vpwr rclk wl13 vpwr 0 rf_wordline
 cw_wl13 wl13 0 12f
-xword14 select14 vpwr rclk saeb wl14 vpwr 0 rf_rwordline
+xword14 select14 vpwr rclk wl14 vpwr 0 rf_wordline
 cw_wl14 wl14 0 12f
-xword15 select15 vpwr rclk saeb wl15 vpwr 0 rf_rwordline
+xword15 select15 vpwr rclk wl15 vpwr 0 rf_wordline
 cw_wl15 wl15 0 12f
 
 * COLUMNS
 * Eight columns of port A. The other eight amplifiers load the line.
-xcell0_0 vpwr vpwr vpwr wl0 rbl0 rblb0 0 vpwr vpwr vpwr 0 rf_cell
-xcell0_1 vpwr vpwr vpwr wl1 rbl0 rblb0 0 vpwr vpwr vpwr 0 rf_cell
-xcell0_2 vpwr vpwr vpwr wl2 rbl0 rblb0 0 vpwr vpwr vpwr 0 rf_cell
-xcell0_3 vpwr vpwr vpwr wl3 rbl0 rblb0 0 vpwr vpwr vpwr 0 rf_cell
-xcell0_4 vpwr vpwr vpwr wl4 rbl0 rblb0 0 vpwr vpwr vpwr 0 rf_cell
-xcell0_5 vpwr vpwr vpwr wl5 rbl0 rblb0 0 vpwr vpwr vpwr 0 rf_cell
-xcell0_6 vpwr vpwr vpwr wl6 rbl0 rblb0 0 vpwr vpwr vpwr 0 rf_cell
-xcell0_7 vpwr vpwr vpwr wl7 rbl0 rblb0 0 vpwr vpwr vpwr 0 rf_cell
-xcell0_8 vpwr vpwr vpwr wl8 rbl0 rblb0 0 vpwr vpwr vpwr 0 rf_cell
-xcell0_9 vpwr vpwr vpwr wl9 rbl0 rblb0 0 vpwr vpwr vpwr 0 rf_cell
-xcell0_10 vpwr vpwr vpwr wl10 rbl0 rblb0 0 vpwr vpwr vpwr 0 rf_cell
-xcell0_11 vpwr vpwr vpwr wl11 rbl0 rblb0 0 vpwr vpwr vpwr 0 rf_cell
-xcell0_12 vpwr vpwr vpwr wl12 rbl0 rblb0 0 vpwr vpwr vpwr 0 rf_cell
-xcell0_13 vpwr vpwr vpwr wl13 rbl0 rblb0 0 vpwr vpwr vpwr 0 rf_cell
-xcell0_14 vpwr vpwr vpwr wl14 rbl0 rblb0 0 vpwr vpwr vpwr 0 rf_cell
-xcell0_15 vpwr vpwr vpwr wl15 rbl0 rblb0 0 vpwr vpwr vpwr 0 rf_cell
+xcell0_0 0 vpwr vpwr wl0 rbl0 rblb0 0 vpwr vpwr vpwr 0 rf_cell
+xcell0_1 0 vpwr vpwr wl1 rbl0 rblb0 0 vpwr vpwr vpwr 0 rf_cell
+xcell0_2 0 vpwr vpwr wl2 rbl0 rblb0 0 vpwr vpwr vpwr 0 rf_cell
+xcell0_3 0 vpwr vpwr wl3 rbl0 rblb0 0 vpwr vpwr vpwr 0 rf_cell
+xcell0_4 0 vpwr vpwr wl4 rbl0 rblb0 0 vpwr vpwr vpwr 0 rf_cell
+xcell0_5 0 vpwr vpwr wl5 rbl0 rblb0 0 vpwr vpwr vpwr 0 rf_cell
+xcell0_6 0 vpwr vpwr wl6 rbl0 rblb0 0 vpwr vpwr vpwr 0 rf_cell
+xcell0_7 0 vpwr vpwr wl7 rbl0 rblb0 0 vpwr vpwr vpwr 0 rf_cell
+xcell0_8 0 vpwr vpwr wl8 rbl0 rblb0 0 vpwr vpwr vpwr 0 rf_cell
+xcell0_9 0 vpwr vpwr wl9 rbl0 rblb0 0 vpwr vpwr vpwr 0 rf_cell
+xcell0_10 0 vpwr vpwr wl10 rbl0 rblb0 0 vpwr vpwr vpwr 0 rf_cell
+xcell0_11 0 vpwr vpwr wl11 rbl0 rblb0 0 vpwr vpwr vpwr 0 rf_cell
+xcell0_12 0 vpwr vpwr wl12 rbl0 rblb0 0 vpwr vpwr vpwr 0 rf_cell
+xcell0_13 0 vpwr vpwr wl13 rbl0 rblb0 0 vpwr vpwr vpwr 0 rf_cell
+xcell0_14 0 vpwr vpwr wl14 rbl0 rblb0 0 vpwr vpwr vpwr 0 rf_cell
+xcell0_15 0 vpwr vpwr wl15 rbl0 rblb0 0 vpwr vpwr vpwr 0 rf_cell
 xprecharge0 pcb rbl0 rblb0 vpwr rf_precharge
 xsense0 rbl0 rblb0 sl0 out0 outb0 vpwr 0 rf_sense_amp
 cw_rbl0 rbl0 0 7.4f
 cw_rblb0 rblb0 0 7.4f
-xcell1_0 vpwr vpwr vpwr wl0 rbl1 rblb1 0 vpwr vpwr vpwr 0 rf_cell
-xcell1_1 vpwr vpwr vpwr wl1 rbl1 rblb1 0 vpwr vpwr vpwr 0 rf_cell
-xcell1_2 vpwr vpwr vpwr wl2 rbl1 rblb1 0 vpwr vpwr vpwr 0 rf_cell
-xcell1_3 vpwr vpwr vpwr wl3 rbl1 rblb1 0 vpwr vpwr vpwr 0 rf_cell
-xcell1_4 vpwr vpwr vpwr wl4 rbl1 rblb1 0 vpwr vpwr vpwr 0 rf_cell
-xcell1_5 vpwr vpwr vpwr wl5 rbl1 rblb1 0 vpwr vpwr vpwr 0 rf_cell
-xcell1_6 vpwr vpwr vpwr wl6 rbl1 rblb1 0 vpwr vpwr vpwr 0 rf_cell
-xcell1_7 vpwr vpwr vpwr wl7 rbl1 rblb1 0 vpwr vpwr vpwr 0 rf_cell
-xcell1_8 vpwr vpwr vpwr wl8 rbl1 rblb1 0 vpwr vpwr vpwr 0 rf_cell
-xcell1_9 vpwr vpwr vpwr wl9 rbl1 rblb1 0 vpwr vpwr vpwr 0 rf_cell
-xcell1_10 vpwr vpwr vpwr wl10 rbl1 rblb1 0 vpwr vpwr vpwr 0 rf_cell
-xcell1_11 vpwr vpwr vpwr wl11 rbl1 rblb1 0 vpwr vpwr vpwr 0 rf_cell
-xcell1_12 vpwr vpwr vpwr wl12 rbl1 rblb1 0 vpwr vpwr vpwr 0 rf_cell
-xcell1_13 vpwr vpwr vpwr wl13 rbl1 rblb1 0 vpwr vpwr vpwr 0 rf_cell
-xcell1_14 vpwr vpwr vpwr wl14 rbl1 rblb1 0 vpwr vpwr vpwr 0 rf_cell
-xcell1_15 vpwr vpwr vpwr wl15 rbl1 rblb1 0 vpwr vpwr vpwr 0 rf_cell
+xcell1_0 0 vpwr vpwr wl0 rbl1 rblb1 0 vpwr vpwr vpwr 0 rf_cell
+xcell1_1 0 vpwr vpwr wl1 rbl1 rblb1 0 vpwr vpwr vpwr 0 rf_cell
+xcell1_2 0 vpwr vpwr wl2 rbl1 rblb1 0 vpwr vpwr vpwr 0 rf_cell
+xcell1_3 0 vpwr vpwr wl3 rbl1 rblb1 0 vpwr vpwr vpwr 0 rf_cell
+xcell1_4 0 vpwr vpwr wl4 rbl1 rblb1 0 vpwr vpwr vpwr 0 rf_cell
+xcell1_5 0 vpwr vpwr wl5 rbl1 rblb1 0 vpwr vpwr vpwr 0 rf_cell
+xcell1_6 0 vpwr vpwr wl6 rbl1 rblb1 0 vpwr vpwr vpwr 0 rf_cell
+xcell1_7 0 vpwr vpwr wl7 rbl1 rblb1 0 vpwr vpwr vpwr 0 rf_cell
+xcell1_8 0 vpwr vpwr wl8 rbl1 rblb1 0 vpwr vpwr vpwr 0 rf_cell
+xcell1_9 0 vpwr vpwr wl9 rbl1 rblb1 0 vpwr vpwr vpwr 0 rf_cell
+xcell1_10 0 vpwr vpwr wl10 rbl1 rblb1 0 vpwr vpwr vpwr 0 rf_cell
+xcell1_11 0 vpwr vpwr wl11 rbl1 rblb1 0 vpwr vpwr vpwr 0 rf_cell
+xcell1_12 0 vpwr vpwr wl12 rbl1 rblb1 0 vpwr vpwr vpwr 0 rf_cell
+xcell1_13 0 vpwr vpwr wl13 rbl1 rblb1 0 vpwr vpwr vpwr 0 rf_cell
+xcell1_14 0 vpwr vpwr wl14 rbl1 rblb1 0 vpwr vpwr vpwr 0 rf_cell
+xcell1_15 0 vpwr vpwr wl15 rbl1 rblb1 0 vpwr vpwr vpwr 0 rf_cell
 xprecharge1 pcb rbl1 rblb1 vpwr rf_precharge
 xsense1 rbl1 rblb1 sl1 out1 outb1 vpwr 0 rf_sense_amp
 cw_rbl1 rbl1 0 7.4f
 cw_rblb1 rblb1 0 7.4f
-xcell2_0 vpwr vpwr vpwr wl0 rbl2 rblb2 0 vpwr vpwr vpwr 0 rf_cell
-xcell2_1 vpwr vpwr vpwr wl1 rbl2 rblb2 0 vpwr vpwr vpwr 0 rf_cell
-xcell2_2 vpwr vpwr vpwr wl2 rbl2 rblb2 0 vpwr vpwr vpwr 0 rf_cell
-xcell2_3 vpwr vpwr vpwr wl3 rbl2 rblb2 0 vpwr vpwr vpwr 0 rf_cell
-xcell2_4 vpwr vpwr vpwr wl4 rbl2 rblb2 0 vpwr vpwr vpwr 0 rf_cell
-xcell2_5 vpwr vpwr vpwr wl5 rbl2 rblb2 0 vpwr vpwr vpwr 0 rf_cell
-xcell2_6 vpwr vpwr vpwr wl6 rbl2 rblb2 0 vpwr vpwr vpwr 0 rf_cell
-xcell2_7 vpwr vpwr vpwr wl7 rbl2 rblb2 0 vpwr vpwr vpwr 0 rf_cell
-xcell2_8 vpwr vpwr vpwr wl8 rbl2 rblb2 0 vpwr vpwr vpwr 0 rf_cell
-xcell2_9 vpwr vpwr vpwr wl9 rbl2 rblb2 0 vpwr vpwr vpwr 0 rf_cell
-xcell2_10 vpwr vpwr vpwr wl10 rbl2 rblb2 0 vpwr vpwr vpwr 0 rf_cell
-xcell2_11 vpwr vpwr vpwr wl11 rbl2 rblb2 0 vpwr vpwr vpwr 0 rf_cell
-xcell2_12 vpwr vpwr vpwr wl12 rbl2 rblb2 0 vpwr vpwr vpwr 0 rf_cell
-xcell2_13 vpwr vpwr vpwr wl13 rbl2 rblb2 0 vpwr vpwr vpwr 0 rf_cell
-xcell2_14 vpwr vpwr vpwr wl14 rbl2 rblb2 0 vpwr vpwr vpwr 0 rf_cell
-xcell2_15 vpwr vpwr vpwr wl15 rbl2 rblb2 0 vpwr vpwr vpwr 0 rf_cell
+xcell2_0 0 vpwr vpwr wl0 rbl2 rblb2 0 vpwr vpwr vpwr 0 rf_cell
+xcell2_1 0 vpwr vpwr wl1 rbl2 rblb2 0 vpwr vpwr vpwr 0 rf_cell
+xcell2_2 0 vpwr vpwr wl2 rbl2 rblb2 0 vpwr vpwr vpwr 0 rf_cell
+xcell2_3 0 vpwr vpwr wl3 rbl2 rblb2 0 vpwr vpwr vpwr 0 rf_cell
+xcell2_4 0 vpwr vpwr wl4 rbl2 rblb2 0 vpwr vpwr vpwr 0 rf_cell
+xcell2_5 0 vpwr vpwr wl5 rbl2 rblb2 0 vpwr vpwr vpwr 0 rf_cell
+xcell2_6 0 vpwr vpwr wl6 rbl2 rblb2 0 vpwr vpwr vpwr 0 rf_cell
+xcell2_7 0 vpwr vpwr wl7 rbl2 rblb2 0 vpwr vpwr vpwr 0 rf_cell
+xcell2_8 0 vpwr vpwr wl8 rbl2 rblb2 0 vpwr vpwr vpwr 0 rf_cell
+xcell2_9 0 vpwr vpwr wl9 rbl2 rblb2 0 vpwr vpwr vpwr 0 rf_cell
+xcell2_10 0 vpwr vpwr wl10 rbl2 rblb2 0 vpwr vpwr vpwr 0 rf_cell
+xcell2_11 0 vpwr vpwr wl11 rbl2 rblb2 0 vpwr vpwr vpwr 0 rf_cell
+xcell2_12 0 vpwr vpwr wl12 rbl2 rblb2 0 vpwr vpwr vpwr 0 rf_cell
+xcell2_13 0 vpwr vpwr wl13 rbl2 rblb2 0 vpwr vpwr vpwr 0 rf_cell
+xcell2_14 0 vpwr vpwr wl14 rbl2 rblb2 0 vpwr vpwr vpwr 0 rf_cell
+xcell2_15 0 vpwr vpwr wl15 rbl2 rblb2 0 vpwr vpwr vpwr 0 rf_cell
 xprecharge2 pcb rbl2 rblb2 vpwr rf_precharge
 xsense2 rbl2 rblb2 sl2 out2 outb2 vpwr 0 rf_sense_amp
 cw_rbl2 rbl2 0 7.4f
 cw_rblb2 rblb2 0 7.4f
-xcell3_0 vpwr vpwr vpwr wl0 rbl3 rblb3 0 vpwr vpwr vpwr 0 rf_cell
-xcell3_1 vpwr vpwr vpwr wl1 rbl3 rblb3 0 vpwr vpwr vpwr 0 rf_cell
-xcell3_2 vpwr vpwr vpwr wl2 rbl3 rblb3 0 vpwr vpwr vpwr 0 rf_cell
-xcell3_3 vpwr vpwr vpwr wl3 rbl3 rblb3 0 vpwr vpwr vpwr 0 rf_cell
-xcell3_4 vpwr vpwr vpwr wl4 rbl3 rblb3 0 vpwr vpwr vpwr 0 rf_cell
-xcell3_5 vpwr vpwr vpwr wl5 rbl3 rblb3 0 vpwr vpwr vpwr 0 rf_cell
-xcell3_6 vpwr vpwr vpwr wl6 rbl3 rblb3 0 vpwr vpwr vpwr 0 rf_cell
-xcell3_7 vpwr vpwr vpwr wl7 rbl3 rblb3 0 vpwr vpwr vpwr 0 rf_cell
-xcell3_8 vpwr vpwr vpwr wl8 rbl3 rblb3 0 vpwr vpwr vpwr 0 rf_cell
-xcell3_9 vpwr vpwr vpwr wl9 rbl3 rblb3 0 vpwr vpwr vpwr 0 rf_cell
-xcell3_10 vpwr vpwr vpwr wl10 rbl3 rblb3 0 vpwr vpwr vpwr 0 rf_cell
-xcell3_11 vpwr vpwr vpwr wl11 rbl3 rblb3 0 vpwr vpwr vpwr 0 rf_cell
-xcell3_12 vpwr vpwr vpwr wl12 rbl3 rblb3 0 vpwr vpwr vpwr 0 rf_cell
-xcell3_13 vpwr vpwr vpwr wl13 rbl3 rblb3 0 vpwr vpwr vpwr 0 rf_cell
-xcell3_14 vpwr vpwr vpwr wl14 rbl3 rblb3 0 vpwr vpwr vpwr 0 rf_cell
-xcell3_15 vpwr vpwr vpwr wl15 rbl3 rblb3 0 vpwr vpwr vpwr 0 rf_cell
+xcell3_0 0 vpwr vpwr wl0 rbl3 rblb3 0 vpwr vpwr vpwr 0 rf_cell
+xcell3_1 0 vpwr vpwr wl1 rbl3 rblb3 0 vpwr vpwr vpwr 0 rf_cell
+xcell3_2 0 vpwr vpwr wl2 rbl3 rblb3 0 vpwr vpwr vpwr 0 rf_cell
+xcell3_3 0 vpwr vpwr wl3 rbl3 rblb3 0 vpwr vpwr vpwr 0 rf_cell
+xcell3_4 0 vpwr vpwr wl4 rbl3 rblb3 0 vpwr vpwr vpwr 0 rf_cell
+xcell3_5 0 vpwr vpwr wl5 rbl3 rblb3 0 vpwr vpwr vpwr 0 rf_cell
+xcell3_6 0 vpwr vpwr wl6 rbl3 rblb3 0 vpwr vpwr vpwr 0 rf_cell
+xcell3_7 0 vpwr vpwr wl7 rbl3 rblb3 0 vpwr vpwr vpwr 0 rf_cell
+xcell3_8 0 vpwr vpwr wl8 rbl3 rblb3 0 vpwr vpwr vpwr 0 rf_cell
+xcell3_9 0 vpwr vpwr wl9 rbl3 rblb3 0 vpwr vpwr vpwr 0 rf_cell
+xcell3_10 0 vpwr vpwr wl10 rbl3 rblb3 0 vpwr vpwr vpwr 0 rf_cell
+xcell3_11 0 vpwr vpwr wl11 rbl3 rblb3 0 vpwr vpwr vpwr 0 rf_cell
+xcell3_12 0 vpwr vpwr wl12 rbl3 rblb3 0 vpwr vpwr vpwr 0 rf_cell
+xcell3_13 0 vpwr vpwr wl13 rbl3 rblb3 0 vpwr vpwr vpwr 0 rf_cell
+xcell3_14 0 vpwr vpwr wl14 rbl3 rblb3 0 vpwr vpwr vpwr 0 rf_cell
+xcell3_15 0 vpwr vpwr wl15 rbl3 rblb3 0 vpwr vpwr vpwr 0 rf_cell
 xprecharge3 pcb rbl3 rblb3 vpwr rf_precharge
 xsense3 rbl3 rblb3 sl3 out3 outb3 vpwr 0 rf_sense_amp
 cw_rbl3 rbl3 0 7.4f
 cw_rblb3 rblb3 0 7.4f
-xcell4_0 vpwr vpwr vpwr wl0 rbl4 rblb4 0 vpwr vpwr vpwr 0 rf_cell
-xcell4_1 vpwr vpwr vpwr wl1 rbl4 rblb4 0 vpwr vpwr vpwr 0 rf_cell
-xcell4_2 vpwr vpwr vpwr wl2 rbl4 rblb4 0 vpwr vpwr vpwr 0 rf_cell
-xcell4_3 vpwr vpwr vpwr wl3 rbl4 rblb4 0 vpwr vpwr vpwr 0 rf_cell
-xcell4_4 vpwr vpwr vpwr wl4 rbl4 rblb4 0 vpwr vpwr vpwr 0 rf_cell
-xcell4_5 vpwr vpwr vpwr wl5 rbl4 rblb4 0 vpwr vpwr vpwr 0 rf_cell
-xcell4_6 vpwr vpwr vpwr wl6 rbl4 rblb4 0 vpwr vpwr vpwr 0 rf_cell
-xcell4_7 vpwr vpwr vpwr wl7 rbl4 rblb4 0 vpwr vpwr vpwr 0 rf_cell
-xcell4_8 vpwr vpwr vpwr wl8 rbl4 rblb4 0 vpwr vpwr vpwr 0 rf_cell
-xcell4_9 vpwr vpwr vpwr wl9 rbl4 rblb4 0 vpwr vpwr vpwr 0 rf_cell
-xcell4_10 vpwr vpwr vpwr wl10 rbl4 rblb4 0 vpwr vpwr vpwr 0 rf_cell
-xcell4_11 vpwr vpwr vpwr wl11 rbl4 rblb4 0 vpwr vpwr vpwr 0 rf_cell
-xcell4_12 vpwr vpwr vpwr wl12 rbl4 rblb4 0 vpwr vpwr vpwr 0 rf_cell
-xcell4_13 vpwr vpwr vpwr wl13 rbl4 rblb4 0 vpwr vpwr vpwr 0 rf_cell
-xcell4_14 vpwr vpwr vpwr wl14 rbl4 rblb4 0 vpwr vpwr vpwr 0 rf_cell
-xcell4_15 vpwr vpwr vpwr wl15 rbl4 rblb4 0 vpwr vpwr vpwr 0 rf_cell
+xcell4_0 0 vpwr vpwr wl0 rbl4 rblb4 0 vpwr vpwr vpwr 0 rf_cell
+xcell4_1 0 vpwr vpwr wl1 rbl4 rblb4 0 vpwr vpwr vpwr 0 rf_cell
+xcell4_2 0 vpwr vpwr wl2 rbl4 rblb4 0 vpwr vpwr vpwr 0 rf_cell
+xcell4_3 0 vpwr vpwr wl3 rbl4 rblb4 0 vpwr vpwr vpwr 0 rf_cell
+xcell4_4 0 vpwr vpwr wl4 rbl4 rblb4 0 vpwr vpwr vpwr 0 rf_cell
+xcell4_5 0 vpwr vpwr wl5 rbl4 rblb4 0 vpwr vpwr vpwr 0 rf_cell
+xcell4_6 0 vpwr vpwr wl6 rbl4 rblb4 0 vpwr vpwr vpwr 0 rf_cell
+xcell4_7 0 vpwr vpwr wl7 rbl4 rblb4 0 vpwr vpwr vpwr 0 rf_cell
+xcell4_8 0 vpwr vpwr wl8 rbl4 rblb4 0 vpwr vpwr vpwr 0 rf_cell
+xcell4_9 0 vpwr vpwr wl9 rbl4 rblb4 0 vpwr vpwr vpwr 0 rf_cell
+xcell4_10 0 vpwr vpwr wl10 rbl4 rblb4 0 vpwr vpwr vpwr 0 rf_cell
+xcell4_11 0 vpwr vpwr wl11 rbl4 rblb4 0 vpwr vpwr vpwr 0 rf_cell
+xcell4_12 0 vpwr vpwr wl12 rbl4 rblb4 0 vpwr vpwr vpwr 0 rf_cell
+xcell4_13 0 vpwr vpwr wl13 rbl4 rblb4 0 vpwr vpwr vpwr 0 rf_cell
+xcell4_14 0 vpwr vpwr wl14 rbl4 rblb4 0 vpwr vpwr vpwr 0 rf_cell
+xcell4_15 0 vpwr vpwr wl15 rbl4 rblb4 0 vpwr vpwr vpwr 0 rf_cell
 xprecharge4 pcb rbl4 rblb4 vpwr rf_precharge
 xsense4 rbl4 rblb4 sl4 out4 outb4 vpwr 0 rf_sense_amp
 cw_rbl4 rbl4 0 7.4f
 cw_rblb4 rblb4 0 7.4f
-xcell5_0 vpwr vpwr vpwr wl0 rbl5 rblb5 0 vpwr vpwr vpwr 0 rf_cell
-xcell5_1 vpwr vpwr vpwr wl1 rbl5 rblb5 0 vpwr vpwr vpwr 0 rf_cell
-xcell5_2 vpwr vpwr vpwr wl2 rbl5 rblb5 0 vpwr vpwr vpwr 0 rf_cell
-xcell5_3 vpwr vpwr vpwr wl3 rbl5 rblb5 0 vpwr vpwr vpwr 0 rf_cell
-xcell5_4 vpwr vpwr vpwr wl4 rbl5 rblb5 0 vpwr vpwr vpwr 0 rf_cell
-xcell5_5 vpwr vpwr vpwr wl5 rbl5 rblb5 0 vpwr vpwr vpwr 0 rf_cell
-xcell5_6 vpwr vpwr vpwr wl6 rbl5 rblb5 0 vpwr vpwr vpwr 0 rf_cell
-xcell5_7 vpwr vpwr vpwr wl7 rbl5 rblb5 0 vpwr vpwr vpwr 0 rf_cell
-xcell5_8 vpwr vpwr vpwr wl8 rbl5 rblb5 0 vpwr vpwr vpwr 0 rf_cell
-xcell5_9 vpwr vpwr vpwr wl9 rbl5 rblb5 0 vpwr vpwr vpwr 0 rf_cell
-xcell5_10 vpwr vpwr vpwr wl10 rbl5 rblb5 0 vpwr vpwr vpwr 0 rf_cell
-xcell5_11 vpwr vpwr vpwr wl11 rbl5 rblb5 0 vpwr vpwr vpwr 0 rf_cell
-xcell5_12 vpwr vpwr vpwr wl12 rbl5 rblb5 0 vpwr vpwr vpwr 0 rf_cell
-xcell5_13 vpwr vpwr vpwr wl13 rbl5 rblb5 0 vpwr vpwr vpwr 0 rf_cell
-xcell5_14 vpwr vpwr vpwr wl14 rbl5 rblb5 0 vpwr vpwr vpwr 0 rf_cell
-xcell5_15 vpwr vpwr vpwr wl15 rbl5 rblb5 0 vpwr vpwr vpwr 0 rf_cell
+xcell5_0 0 vpwr vpwr wl0 rbl5 rblb5 0 vpwr vpwr vpwr 0 rf_cell
+xcell5_1 0 vpwr vpwr wl1 rbl5 rblb5 0 vpwr vpwr vpwr 0 rf_cell
+xcell5_2 0 vpwr vpwr wl2 rbl5 rblb5 0 vpwr vpwr vpwr 0 rf_cell
+xcell5_3 0 vpwr vpwr wl3 rbl5 rblb5 0 vpwr vpwr vpwr 0 rf_cell
+xcell5_4 0 vpwr vpwr wl4 rbl5 rblb5 0 vpwr vpwr vpwr 0 rf_cell
+xcell5_5 0 vpwr vpwr wl5 rbl5 rblb5 0 vpwr vpwr vpwr 0 rf_cell
+xcell5_6 0 vpwr vpwr wl6 rbl5 rblb5 0 vpwr vpwr vpwr 0 rf_cell
+xcell5_7 0 vpwr vpwr wl7 rbl5 rblb5 0 vpwr vpwr vpwr 0 rf_cell
+xcell5_8 0 vpwr vpwr wl8 rbl5 rblb5 0 vpwr vpwr vpwr 0 rf_cell
+xcell5_9 0 vpwr vpwr wl9 rbl5 rblb5 0 vpwr vpwr vpwr 0 rf_cell
+xcell5_10 0 vpwr vpwr wl10 rbl5 rblb5 0 vpwr vpwr vpwr 0 rf_cell
+xcell5_11 0 vpwr vpwr wl11 rbl5 rblb5 0 vpwr vpwr vpwr 0 rf_cell
+xcell5_12 0 vpwr vpwr wl12 rbl5 rblb5 0 vpwr vpwr vpwr 0 rf_cell
+xcell5_13 0 vpwr vpwr wl13 rbl5 rblb5 0 vpwr vpwr vpwr 0 rf_cell
+xcell5_14 0 vpwr vpwr wl14 rbl5 rblb5 0 vpwr vpwr vpwr 0 rf_cell
+xcell5_15 0 vpwr vpwr wl15 rbl5 rblb5 0 vpwr vpwr vpwr 0 rf_cell
 xprecharge5 pcb rbl5 rblb5 vpwr rf_precharge
 xsense5 rbl5 rblb5 sl5 out5 outb5 vpwr 0 rf_sense_amp
 cw_rbl5 rbl5 0 7.4f
 cw_rblb5 rblb5 0 7.4f
-xcell6_0 vpwr vpwr vpwr wl0 rbl6 rblb6 0 vpwr vpwr vpwr 0 rf_cell
-xcell6_1 vpwr vpwr vpwr wl1 rbl6 rblb6 0 vpwr vpwr vpwr 0 rf_cell
-xcell6_2 vpwr vpwr vpwr wl2 rbl6 rblb6 0 vpwr vpwr vpwr 0 rf_cell
-xcell6_3 vpwr vpwr vpwr wl3 rbl6 rblb6 0 vpwr vpwr vpwr 0 rf_cell
-xcell6_4 vpwr vpwr vpwr wl4 rbl6 rblb6 0 vpwr vpwr vpwr 0 rf_cell
-xcell6_5 vpwr vpwr vpwr wl5 rbl6 rblb6 0 vpwr vpwr vpwr 0 rf_cell
-xcell6_6 vpwr vpwr vpwr wl6 rbl6 rblb6 0 vpwr vpwr vpwr 0 rf_cell
-xcell6_7 vpwr vpwr vpwr wl7 rbl6 rblb6 0 vpwr vpwr vpwr 0 rf_cell
-xcell6_8 vpwr vpwr vpwr wl8 rbl6 rblb6 0 vpwr vpwr vpwr 0 rf_cell
-xcell6_9 vpwr vpwr vpwr wl9 rbl6 rblb6 0 vpwr vpwr vpwr 0 rf_cell
-xcell6_10 vpwr vpwr vpwr wl10 rbl6 rblb6 0 vpwr vpwr vpwr 0 rf_cell
-xcell6_11 vpwr vpwr vpwr wl11 rbl6 rblb6 0 vpwr vpwr vpwr 0 rf_cell
-xcell6_12 vpwr vpwr vpwr wl12 rbl6 rblb6 0 vpwr vpwr vpwr 0 rf_cell
-xcell6_13 vpwr vpwr vpwr wl13 rbl6 rblb6 0 vpwr vpwr vpwr 0 rf_cell
-xcell6_14 vpwr vpwr vpwr wl14 rbl6 rblb6 0 vpwr vpwr vpwr 0 rf_cell
-xcell6_15 vpwr vpwr vpwr wl15 rbl6 rblb6 0 vpwr vpwr vpwr 0 rf_cell
+xcell6_0 0 vpwr vpwr wl0 rbl6 rblb6 0 vpwr vpwr vpwr 0 rf_cell
+xcell6_1 0 vpwr vpwr wl1 rbl6 rblb6 0 vpwr vpwr vpwr 0 rf_cell
+xcell6_2 0 vpwr vpwr wl2 rbl6 rblb6 0 vpwr vpwr vpwr 0 rf_cell
+xcell6_3 0 vpwr vpwr wl3 rbl6 rblb6 0 vpwr vpwr vpwr 0 rf_cell
+xcell6_4 0 vpwr vpwr wl4 rbl6 rblb6 0 vpwr vpwr vpwr 0 rf_cell
+xcell6_5 0 vpwr vpwr wl5 rbl6 rblb6 0 vpwr vpwr vpwr 0 rf_cell
+xcell6_6 0 vpwr vpwr wl6 rbl6 rblb6 0 vpwr vpwr vpwr 0 rf_cell
+xcell6_7 0 vpwr vpwr wl7 rbl6 rblb6 0 vpwr vpwr vpwr 0 rf_cell
+xcell6_8 0 vpwr vpwr wl8 rbl6 rblb6 0 vpwr vpwr vpwr 0 rf_cell
+xcell6_9 0 vpwr vpwr wl9 rbl6 rblb6 0 vpwr vpwr vpwr 0 rf_cell
+xcell6_10 0 vpwr vpwr wl10 rbl6 rblb6 0 vpwr vpwr vpwr 0 rf_cell
+xcell6_11 0 vpwr vpwr wl11 rbl6 rblb6 0 vpwr vpwr vpwr 0 rf_cell
+xcell6_12 0 vpwr vpwr wl12 rbl6 rblb6 0 vpwr vpwr vpwr 0 rf_cell
+xcell6_13 0 vpwr vpwr wl13 rbl6 rblb6 0 vpwr vpwr vpwr 0 rf_cell
+xcell6_14 0 vpwr vpwr wl14 rbl6 rblb6 0 vpwr vpwr vpwr 0 rf_cell
+xcell6_15 0 vpwr vpwr wl15 rbl6 rblb6 0 vpwr vpwr vpwr 0 rf_cell
 xprecharge6 pcb rbl6 rblb6 vpwr rf_precharge
 xsense6 rbl6 rblb6 sl6 out6 outb6 vpwr 0 rf_sense_amp
 cw_rbl6 rbl6 0 7.4f
 cw_rblb6 rblb6 0 7.4f
-xcell7_0 vpwr vpwr vpwr wl0 rbl7 rblb7 0 vpwr vpwr vpwr 0 rf_cell
-xcell7_1 vpwr vpwr vpwr wl1 rbl7 rblb7 0 vpwr vpwr vpwr 0 rf_cell
-xcell7_2 vpwr vpwr vpwr wl2 rbl7 rblb7 0 vpwr vpwr vpwr 0 rf_cell
-xcell7_3 vpwr vpwr vpwr wl3 rbl7 rblb7 0 vpwr vpwr vpwr 0 rf_cell
-xcell7_4 vpwr vpwr vpwr wl4 rbl7 rblb7 0 vpwr vpwr vpwr 0 rf_cell
-xcell7_5 vpwr vpwr vpwr wl5 rbl7 rblb7 0 vpwr vpwr vpwr 0 rf_cell
-xcell7_6 vpwr vpwr vpwr wl6 rbl7 rblb7 0 vpwr vpwr vpwr 0 rf_cell
-xcell7_7 vpwr vpwr vpwr wl7 rbl7 rblb7 0 vpwr vpwr vpwr 0 rf_cell
-xcell7_8 vpwr vpwr vpwr wl8 rbl7 rblb7 0 vpwr vpwr vpwr 0 rf_cell
-xcell7_9 vpwr vpwr vpwr wl9 rbl7 rblb7 0 vpwr vpwr vpwr 0 rf_cell
-xcell7_10 vpwr vpwr vpwr wl10 rbl7 rblb7 0 vpwr vpwr vpwr 0 rf_cell
-xcell7_11 vpwr vpwr vpwr wl11 rbl7 rblb7 0 vpwr vpwr vpwr 0 rf_cell
-xcell7_12 vpwr vpwr vpwr wl12 rbl7 rblb7 0 vpwr vpwr vpwr 0 rf_cell
-xcell7_13 vpwr vpwr vpwr wl13 rbl7 rblb7 0 vpwr vpwr vpwr 0 rf_cell
-xcell7_14 vpwr vpwr vpwr wl14 rbl7 rblb7 0 vpwr vpwr vpwr 0 rf_cell
-xcell7_15 vpwr vpwr vpwr wl15 rbl7 rblb7 0 vpwr vpwr vpwr 0 rf_cell
+xcell7_0 0 vpwr vpwr wl0 rbl7 rblb7 0 vpwr vpwr vpwr 0 rf_cell
+xcell7_1 0 vpwr vpwr wl1 rbl7 rblb7 0 vpwr vpwr vpwr 0 rf_cell
+xcell7_2 0 vpwr vpwr wl2 rbl7 rblb7 0 vpwr vpwr vpwr 0 rf_cell
+xcell7_3 0 vpwr vpwr wl3 rbl7 rblb7 0 vpwr vpwr vpwr 0 rf_cell
+xcell7_4 0 vpwr vpwr wl4 rbl7 rblb7 0 vpwr vpwr vpwr 0 rf_cell
+xcell7_5 0 vpwr vpwr wl5 rbl7 rblb7 0 vpwr vpwr vpwr 0 rf_cell
+xcell7_6 0 vpwr vpwr wl6 rbl7 rblb7 0 vpwr vpwr vpwr 0 rf_cell
+xcell7_7 0 vpwr vpwr wl7 rbl7 rblb7 0 vpwr vpwr vpwr 0 rf_cell
+xcell7_8 0 vpwr vpwr wl8 rbl7 rblb7 0 vpwr vpwr vpwr 0 rf_cell
+xcell7_9 0 vpwr vpwr wl9 rbl7 rblb7 0 vpwr vpwr vpwr 0 rf_cell
+xcell7_10 0 vpwr vpwr wl10 rbl7 rblb7 0 vpwr vpwr vpwr 0 rf_cell
+xcell7_11 0 vpwr vpwr wl11 rbl7 rblb7 0 vpwr vpwr vpwr 0 rf_cell
+xcell7_12 0 vpwr vpwr wl12 rbl7 rblb7 0 vpwr vpwr vpwr 0 rf_cell
+xcell7_13 0 vpwr vpwr wl13 rbl7 rblb7 0 vpwr vpwr vpwr 0 rf_cell
+xcell7_14 0 vpwr vpwr wl14 rbl7 rblb7 0 vpwr vpwr vpwr 0 rf_cell
+xcell7_15 0 vpwr vpwr wl15 rbl7 rblb7 0 vpwr vpwr vpwr 0 rf_cell
 xprecharge7 pcb rbl7 rblb7 vpwr rf_precharge
 xsense7 rbl7 rblb7 sl7 out7 outb7 vpwr 0 rf_sense_amp
 cw_rbl7 rbl7 0 7.4f

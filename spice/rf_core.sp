@@ -24,14 +24,14 @@ xctl clk raddr_a0 raddr_a1 raddr_a2 raddr_a3 raddr_b0 raddr_b1 raddr_b2 raddr_b3
 + db14 db15 we web wclk pcb_a pcb_b c0 c1 c2 c3 cb0 cb1 cb2 cb3 sae_code0 sae_code1 sae_code2
 + sae_code3 vpwr vgnd rf_control
 xdec ra0 ra1 ra2 ra3 rab0 rab1 rab2 rab3 rb0 rb1 rb2 rb3 rbb0 rbb1 rbb2 rbb3 wa0 wa1 wa2 wa3
-+ wab0 wab1 wab2 wab3 rclk_a rclk_b saeb_a saeb_b wclk wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10
++ wab0 wab1 wab2 wab3 rclk_a rclk_b wclk wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10
 + wwl11 wwl12 wwl13 wwl14 wwl15 rwa0 rwa1 rwa2 rwa3 rwa4 rwa5 rwa6 rwa7 rwa8 rwa9 rwa10 rwa11
 + rwa12 rwa13 rwa14 rwa15 rwb0 rwb1 rwb2 rwb3 rwb4 rwb5 rwb6 rwb7 rwb8 rwb9 rwb10 rwb11 rwb12
 + rwb13 rwb14 rwb15 vpwr vgnd rf_decoder
 xtim clk c0 c1 c2 c3 cb0 cb1 cb2 cb3 sae_a0 sae_a1 sae_a2 sae_a3 sae_a4 sae_a5 sae_a6 sae_a7
 + sae_a8 sae_a9 sae_a10 sae_a11 sae_a12 sae_a13 sae_a14 sae_a15 sae_b0 sae_b1 sae_b2 sae_b3
 + sae_b4 sae_b5 sae_b6 sae_b7 sae_b8 sae_b9 sae_b10 sae_b11 sae_b12 sae_b13 sae_b14 sae_b15
-+ rclk_a rclk_b saeb_a saeb_b flag_a flag_b vpwr vgnd rf_timing
++ rclk_a rclk_b flag_a flag_b vpwr vgnd rf_timing
 xarr wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwa0
 + rwa1 rwa2 rwa3 rwa4 rwa5 rwa6 rwa7 rwa8 rwa9 rwa10 rwa11 rwa12 rwa13 rwa14 rwa15 rwb0 rwb1
 + rwb2 rwb3 rwb4 rwb5 rwb6 rwb7 rwb8 rwb9 rwb10 rwb11 rwb12 rwb13 rwb14 rwb15 d0 d1 d2 d3 d4 d5
