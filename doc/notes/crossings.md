@@ -29,12 +29,28 @@ mismatch, on the drawn timing core, on 2026-12-22 with the sources of commit
 | amplifier offset, no mismatch (mV) | | -0.15 | 0.91 | 0.56 | 0.32 | 0.79 |
 | cells written, of 16 | 16 | 16 | 16 | 16 | 16 | 16 |
 | slowest write (ns) | | 0.22 | 0.13 | 0.15 | 0.19 | 0.08 |
-| mean read split at SAE, code 5 (mV) | | 542 | 262 | 256 | 582 | 499 |
-| weakest of 1,024 stacks, code 5 (mV) | 89 or more | 437 | 172 | 206 | 336 | 486 |
-| read wordline fall after SAE (ns) | | 0.13 | 0.10 | 0.13 | 0.12 | 0.07 |
+| mean read split at SAE, code 6 (mV) | | 739 | 393 | 346 | 847 | 642 |
+| weakest of 1,024 stacks, code 6 (mV) | 89 or more | 655 | 360 | 312 | 665 | 593 |
+| read wordline fall after SAE (ns) | | 0.39 | 0.28 | 0.33 | 0.35 | 0.20 |
 
-No block stopped working and no row was missed. The weak_cell figures here
-are at code 5, the bench's value before the trained code at ss_cold was read
-from the macro bench, and without mismatch, so their sigma is that of the
-data pattern and position along the line only. The least split is at
-ff_hot_low_supply, where the bias is high and the bitline slow.
+No block stopped working and no row was missed. The weak_cell figures are
+at code 6, the code that training applies at ss_cold, and without mismatch,
+so their sigma is that of the data pattern and the position along the line
+only. They were run after the rest, with the sources of commit 62c4ee8, which
+takes out the wordline stop device (read_wordline_end.md) and holds the
+bench's write wordlines low. The least split is at fs_hot, where the read
+stack is slowest against the line.
+
+The delay-line and bias rows were run with the sources of commit 8000993,
+whose delay-line bench still carried the stop devices' 64 um of gate on
+saeb. Without it D0 is up to 0.15 ns shorter (1.71 ns against 1.86 ns at
+ss_cold), and the steps are unchanged.
+
+## Macro at the worst crossing
+
+ss_cold_rc_low gave the longest delays, so the macro bench ran there once,
+with the sources of commit 62c4ee8: training completes at T = 5 (code 6
+applied), the pattern reads with no bit error, the first user write lands at
+the 14th edge, the least split at SAE is 723 mV, and the access time is
+3.63 ns at 1.62 V. The access time misses the 3.0 ns limit there as it does
+at ss_cold (signoff/pending).
