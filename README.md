@@ -103,6 +103,11 @@ is the first whose reads and writes are the user's. This holds for the
 synchroniser's slowest case, train falling just after a falling edge. There is
 no busy pin, so the user counts edges. Training overwrites words 14 and 15.
 
+At power-up the shared bias has no start-up circuit and settles from the
+supply alone, within 350 ns of the supply entering its range at every corner
+(bias_settle). train must therefore stay high until 0.5 us after the supply
+is up.
+
 The controller samples the read words at the falling edge that ends each
 training read and sets the next code and addresses at that edge. While
 training, the clock's phases must therefore meet two rules:

@@ -11,7 +11,10 @@ came out much slower than its schematic:
 | mean step (ns) | 0.100 | 0.128 | 0.162 | 0.221 |
 | DNL (LSB) | 0.057 | 0.056 | 0.042 | 0.044 |
 
-Runs of 2026-12-22 with `signoff sim`, the schematic ones with --schematic.
+Runs of 2026-12-22 with `signoff sim`, the schematic ones with --schematic,
+while the bench still carried the 64 um of stop-device gate on saeb that was
+later taken out (read_wordline_end.md). Without it the extracted D0 at
+ss_cold is 1.71 ns.
 Each tap node carries about 1.7 fF of wiring, each inner node 1.1 fF and each
 starved source 2.9 fF, which the starved edges feel in full. The tree, sel
 (8 fF) and saeb (24 fF) add most of the 0.33 to 0.64 ns on D0.
@@ -28,9 +31,21 @@ starved source 2.9 fF, which the starved edges feel in full. The tree, sel
   high phase is scored as too late by the SAE flag. The delay-line benches
   clock at 12 ns so that the whole curve is measured.
 - The replica stack was shortened from L 3.3 to 2.64, which raises the bias
-  by 17% (23 uA at ff_cold with mismatch, within the 30 uA). At ss_cold it
-  shortened the step by only 5%, because the unstarved switching devices and
-  the wiring set most of the drawn step.
+  by 17% (at most 23.9 uA at ff_cold over 30 mismatch samples in the CI run
+  of commit 8000993, within the 30 uA). At ss_cold it shortened the step by
+  only 5%, because the unstarved switching devices and the wiring set most
+  of the drawn step.
 
-A faster line would need wider switching devices in the taps or a tighter
-tap drawing. Neither is done here.
+## What it costs
+
+The slower line moves SAE, and the wordline that tracks it, later in the
+cycle. With the drawn core the macro trains to T = 5 at every corner run
+so far, and the access time at 1.62 V is 3.80 ns at ss_cold against the 3.0 ns
+limit (macro bench, 2026-12-22). The lines' wiring also switches every cycle,
+and the power at tt rose from 1.45 mW to 1.91 mW against the 1.6 mW limit.
+Both rows are on the pending list. The access time has a floor of D0 plus
+three steps (T at least 2, plus the guard step) plus the amplifier and the
+output latch, about 2.9 ns at ss_cold, so moving the wordline alone cannot
+meet it. A faster line needs a faster tree and SAE path (wider transmission
+gates, a shorter sel and saeb) and shorter tap wiring, redrawn in both the
+line and its replica.
