@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who saw only the
 specification and the plan. Every finding below was fixed in the plan before
 the first circuit was drawn. The last column says which bench, test or run
 covers the finding and what it has shown so far. Figures are from the runs
-named in the README's results table, on schematics with estimated wire loads.
+named in the README's results table, with the drawn timing core extracted
+and the other cells as schematics with estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -25,8 +26,8 @@ named in the README's results table, on schematics with estimated wire loads.
        a local inverter, and the read final gates are clocked through a fixed
        delay of seven of the line's own stages (rf_wl_delay).
      - code_range in the macro bench at every corner. The delay_line bench
-       prints D0 and the mean step: T = 4 at all five corners, D0 from 0.44 ns (ff_cold) to 1.13 ns
-       (ss_cold), mean step from 73 to 163 ps.
+       prints D0 and the mean step: T = 5 at all five corners, D0 from 0.65 ns
+       (ff_cold) to 1.73 ns (ss_cold), mean step from 88 to 220 ps.
    * - 2
      - One guard step gives less than 80 mV when T ends a few millivolts above
        zero split and the step at T + 1 is short.
@@ -34,9 +35,9 @@ named in the README's results table, on schematics with estimated wire loads.
      - Shortest step at least 1.2 t80 at every corner, mean step near 1.5 t80,
        DNL within 0.2 LSB.
      - bitline_split at every corner, delay_dnl, and the step from T to T + 1
-       printed by the macro bench: split at least 166 mV (sf_hot), DNL at most 0.041 LSB (sf_hot), the mean
-       step 2.2 to 3.5 times the bitline's 80 mV time, and the step from T
-       to T + 1 104 ps at tt.
+       printed by the macro bench: split at least 523 mV (sf_hot), DNL at most 0.072 LSB (fs_cold), the mean
+       step 2.5 to 3.6 times the bitline's 80 mV time (own row step_over_t80),
+       and the step from T to T + 1 128 ps at tt.
    * - 3
      - A trial that is too late is scored as too early: with a high phase
        shorter than the trial's access time the output latch still holds the
@@ -47,7 +48,7 @@ named in the README's results table, on schematics with estimated wire loads.
        too long and moves the code down.
      - The controller test (make cosim-test) has cases where the flags stay
        clear above a code. A whole-circuit training run with the high phase
-       just above the access time at the applied code: with a 1.6 ns high phase (1.52 ns at the clk pin) at tt, against 1.49 ns
+       just above the access time at the applied code, on the schematics: with a 1.6 ns high phase (1.52 ns at the clk pin) at tt, against 1.49 ns
        access at the applied code, training still ends at T = 4 with zero bit
        errors (make late-trial, outside CI). The flag marks SAE, not the data,
        so a trial whose SAE comes before the falling edge and its data after
@@ -61,8 +62,8 @@ named in the README's results table, on schematics with estimated wire loads.
      - SAE is the selected tap ANDed with clk, and the sense nodes precharge
        only while SAE is low.
      - power, and the time SAE stays high after clk falls, printed by the
-       macro bench: SAE falls 0.14 ns (ff_cold) to 0.32 ns (ss_cold) after clk, and
-       power is 1.45 mW at tt.
+       macro bench: SAE falls 0.21 ns (ff_cold) to 0.46 ns (ss_cold) after clk.
+       Power is 1.74 mW at tt against 1.6, unmet with the drawn core.
    * - 5
      - The write wordline ignored the write enable, so a cycle with wen low
        and waddr on a word wrote floating bitlines into it.
@@ -77,8 +78,9 @@ named in the README's results table, on schematics with estimated wire loads.
      - One bias for both lines, the replica at a fraction of the read current,
        at most 30 uA static.
      - power; the delay_line bench prints the bias current and the ratio of
-       the mean step to the bitline's 80 mV time at every corner: power 1.45 mW at tt. The bias draws 7.8 uA (ss_hot) to 28.9 uA
-       (ff_cold), and the step over the 80 mV time stays between 2.2 and 3.5.
+       the mean step to the bitline's 80 mV time at every corner. The bias
+       draws 8.2 uA (sf_hot) to 23.0 uA (ff_cold), and the step over the
+       80 mV time stays between 2.5 and 3.6.
    * - 7
      - CI time and memory: about 6,500 transistors give 5.2 GB a run, so at
        most four run at once.
@@ -88,7 +90,8 @@ named in the README's results table, on schematics with estimated wire loads.
      - CPU time and peak memory of each whole-circuit bench at tt and CI's
        elapsed time are recorded in the README: about 20 CPU minutes and 5.2 GB a run, over the CPU budget by
        about 35%. CI took 60 min 34 s here and 75 min 57 s on the CI machine at
-       commit 6185241, and 68 min 46 s here at d8772a3
+       commit 6185241, 68 min 46 s here at d8772a3, and 45 min 59 s here at
+       cf88779 and 43 min 57 s at 5813894 with the drawn core
        (doc/notes/run_costs.md).
    * - 8
      - The search overflows: if every trial fails, T = 16 wraps to 0 in four
@@ -114,7 +117,7 @@ named in the README's results table, on schematics with estimated wire loads.
      - moderate
      - Budget raised to 7,000 with the bench cells.
      - The macro bench prints the transistor count from ngspice's expanded
-       netlist: 6,555 with the bench cells.
+       netlist: 6,810 with the bench cells.
    * - 11
      - Droop growth at ss_cold is about 20%, not 12%, because logic edges
        slow more than the replica-tracked steps.
@@ -122,8 +125,10 @@ named in the README's results table, on schematics with estimated wire loads.
      - Droop budgeted at 20%, and the guard step must also cover the
        wordline slowing faster than the line.
      - droop_growth and droop_errors at every corner, with the droop placed
-       four ways against a read: zero errors at every corner, and the
-       growth at most 18.1% (ss_cold).
+       four ways against a read: the growth is at most 18.9% (ss_cold), and
+       there are no errors except at ss_cold, where the drooped reads of the
+       drawn core finish after the sample point (96 bits, pending with the
+       access time).
 
 Checked and not a fault: read bitline leakage at fast-hot, about 0.1 uA a
 bitline, a few millivolts before SAE.
@@ -154,7 +159,8 @@ A second reading of the plan, with no simulation, raised two cases that held.
        predecoders.
      - An unsized Yosys mapping timed in OpenSTA needs 4.6 ns from the read
        words to the flip-flops at ss, -40 C, against about 4.0 ns of access
-       at code 15 at ss_cold (doc/notes/controller_half_cycle.md). The
+       at code 15 at ss_cold on the schematics and 5.6 ns with the drawn
+       core (doc/notes/controller_half_cycle.md). The
        phases stay open as controller_phases in signoff/pending until the
        flow runs.
    * - 13
@@ -171,6 +177,86 @@ A second reading of the plan, with no simulation, raised two cases that held.
        first write lands at the 14th edge and reads back with zero bit
        errors (CI run at d8772a3).
 
+Review of the first circuit
+---------------------------
+
+The first circuit was reviewed from its netlists, benches, a waveform of one
+read at tt, its CI run and block runs with fixed-seed mismatch. The cases
+below held, and the last column gives the run that now covers each. Figures
+are from the CI run of 2026-12-22 at commit cf88779 unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, and result so far
+   * - 14
+     - No slow-NMOS, fast-PMOS corner ran. In this kit's models fs is slow
+       NMOS, so the five corners held no case where the read stack is
+       slowest against the replica (0.42/3.3, which barely moves with it)
+       and a write is hardest.
+     - serious
+     - ss_hot, which held no row's worst value, became fs_cold in the
+       locked corners. The step over the bitline's 80 mV time is an own
+       row at every corner (step_over_t80, at least 1), so the margin that
+       training absorbs is printed.
+     - Every row runs at fs_cold. step_over_t80 from 2.52 (fs_cold) to 3.62 (ff_cold).
+       Writes under mismatch at fs, both temperatures: 16 of 16 cells in
+       every one of 10 samples (write_mismatch).
+   * - 15
+     - The shared bias went over 30 uA under mismatch at ff_cold (sigma
+       1.2 to 1.4 uA around 28.9 uA), from 0.42/0.15 mirror devices.
+     - moderate
+     - Mirror devices at L 0.6 (1.68/0.6 diode, 0.84/0.6 mirror and vbn
+       diode), the vbn branch at half the replica current
+       (doc/notes/bias_current.md).
+     - bias_current_mismatch, 30 samples at ff_cold: at most 23.9 uA.
+   * - 16
+     - The sense amplifier's offset had a mean of -16 mV over its 30
+       samples, from the output latch loading outp and outn unequally.
+     - moderate
+     - Each output drives one inverter and nothing else, whatever bit is
+       stored (doc/notes/output_latch_load.md).
+     - sense_offset_mean on the sigma row's 30 samples, with the drawn
+       amplifier: +1.6 mV, sigma 5.9 mV.
+   * - 17
+     - The read wordline stayed on 0.35 ns after SAE at tt, the low bitline
+       fell to 0.22 V, and the kickback pulled the high one down by 0.74 V,
+       about 6 pJ a cycle to restore.
+     - moderate
+     - Not fixed. A stop device that ends the wordline one stage after SAE
+       saved 0.12 V of swing but cost more gate energy than it saved, and
+       was taken out. The swing is set before SAE by the drawn line's long
+       step, and isolating the input pair would lose more split than the
+       kickback costs (doc/notes/read_wordline_end.md). rclk falls faster.
+     - power at tt: 1.74 mW against 1.6, unmet with the drawn core and
+       on the pending list.
+   * - 18
+     - No run showed the weakest read stack, because training reads only
+       words 14 and 15.
+     - moderate
+     - A run, not an estimate: the weak_cell bench reads 128 mismatched
+       stacks at the code training applies at ss_cold and takes the mean
+       less 3.2 sigma as the weakest of 1,024.
+     - weak_cell_split at ss_cold, 2 samples: at least 455 mV against
+       89 mV (the worst offset that the limits allow, 59 mV, plus 30 mV).
+   * - 19
+     - Every whole-circuit bench set the bias nodes by .ic, so its start-up
+       was never shown.
+     - moderate
+     - The bias_start bench ramps the supply from zero with no .ic, with
+       both lines and both read clock delays on the bias. The whole-circuit
+       benches keep their .ic (doc/notes/power_up_state.md).
+     - bias_settle at every corner: at most 252 ns (sf_hot) against 350.
+
+The corners that CI leaves out were run once with `make crossings`
+(doc/notes/crossings.md): every block works at each, and the macro trains
+and reads with no error at ss_cold_rc_low.
+
 Changes after the review
 ------------------------
 
@@ -182,5 +268,14 @@ note under doc/notes.
 - Each starved inverter starves only the edge that the rising clock travels.
 - The sense amplifier's devices are larger and longer than a first cut, for
   the offset limit.
-- The replica stack is 0.42/3.3 so that the bias stays within 30 uA at
-  ff_cold.
+- The replica stack was 0.42/3.3 so that the bias stays within 30 uA at
+  ff_cold, and is 0.42/2.64 with the drawn line.
+- The output latch loads outp and outn with one inverter each, so the
+  amplifier's mean offset no longer depends on the stored bit.
+- The bias mirror is at L 0.6.
+- rclk falls faster once SAE fires (rf_invbig's nfet at 4 um).
+- The delay line, the read clock delay, the sense amplifier, the precharge
+  and the bias are drawn, and the estimated wire loads that they now carry
+  (saeb, the amplifier's part of the bitline) are gone from the levels and
+  benches. The read clock delay was drawn with the line's own tap so that
+  the wordline keeps tracking D0.

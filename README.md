@@ -33,29 +33,38 @@ waddr/wdata/wen ──► mux ──► flip-flops ──► predecoders ──�
 
 ## Results
 
-Every figure comes from the schematics with estimated wire loads, because
-no block is drawn yet. The figures are those of the CI run of 2026-12-22
-(`signoff run -j 4` at commit d8772a3), one run for each bench and corner,
-with the droop bench at 1.62 V at every corner. It ended in SIGNOFF OPEN.
-The CI run of 2026-12-21 at commit 6185241, on the same circuit, gave the
-same figures. `make test` repeats every run.
+The timing core (both delay lines, both read clock delays, the sense
+amplifiers, the precharge and the bias) is drawn, and every figure below is
+simulated with its capacitance-only extraction. The other cells are still
+schematics with estimated wire loads. The figures are those of the clean-clone
+CI run of 2026-12-22 at commit 5813894 (`.ci/run`, both configurations), one
+run for each bench, corner and sample, with the droop bench at 1.62 V at
+every corner. poise_rf ended in SIGNOFF OPEN and timing_core in SIGNOFF
+PASS. The run of commit cf88779, on the same circuits, gave the same figures. `make test` repeats every run.
 
 | Row | Limit | Worst value | At | Status | Run |
 |---|---|---|---|---|---|
 | function_tt | 0 bit errors at tt | 0 | tt | met | macro, tt |
 | training | completes at every corner | completes | all five | met | macro, five corners |
 | pattern | 0 bit errors | 0 | all five | met | macro, five corners |
-| code_range | T from 2 to 13 | 4 | all five | met | macro, five corners |
+| code_range | T from 2 to 13 | 5 | all five | met | macro, five corners |
 | first_write_edge (own row) | 14 or less | 14 | all five | met | macro, five corners |
-| access_time | 3.0 ns or less at 1.62 V | 2.43 ns | ss_cold | met | droop, five corners |
-| access_typical (stretch) | 1.5 ns or less | 1.49 ns | tt | met | macro, tt |
-| bitline_split | 80 mV or more | 166 mV | sf_hot | met | macro, five corners |
-| droop_errors | 0 at 1.62 V | 0 | all five | met | droop, five corners |
-| droop_growth | 25% or less at 1.62 V | 18.1% | ss_cold | met | droop, five corners |
-| sense_offset | sigma 12 mV or less, 30 samples | 6.6 mV | tt | met | sense_offset, tt, 30 seeds |
+| access_time | 3.0 ns or less at 1.62 V | 3.63 ns | ss_cold | not met, pending | droop, five corners |
+| access_typical (stretch) | 1.5 ns or less | 2.09 ns | tt | not met | macro, tt |
+| bitline_split | 80 mV or more | 523 mV | sf_hot | met | macro, five corners |
+| droop_errors | 0 at 1.62 V | 96 | ss_cold | not met, pending | droop, five corners |
+| droop_growth | 25% or less at 1.62 V | 18.9% | ss_cold | met | droop, five corners |
+| sense_offset | sigma 12 mV or less, 30 samples | 5.9 mV | tt | met | sense_offset, tt, 30 seeds |
+| sense_offset_mean (own row) | within 5 mV of zero, same samples | +1.6 mV | tt | met | sense_offset, tt, 30 seeds |
 | delay_monotonic | monotonic | monotonic | all five | met | delay_line, five corners |
-| delay_dnl | 0.5 LSB or less | 0.041 LSB | sf_hot | met | delay_line, five corners |
-| power | 1.6 mW or less at tt | 1.45 mW | tt | met | power, tt |
+| delay_dnl | 0.5 LSB or less | 0.072 LSB | fs_cold | met | delay_line, five corners |
+| delay_monotonic_mismatch, delay_dnl_mismatch (own rows) | monotonic, 0.5 LSB or less | monotonic, 0.31 LSB | tt | met | delay_line, tt, 10 seeds |
+| step_over_t80 (own row) | 1 or more | 2.52 | fs_cold | met | delay_line, five corners |
+| bias_current_mismatch (own row) | 30 uA or less | 23.9 uA | ff_cold | met | bias_start, ff_cold, 30 seeds |
+| bias_settle (own row) | 350 ns or less | 252 ns | sf_hot | met | bias_start, five corners |
+| write_mismatch (own row) | 16 of 16 cells written | 16 | fs_cold, -40 and 125 C | met | write_margin, 10 seeds at each temperature |
+| weak_cell_split (own row) | 89 mV or more | 455 mV | ss_cold | met | weak_cell, ss_cold, 2 seeds |
+| power | 1.6 mW or less at tt | 1.74 mW | tt | not met, pending | power, tt |
 | model_access (stretch) | 3.0 ns or less at 1.62 V | none | | not measured: the model is not built | |
 | model_access_error_pct (goal) | 10% or less | none | | pending: the model is not built | |
 | logic_bench | 0 failures | none | | pending: not built | |
@@ -64,22 +73,47 @@ same figures. `make test` repeats every run.
 | setup_slack_slow, hold_slack_slow | 0 ns or more | none | | pending: the flow is not built | |
 | setup_slack_fast, hold_slack_fast | 0 ns or more | none | | pending: the flow is not built | |
 
+The drawn cells alone (signoff/timing_core.toml, same run):
+
+| Row | Limit | Worst value | At | Status |
+|---|---|---|---|---|
+| delay_monotonic | monotonic | monotonic | all five | met |
+| delay_dnl | 0.5 LSB or less | 0.079 LSB | sf_hot | met |
+| sense_offset | sigma 12 mV or less, 30 samples | 6.7 mV | tt | met |
+| DRC (KLayout deck and Magic), LVS | clean, match | clean, match | five cells | met |
+
+| Cell | Area (um2) |
+|---|---|
+| rf_delay_line | 2,875 |
+| rf_wl_delay | 1,438 |
+| rf_sense_amp | 118 |
+| rf_precharge | 26 |
+| rf_bias | 39 |
+
+The access time, the droop errors at ss_cold and the power miss their limits
+with the drawn core, and are on the pending list. The drawn delay line is
+slower than its schematic (D0 1.73 ns against 1.22 ns at ss_cold, step
+0.22 ns against 0.16 ns), which moves SAE later, and its wiring switches
+every cycle (doc/notes/drawn_timing_core.md). On the schematics the same
+rows gave 2.43 ns and 1.45 mW (CI run at commit d8772a3).
+
 Other figures of the same runs:
 
-| Figure | tt | ss_hot | ss_cold | ff_cold | sf_hot |
+| Figure | tt | fs_cold | ss_cold | ff_cold | sf_hot |
 |---|---|---|---|---|---|
-| T found by training | 4 | 4 | 4 | 4 | 4 |
-| step from T to T + 1 (ns) | 0.104 | 0.152 | 0.166 | 0.073 | 0.121 |
-| SAE high after clk falls (ns) | 0.20 | 0.29 | 0.32 | 0.14 | 0.23 |
-| access at the corner's supply (ns) | 1.49 | 2.24 | 2.41 | 1.02 | 1.74 |
-| delay at code 0, D0 (ns) | 0.67 | 1.01 | 1.13 | 0.44 | 0.78 |
-| mean delay-line step (ns) | 0.104 | 0.153 | 0.163 | 0.073 | 0.120 |
-| mean step over the bitline's 80 mV time | 2.8 | 2.2 | 2.5 | 3.5 | 3.0 |
-| shared bias current (uA) | 15.2 | 7.8 | 10.0 | 28.9 | 9.4 |
+| T found by training | 5 | 5 | 5 | 5 | 5 |
+| step from T to T + 1 (ns) | 0.128 | 0.167 | 0.221 | 0.088 | 0.146 |
+| SAE high after clk falls (ns) | 0.29 | 0.37 | 0.46 | 0.21 | 0.34 |
+| access at the corner's supply (ns) | 2.09 | 2.83 | 3.63 | 1.41 | 2.44 |
+| delay at code 0, D0 (ns) | 0.98 | 1.34 | 1.73 | 0.65 | 1.14 |
+| mean delay-line step (ns) | 0.128 | 0.168 | 0.220 | 0.088 | 0.147 |
+| mean step over the bitline's 80 mV time | 3.1 | 2.5 | 3.1 | 3.6 | 3.3 |
+| shared bias current (uA) | 12.4 | 10.1 | 8.3 | 23.0 | 8.2 |
+| bias settling after a supply ramp (ns) | 173 | 203 | 231 | 101 | 252 |
 
-The macro has 6,555 transistors with its bench cells (the macro bench counts
-them from ngspice's expanded netlist). The whole macro trains and reads at a
-1.6 ns clock high phase at tt too (`make late-trial`).
+The macro has 6,810 transistors with its bench cells (the macro bench counts
+them from ngspice's expanded netlist). The corners that CI leaves out were
+run once with `make crossings` (doc/notes/crossings.md).
 
 Open items are listed in signoff/pending, which `make test` prints.
 
@@ -119,10 +153,12 @@ training, the clock's phases must therefore meet two rules:
   training mux, the read-address latches and the predecoders, and also the
   delay line's reset time at code 15.
 
-The access time at code 15 is about 4.0 ns at ss_cold, taken as D0 plus 15
-mean steps from the delay_line run plus the sense-to-data time of the trained
-reads, both from the CI run at commit d8772a3. The controller's own figures come from its flow, which is not built yet, so
-the minimum phases are still open (signoff/pending, controller_phases). An
+With the drawn core the access time at code 15 is about 5.6 ns at ss_cold,
+taken as D0 plus 15 mean steps from the delay_line run plus the trained
+reads' 0.58 ns from SAE to data, both from the CI run at commit cf88779. It
+exceeds a 5 ns high phase even before the controller's path. The
+controller's own figures come from its flow, which is not built yet, so the
+minimum phases are still open (signoff/pending, controller_phases). An
 unsized mapping of the controller already needs up to 4.6 ns from the read
 words to its flip-flops at ss, -40 C (doc/notes/controller_half_cycle.md), so
 training at ss_cold needs a longer high phase than 5 ns with such a netlist.
@@ -162,9 +198,8 @@ make crossings  # the short benches at the corners CI leaves out, then the macro
 
 ## Run costs
 
-At tt each whole-circuit bench takes about 20 CPU minutes and 5.2 GB with
-four running at once (doc/notes/run_costs.md), over the plan's 15 minutes. CI
-runs eleven of them, four at a time, and took 60 min 34 s on 2026-12-21,
-just over the plan's 60 minutes and twice the specification's aim of 30.
-The CI machine's run of that commit took 75 min 57 s, and the run of
-2026-12-22 at commit d8772a3 took 68 min 46 s here.
+Each whole-circuit bench needs about 5.2 GB, so four run at once
+(doc/notes/run_costs.md). CI runs eleven of them, with the short benches of
+both configurations on the remaining cores. A clean clone took 45 min 59 s
+here at commit cf88779 and 43 min 57 s at commit 5813894, with the drawn
+core, against 68 min 46 s at commit d8772a3 on the schematics.

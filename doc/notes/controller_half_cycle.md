@@ -43,6 +43,11 @@ access at code 5, against 1.95 ns to its sense enable), so the access at code
 needs about 7.6 ns of high phase at ss_cold, and one at code 15 about 8.6 ns.
 The benches' 5 ns high phase would not serve such a controller at ss_cold.
 
+With the drawn timing core (CI run at commit cf88779) code 15 at ss_cold
+gives the sense enable 1.73 + 15 x 0.220 = 5.03 ns after clk, and the trained
+reads take 0.58 ns more to data, so the access at code 15 is about 5.6 ns,
+longer than the 5 ns high phase on its own.
+
 Precomputing every next code from the registered search, so that the read
 words only select one, brought the unsized path at ss_n40C_1v60 to 4.45 ns
 with setup. That gain is too small to matter before the flow sizes the

@@ -39,11 +39,12 @@ starved source 2.9 fF, which the starved edges feel in full. The tree, sel
 ## What it costs
 
 The slower line moves SAE, and the wordline that tracks it, later in the
-cycle. With the drawn core the macro trains to T = 5 at every corner run
-so far, and the access time at 1.62 V is 3.80 ns at ss_cold against the 3.0 ns
-limit (macro bench, 2026-12-22). The lines' wiring also switches every cycle,
-and the power at tt rose from 1.45 mW to 1.91 mW against the 1.6 mW limit.
-Both rows are on the pending list. The access time has a floor of D0 plus
+cycle. With the drawn core the macro trains to T = 5 at every corner, and
+the access time at 1.62 V is 3.63 ns at ss_cold against the 3.0 ns limit,
+where the droop bench also reads 96 bits wrong because the drooped reads
+finish after its sample point. The lines' wiring switches every cycle, and
+the power at tt rose from 1.45 mW to 1.74 mW against the 1.6 mW limit (CI
+run at commit cf88779). These rows are on the pending list. The access time has a floor of D0 plus
 three steps (T at least 2, plus the guard step) plus the amplifier and the
 output latch, about 2.9 ns at ss_cold, so moving the wordline alone cannot
 meet it. A faster line needs a faster tree and SAE path (wider transmission

@@ -13,7 +13,7 @@ The plan budgets 15 CPU minutes and 5.6 GB for a whole-circuit run and
 
 Memory is within its budget. CPU time is over it by about 35%.
 
-- The macro has 6,555 transistors with its bench cells. The first whole
+- The macro had 6,555 transistors with its bench cells (6,810 now). The first whole
   macro run (6,651 transistors, default tolerances) took 28,969 Newton
   iterations in 1,453 s, 50 ms each, about half the plan's per-transistor
   figure, over 5,056 time points.
@@ -37,3 +37,16 @@ are not known to us, so that run is not compared with ours. The run of
 2026-12-22 here, at commit d8772a3 with the same benches and one more
 figure, took 68 min 46 s, 15% over the plan. Reaching 30
 minutes would need each whole-circuit run near 10 CPU minutes.
+
+## With the drawn timing core
+
+The clean-clone CI at commit cf88779 (2026-12-22, idle 8-core machine, both
+configurations, the drawn core extracted, the new own rows and two planted
+faults) took 45 min 59 s, and the run at commit 5813894, on the same circuits, 43 min
+57 s, both within the 55 minutes allowed for this stage. The
+first wave of four macro runs took about 14 minutes. timing_core runs on two
+cores beside poise_rf's four and finished in a few minutes. Four
+whole-circuit runs held 21 GB of the machine's 23 GB, so nothing else of
+that size may run beside CI: an earlier CI run of commit 8000993, with two
+weak_cell runs started by hand beside it, lost eight of its whole-circuit
+runs to the kernel's out-of-memory killer.
