@@ -126,9 +126,8 @@ and the other cells as schematics with estimated wire loads.
        wordline slowing faster than the line.
      - droop_growth and droop_errors at every corner, with the droop placed
        four ways against a read: the growth is at most 18.9% (ss_cold), and
-       there are no errors except at ss_cold, where the drooped reads of the
-       drawn core finish after the sample point (96 bits, pending with the
-       access time).
+       there are no errors except 96 bits in the drooped reads at ss_cold
+       with the drawn core, whose cause is not found yet (pending).
 
 Checked and not a fault: read bitline leakage at fast-hot, about 0.1 uA a
 bitline, a few millivolts before SAE.

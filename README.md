@@ -92,10 +92,13 @@ The drawn cells alone (signoff/timing_core.toml, same run):
 
 The access time, the droop errors at ss_cold and the power miss their limits
 with the drawn core, and are on the pending list. The drawn delay line is
-slower than its schematic (D0 1.73 ns against 1.22 ns at ss_cold, step
-0.22 ns against 0.16 ns), which moves SAE later, and its wiring switches
+slower than its schematic (D0 1.73 ns against 1.13 ns at ss_cold, step
+0.22 ns against 0.163 ns, schematics at commit d8772a3), which moves SAE later, and its wiring switches
 every cycle (doc/notes/drawn_timing_core.md). On the schematics the same
-rows gave 2.43 ns and 1.45 mW (CI run at commit d8772a3).
+rows gave 2.43 ns, no droop errors and 1.45 mW (CI run at commit d8772a3).
+The droop errors at ss_cold all fall in drooped reads whose settling bits
+take at most 4.32 ns, inside the 4.5 ns sample point, and their cause is not
+found yet.
 
 Other figures of the same runs:
 

@@ -25,3 +25,8 @@ replica current into a diode of half the W/L, so vbn stays where it was. The
 delay-line bench read 19.4 uA at ff_cold and 10.6 uA at tt with the
 step within 5% of the first circuit's (schematic runs of 2026-12-22). The bias
 current under mismatch at ff_cold is an own row (bias_current_mismatch).
+
+The replica was later shortened to L 2.64 for the drawn line
+(drawn_timing_core.md). With it the bias draws 8.2 uA (sf_hot) to 23.0 uA
+(ff_cold), and at most 23.9 uA over the 30 mismatch samples at ff_cold (CI
+run at commit 5813894).

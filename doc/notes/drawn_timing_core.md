@@ -14,7 +14,7 @@ came out much slower than its schematic:
 Runs of 2026-12-22 with `signoff sim`, the schematic ones with --schematic,
 while the bench still carried the 64 um of stop-device gate on saeb that was
 later taken out (read_wordline_end.md). Without it the extracted D0 at
-ss_cold is 1.71 ns.
+ss_cold is 1.73 ns (CI run at commit 5813894).
 Each tap node carries about 1.7 fF of wiring, each inner node 1.1 fF and each
 starved source 2.9 fF, which the starved edges feel in full. The tree, sel
 (8 fF) and saeb (24 fF) add most of the 0.33 to 0.64 ns on D0.
@@ -25,6 +25,8 @@ starved source 2.9 fF, which the starved edges feel in full. The tree, sel
   training would have found T near 1. rf_wl_delay is drawn with the same tap
   and tree wiring, and its tree output now leads D0 by the same margin as in
   the schematics, within 0.03 ns at tt and ff_cold and 0.07 ns at ss_cold.
+  layout/rf_wl_delay.tcl holds a copy of the line's tap drawing and drawing
+  procedures, so an edit to the tap in one script must be made in the other.
 - At ss_cold codes 14 and 15 fire about 4.95 and 5.2 ns after clk, past the
   5 ns high phase of a 100 MHz clock. Training never reaches them there,
   because T is at most 13 (code_range), and a trial whose SAE misses the
@@ -41,8 +43,9 @@ starved source 2.9 fF, which the starved edges feel in full. The tree, sel
 The slower line moves SAE, and the wordline that tracks it, later in the
 cycle. With the drawn core the macro trains to T = 5 at every corner, and
 the access time at 1.62 V is 3.63 ns at ss_cold against the 3.0 ns limit,
-where the droop bench also reads 96 bits wrong because the drooped reads
-finish after its sample point. The lines' wiring switches every cycle, and
+where the droop bench also reads 96 bits wrong in its drooped reads. Their
+settling bits take at most 4.32 ns, inside the 4.5 ns sample point, so the
+cause of those errors is not found yet. The lines' wiring switches every cycle, and
 the power at tt rose from 1.45 mW to 1.74 mW against the 1.6 mW limit (CI
 run at commit cf88779). These rows are on the pending list. The access time has a floor of D0 plus
 three steps (T at least 2, plus the guard step) plus the amplifier and the

@@ -23,5 +23,5 @@ macro.
 
 The mean is an own row (sense_offset_mean, within 5 mV of zero on the same 30
 samples as the sigma row). With the drawn amplifier and precharge the 30
-samples gave a mean of +1.6 mV and a sigma of 6.0 mV (sense_offset at tt,
-2026-12-22, outside CI).
+samples gave a mean of +1.6 mV and a sigma of 5.9 mV (sense_offset at tt, CI
+run at commit 5813894).

@@ -6,8 +6,10 @@ rclkb, rf_invbig drives rclk into 16 wordline gates, and each wordline's
 NAND3 and driver follow. Two changes were tried.
 
 - A faster rclk fall. rf_invbig's nfet is as wide as its pfet (4 um) and the
-  saeb pfet of the NAND3 is 4 um. This is kept. It takes about 50 ps off the
-  wordline's end and nothing off its start.
+  saeb pfet of the NAND3 is 4 um. This is kept. With a 2 um stop device in
+  place it moved the wordline's end at ss_cold from 0.32 to 0.23 ns after
+  SAE. Without the stop device the wordline ends 0.30 ns after SAE at tt
+  (weak_cell deck, below), against 0.35 ns in the first circuit.
 - A stop device in each read wordline driver: a pfet from vpwr onto the
   driver's input, gated by saeb, so that the wordline falls one stage after
   SAE. At 2 um it fought the NAND3 stack until rclk fell and gained little
