@@ -41,7 +41,9 @@ let cal_code = (t_bit0 gt vhalf) + 2*(t_bit1 gt vhalf) + 4*(t_bit2 gt vhalf) + 8
 * Read k happens at the rising edge at 145 + 10k ns. Port A reads word 15
 * (the reference word A53C) on odd k and word 14 on even k, port B the
 * other. Reads 3, 5, 7 and 9 are drooped. Read 1 follows the last trial of
-* training, whose data may be wrong, so it gives no access time.
+* training, whose data may be wrong, so it gives no access time. Bits are
+* sampled 4.5 ns after the clock source's rising edge, which reaches clk up
+* to 0.71 ns later (ss_cold).
 let reference = 42300
 let complement = 23235
 let drooped = 0*vector(11)

@@ -115,7 +115,8 @@ let expect_b[9] = 43690
 let expect_b[10] = 21845
 
 * READS
-* Every bit is sampled 4.5 ns after the rising edge. A read whose word
+* Every bit is sampled 4.5 ns after the clock source's rising edge, which the
+* bench's buffer brings to clk up to 0.71 ns later (ss_cold). A read whose word
 * differs from the one before on its port also gives the access time, from
 * clk to the last bit, and every read gives the split of each column at its
 * own sense enable.

@@ -7,7 +7,8 @@ E {}
 T {falling output starved
 only the rising clock edge is timed,
 so the reset edge runs free
-starving device 9/0.15, 21x the diode} 20 -150 0 0 0.3 0.3 {}
+starving device 9/0.15, 21x the diode
+switch 0.84 so that the starver sets the step} 20 -150 0 0 0.3 0.3 {}
 N 130 70 130 110 {lab=vpwr}
 N 130 70 170 70 {lab=vpwr}
 N 130 170 130 210 {lab=out}
@@ -57,7 +58,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 110 280 0 0 {name=n
 L=0.15
-W=0.42
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -7,7 +7,8 @@ E {}
 T {rising output starved
 only the rising clock edge is timed,
 so the reset edge runs free
-starving device 9/0.15, 21x the diode} 20 -150 0 0 0.3 0.3 {}
+starving device 9/0.15, 21x the diode
+switch 1.68 so that the starver sets the step} 20 -150 0 0 0.3 0.3 {}
 N 130 -50 130 -30 {lab=vpwr}
 N 130 30 130 70 {lab=sp}
 N 130 70 130 110 {lab=sp}
@@ -57,7 +58,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 110 140 0 0 {name=p
 L=0.15
-W=0.84
+W=1.68
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

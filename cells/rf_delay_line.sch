@@ -110,9 +110,30 @@ C {devices/lab_pin.sym} 1620 60 0 0 {name=l33 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1620 80 0 0 {name=l34 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 1700 -20 0 1 {name=l35 sig_type=std_logic lab=vpwr}
 C {devices/lab_pin.sym} 1700 140 0 1 {name=l36 sig_type=std_logic lab=vgnd}
-C {rf_csstage.sym} 2020 0 0 0 {name=xs6}
+C {rf_csinv_ng.sym} 2020 0 0 0 {name=xg6}
 C {devices/lab_pin.sym} 1940 40 0 0 {name=l37 sig_type=std_logic lab=t5}
-C {devices/lab_pin.sym} 2100 40 0 1 {name=l38 sig_type=std_logic lab=t6}
+C {devices/lab_pin.sym} 2100 40 0 1 {name=l38 sig_type=std_logic lab=m6}
+C {devices/lab_pin.sym} 1940 100 0 0 {name=lh1 sig_type=std_logic lab=en6}
+C {rf_csinv_p.sym} -600 0 0 0 {name=xp6}
+C {devices/lab_pin.sym} -680 40 0 0 {name=lh2 sig_type=std_logic lab=m6}
+C {devices/lab_pin.sym} -520 40 0 1 {name=lh3 sig_type=std_logic lab=t6}
+C {devices/lab_pin.sym} -680 60 0 0 {name=lh4 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} -680 80 0 0 {name=lh5 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} -600 -20 0 1 {name=lh6 sig_type=std_logic lab=vpwr}
+C {devices/lab_pin.sym} -600 140 0 1 {name=lh7 sig_type=std_logic lab=vgnd}
+T {stage 6 runs for codes 6 and up, stage 8 for 8 and up} -700 -380 0 0 0.3 0.3 {}
+C {rf_nand2.sym} -600 -300 0 0 {name=xe1}
+C {devices/lab_pin.sym} -680 -280 0 0 {name=lh8 sig_type=std_logic lab=c1}
+C {devices/lab_pin.sym} -680 -260 0 0 {name=lh9 sig_type=std_logic lab=c2}
+C {devices/lab_pin.sym} -520 -280 0 1 {name=lh10 sig_type=std_logic lab=c12b}
+C {devices/lab_pin.sym} -600 -320 0 1 {name=lh11 sig_type=std_logic lab=vpwr}
+C {devices/lab_pin.sym} -600 -200 0 1 {name=lh12 sig_type=std_logic lab=vgnd}
+C {rf_nand2.sym} -300 -300 0 0 {name=xe2}
+C {devices/lab_pin.sym} -380 -280 0 0 {name=lh13 sig_type=std_logic lab=c3b}
+C {devices/lab_pin.sym} -380 -260 0 0 {name=lh14 sig_type=std_logic lab=c12b}
+C {devices/lab_pin.sym} -220 -280 0 1 {name=lh15 sig_type=std_logic lab=en6}
+C {devices/lab_pin.sym} -300 -320 0 1 {name=lh16 sig_type=std_logic lab=vpwr}
+C {devices/lab_pin.sym} -300 -200 0 1 {name=lh17 sig_type=std_logic lab=vgnd}
 C {devices/lab_pin.sym} 1940 60 0 0 {name=l39 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1940 80 0 0 {name=l40 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 2020 -20 0 1 {name=l41 sig_type=std_logic lab=vpwr}
@@ -124,9 +145,17 @@ C {devices/lab_pin.sym} 2260 60 0 0 {name=l45 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 2260 80 0 0 {name=l46 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 2340 -20 0 1 {name=l47 sig_type=std_logic lab=vpwr}
 C {devices/lab_pin.sym} 2340 140 0 1 {name=l48 sig_type=std_logic lab=vgnd}
-C {rf_csstage.sym} 100 260 0 0 {name=xs8}
+C {rf_csinv_ng.sym} 100 260 0 0 {name=xg8}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l49 sig_type=std_logic lab=t7}
-C {devices/lab_pin.sym} 180 300 0 1 {name=l50 sig_type=std_logic lab=t8}
+C {devices/lab_pin.sym} 180 300 0 1 {name=l50 sig_type=std_logic lab=m8}
+C {devices/lab_pin.sym} 20 360 0 0 {name=lg1 sig_type=std_logic lab=c3}
+C {rf_csinv_p.sym} -600 260 0 0 {name=xp8}
+C {devices/lab_pin.sym} -680 300 0 0 {name=lg2 sig_type=std_logic lab=m8}
+C {devices/lab_pin.sym} -520 300 0 1 {name=lg3 sig_type=std_logic lab=t8}
+C {devices/lab_pin.sym} -680 320 0 0 {name=lg4 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} -680 340 0 0 {name=lg5 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} -600 240 0 1 {name=lg6 sig_type=std_logic lab=vpwr}
+C {devices/lab_pin.sym} -600 400 0 1 {name=lg7 sig_type=std_logic lab=vgnd}
 C {devices/lab_pin.sym} 20 320 0 0 {name=l51 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 20 340 0 0 {name=l52 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 100 240 0 1 {name=l53 sig_type=std_logic lab=vpwr}
@@ -383,7 +412,7 @@ C {devices/lab_pin.sym} 820 2480 0 1 {name=l263 sig_type=std_logic lab=vb3}
 C {devices/lab_pin.sym} 740 2480 0 0 {name=l264 sig_type=std_logic lab=v3}
 C {devices/lab_pin.sym} 780 2440 0 1 {name=l265 sig_type=std_logic lab=vpwr}
 C {devices/lab_pin.sym} 780 2520 0 1 {name=l266 sig_type=std_logic lab=vgnd}
-C {rf_tgmux2.sym} 1080 1450 0 0 {name=xm30}
+C {rf_tgmux.sym} 1080 1450 0 0 {name=xm30}
 C {devices/lab_pin.sym} 1000 1490 0 0 {name=l267 sig_type=std_logic lab=vb0}
 C {devices/lab_pin.sym} 1000 1510 0 0 {name=l268 sig_type=std_logic lab=vb1}
 C {devices/lab_pin.sym} 1000 1530 0 0 {name=l269 sig_type=std_logic lab=c2}
@@ -391,7 +420,7 @@ C {devices/lab_pin.sym} 1000 1550 0 0 {name=l270 sig_type=std_logic lab=c2b}
 C {devices/lab_pin.sym} 1160 1490 0 1 {name=l271 sig_type=std_logic lab=w0}
 C {devices/lab_pin.sym} 1080 1430 0 1 {name=l272 sig_type=std_logic lab=vpwr}
 C {devices/lab_pin.sym} 1080 1610 0 1 {name=l273 sig_type=std_logic lab=vgnd}
-C {rf_tgmux2.sym} 1080 2250 0 0 {name=xm31}
+C {rf_tgmux.sym} 1080 2250 0 0 {name=xm31}
 C {devices/lab_pin.sym} 1000 2290 0 0 {name=l274 sig_type=std_logic lab=vb2}
 C {devices/lab_pin.sym} 1000 2310 0 0 {name=l275 sig_type=std_logic lab=vb3}
 C {devices/lab_pin.sym} 1000 2330 0 0 {name=l276 sig_type=std_logic lab=c2}
@@ -399,7 +428,7 @@ C {devices/lab_pin.sym} 1000 2350 0 0 {name=l277 sig_type=std_logic lab=c2b}
 C {devices/lab_pin.sym} 1160 2290 0 1 {name=l278 sig_type=std_logic lab=w1}
 C {devices/lab_pin.sym} 1080 2230 0 1 {name=l279 sig_type=std_logic lab=vpwr}
 C {devices/lab_pin.sym} 1080 2410 0 1 {name=l280 sig_type=std_logic lab=vgnd}
-C {rf_tgmux2.sym} 1430 1850 0 0 {name=xm40}
+C {rf_tgmux.sym} 1430 1850 0 0 {name=xm40}
 C {devices/lab_pin.sym} 1350 1890 0 0 {name=l281 sig_type=std_logic lab=w0}
 C {devices/lab_pin.sym} 1350 1910 0 0 {name=l282 sig_type=std_logic lab=w1}
 C {devices/lab_pin.sym} 1350 1930 0 0 {name=l283 sig_type=std_logic lab=c3}

@@ -4,7 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {tree rebuffer} 20 -110 0 0 0.3 0.3 {}
+T {tree rebuffer
+sized for two levels of 0.84 gates} 20 -110 0 0 0.3 0.3 {}
 N 110 -50 110 -30 {lab=vpwr}
 N 110 30 110 70 {lab=y}
 N 110 70 110 110 {lab=y}
@@ -29,7 +30,7 @@ C {devices/lab_pin.sym} 180 140 0 1 {name=l5 sig_type=std_logic lab=vgnd}
 C {devices/lab_pin.sym} 30 70 0 0 {name=l6 sig_type=std_logic lab=a}
 C {sky130_fd_pr/pfet_01v8.sym} 90 0 0 0 {name=p
 L=0.15
-W=1.26
+W=2.52
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -43,7 +44,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 90 140 0 0 {name=n
 L=0.15
-W=0.64
+W=1.28
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -9,7 +9,7 @@ output pair at L 0.3, its
 mismatch sets when each side
 lets go of the output} 20 -150 0 0 0.3 0.3 {}
 T {strongarm latch
-input pair 6/0.5, as short
+input pair 4/0.5, as short
 kit devices mismatch badly
 cross-coupled nmos 3/0.3, its
 offset is barely divided down
@@ -130,7 +130,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1220 280 0 0 {name=i1
 L=0.5
-W=6
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -144,7 +144,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1490 280 0 0 {name=i2
 L=0.5
-W=6
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -46,7 +46,7 @@ C {devices/lab_pin.sym} 290 0 0 0 {name=l13 sig_type=std_logic lab=s}
 C {devices/lab_pin.sym} 290 140 0 0 {name=l14 sig_type=std_logic lab=sb}
 C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=an
 L=0.15
-W=0.42
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -60,7 +60,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 100 140 0 0 {name=ap
 L=0.15
-W=0.42
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -74,7 +74,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 350 0 0 0 {name=bn
 L=0.15
-W=0.42
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -88,7 +88,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 350 140 0 0 {name=bp
 L=0.15
-W=0.42
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

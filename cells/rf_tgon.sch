@@ -28,7 +28,7 @@ C {devices/lab_pin.sym} 60 0 0 0 {name=l6 sig_type=std_logic lab=vpwr}
 C {devices/lab_pin.sym} 60 140 0 0 {name=l7 sig_type=std_logic lab=vgnd}
 C {sky130_fd_pr/nfet_01v8.sym} 120 0 0 0 {name=an
 L=0.15
-W=0.42
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -42,7 +42,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 120 140 0 0 {name=ap
 L=0.15
-W=0.42
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

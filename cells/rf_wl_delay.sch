@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {fixed delay, seven stages
-xdum loads t6 like a line tap} -60 -160 0 0 0.3 0.3 {}
+T {fixed delay, six stages
+xdum loads t5 like a line tap} -60 -160 0 0 0.3 0.3 {}
 T {replica of the tap and tree path
 always-on gates stand in for the mux levels} -60 270 0 0 0.3 0.3 {}
 T {rclk = x and clk and not sae
@@ -90,15 +90,8 @@ C {devices/lab_pin.sym} 1620 60 0 0 {name=l33 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1620 80 0 0 {name=l34 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 1700 -20 0 1 {name=l35 sig_type=std_logic lab=vpwr}
 C {devices/lab_pin.sym} 1700 140 0 1 {name=l36 sig_type=std_logic lab=vgnd}
-C {rf_csstage.sym} 2020 0 0 0 {name=xs6}
-C {devices/lab_pin.sym} 1940 40 0 0 {name=l37 sig_type=std_logic lab=t5}
-C {devices/lab_pin.sym} 2100 40 0 1 {name=l38 sig_type=std_logic lab=t6}
-C {devices/lab_pin.sym} 1940 60 0 0 {name=l39 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 1940 80 0 0 {name=l40 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 2020 -20 0 1 {name=l41 sig_type=std_logic lab=vpwr}
-C {devices/lab_pin.sym} 2020 140 0 1 {name=l42 sig_type=std_logic lab=vgnd}
 C {rf_csinv_n.sym} 2340 0 0 0 {name=xdum}
-C {devices/lab_pin.sym} 2260 40 0 0 {name=l43 sig_type=std_logic lab=t6}
+C {devices/lab_pin.sym} 2260 40 0 0 {name=l43 sig_type=std_logic lab=t5}
 C {devices/lab_pin.sym} 2420 40 0 1 {name=l44 sig_type=std_logic lab=tdum}
 C {devices/lab_pin.sym} 2260 60 0 0 {name=l45 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 2260 80 0 0 {name=l46 sig_type=std_logic lab=vbn}
@@ -106,7 +99,7 @@ C {devices/lab_pin.sym} 2340 -20 0 1 {name=l47 sig_type=std_logic lab=vpwr}
 C {devices/lab_pin.sym} 2340 140 0 1 {name=l48 sig_type=std_logic lab=vgnd}
 C {rf_invtap.sym} 100 400 0 0 {name=xb}
 C {devices/lab_pin.sym} 140 400 0 1 {name=l49 sig_type=std_logic lab=tb}
-C {devices/lab_pin.sym} 60 400 0 0 {name=l50 sig_type=std_logic lab=t6}
+C {devices/lab_pin.sym} 60 400 0 0 {name=l50 sig_type=std_logic lab=t5}
 C {devices/lab_pin.sym} 100 360 0 1 {name=l51 sig_type=std_logic lab=vpwr}
 C {devices/lab_pin.sym} 100 440 0 1 {name=l52 sig_type=std_logic lab=vgnd}
 C {rf_tgon.sym} 380 400 0 0 {name=xg1}
@@ -124,12 +117,12 @@ C {devices/lab_pin.sym} 980 400 0 1 {name=l61 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 900 400 0 0 {name=l62 sig_type=std_logic lab=v}
 C {devices/lab_pin.sym} 940 360 0 1 {name=l63 sig_type=std_logic lab=vpwr}
 C {devices/lab_pin.sym} 940 440 0 1 {name=l64 sig_type=std_logic lab=vgnd}
-C {rf_tgon2.sym} 1220 400 0 0 {name=xg3}
+C {rf_tgon.sym} 1220 400 0 0 {name=xg3}
 C {devices/lab_pin.sym} 1140 440 0 0 {name=l65 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 1300 440 0 1 {name=l66 sig_type=std_logic lab=w}
 C {devices/lab_pin.sym} 1220 380 0 1 {name=l67 sig_type=std_logic lab=vpwr}
 C {devices/lab_pin.sym} 1220 500 0 1 {name=l68 sig_type=std_logic lab=vgnd}
-C {rf_tgon2.sym} 1500 400 0 0 {name=xg4}
+C {rf_tgon.sym} 1500 400 0 0 {name=xg4}
 C {devices/lab_pin.sym} 1420 440 0 0 {name=l69 sig_type=std_logic lab=w}
 C {devices/lab_pin.sym} 1580 440 0 1 {name=l70 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 1500 380 0 1 {name=l71 sig_type=std_logic lab=vpwr}

@@ -53,11 +53,11 @@ rect psubdiff -3.6 7.2 3.6 7.47
 rect psubdiffcont -3.47 7.25 3.47 7.42
 rect locali -3.55 7.25 3.55 7.42
 
-rect psubdiff -3.6 15.0 3.6 15.4
-rect psubdiffcont -3.47 15.115 3.47 15.285
-rect locali -3.55 15.115 3.55 15.285
-rect viali -3.47 15.115 3.47 15.285
-rect metal1 -3.8 14.95 3.8 15.45
+rect psubdiff -3.6 14.0 3.6 14.4
+rect psubdiffcont -3.47 14.115 3.47 14.285
+rect locali -3.55 14.115 3.55 14.285
+rect viali -3.47 14.115 3.47 14.285
+rect metal1 -3.8 13.95 3.8 14.45
 
 # RESET AND LATCH PFETS
 mirror pdiff -1.9 1.45 -1.385 1.87
@@ -108,81 +108,81 @@ rect metal1 0.675 7.55 1.1 7.78
 rect metal1 0.675 7.55 0.905 8.27
 
 # The x2 drop runs beside the inb poly down to its strap, so x1 gets a matching
-# stub across the in strap. Without it the extracted offset moves by about 1.5 mV.
-rect metal1 -1.465 11.27 -1.235 11.99
+# stub across the in strap. Without it the extracted offset moves by about 2.5 mV.
+rect metal1 -1.465 10.27 -1.235 10.99
 
 # INPUT PAIR
 # Cross-coupled ABBA row: x1 and x2 each see two end strips, and dummies close both ends.
-mirror ndiff -3.635 8.27 -2.555 11.27
-mirror ndiff -2.285 8.27 -1.205 11.27
-rect ndiff -0.935 8.27 0.935 11.27
+mirror ndiff -3.635 8.27 -2.555 10.27
+mirror ndiff -2.285 8.27 -1.205 10.27
+rect ndiff -0.935 8.27 0.935 10.27
 foreach sign {-1 1} {
-    strip ndiffc [expr {$sign * 3.49}] 8.27 11.27
-    strip ndiffc [expr {$sign * 2.70}] 8.27 11.27 0
-    strip ndiffc [expr {$sign * 2.14}] 8.27 11.27
-    strip ndiffc [expr {$sign * 1.35}] 8.27 11.27
-    strip ndiffc [expr {$sign * 0.79}] 8.27 11.27
+    strip ndiffc [expr {$sign * 3.49}] 8.27 10.27
+    strip ndiffc [expr {$sign * 2.70}] 8.27 10.27 0
+    strip ndiffc [expr {$sign * 2.14}] 8.27 10.27
+    strip ndiffc [expr {$sign * 1.35}] 8.27 10.27
+    strip ndiffc [expr {$sign * 0.79}] 8.27 10.27
 }
-strip ndiffc 0 8.27 11.27
-mirror poly -3.345 8.14 -2.845 11.835
-mirror poly -1.995 8.14 -1.495 11.79
-mirror poly -0.645 7.7 -0.145 11.4
-rect poly -2.365 11.61 1.995 11.79
-rect poly -2.365 11.565 -1.995 11.79
+strip ndiffc 0 8.27 10.27
+mirror poly -3.345 8.14 -2.845 10.835
+mirror poly -1.995 8.14 -1.495 10.79
+mirror poly -0.645 7.7 -0.145 10.4
+rect poly -2.365 10.61 1.995 10.79
+rect poly -2.365 10.565 -1.995 10.79
 rect poly -1.995 7.7 2.365 7.88
 
 # INPUT PAIR WIRING
-foreach x {-1.35 1.35} { via1 $x 8.72 }
-rect metal2 -1.35 8.56 1.35 8.88
-foreach x {-2.14 0 2.14} { via1 $x 9.42 }
-rect metal2 -2.14 9.26 2.14 9.58
-foreach x {-0.79 0.79} { via1 $x 10.12 }
-rect metal2 -1.35 9.96 1.35 10.28
+foreach x {-1.35 1.35} { via1 $x 8.57 }
+rect metal2 -1.35 8.41 1.35 8.73
+foreach x {-2.14 0 2.14} { via1 $x 9.27 }
+rect metal2 -2.14 9.11 2.14 9.43
+foreach x {-0.79 0.79} { via1 $x 9.97 }
+rect metal2 -1.35 9.81 1.35 10.13
 
 # DUMMY TIES
 foreach sign {-1 1} {
-    polycontact [expr {$sign * 3.095}] 11.7 0
+    polycontact [expr {$sign * 3.095}] 10.7 0
     mcon [expr {$sign * 3.49}] 7.335
 }
-mirror locali -3.575 11.615 -3.095 11.785
-mirror locali -3.575 11.29 -3.405 11.785
+mirror locali -3.575 10.615 -3.095 10.785
+mirror locali -3.575 10.29 -3.405 10.785
 mirror locali -3.575 7.42 -3.405 8.25
 mirror locali -2.785 7.42 -2.615 8.25
-mirror metal1 -3.605 7.19 -3.375 14.95
+mirror metal1 -3.605 7.19 -3.375 13.95
 
 # BITLINES
-polycontact -2.2 11.7
-rect metal1 -2.86 11.54 -2.055 11.86
-via1 -2.7 11.7
+polycontact -2.2 10.7
+rect metal1 -2.86 10.54 -2.055 10.86
+via1 -2.7 10.7
 polycontact 2.2 7.79
 rect metal1 2.055 7.63 2.86 7.95
 via1 2.7 7.79
-mirror metal2 -2.85 7.5 -2.55 15.45
+mirror metal2 -2.85 7.5 -2.55 14.45
 
 # TAIL
-rect ndiff -0.585 12.17 0.585 14.17
-foreach x {-0.44 0 0.44} { strip ndiffc $x 12.17 14.17 }
-mirror poly -0.295 12.04 -0.145 14.52
-rect poly -0.295 14.3 0.295 14.52
-polycontact 0 14.62
-mirror metal1 -0.555 14.17 -0.325 14.95
-rect metal1 -0.115 11.27 0.115 12.17
+rect ndiff -0.585 11.17 0.585 13.17
+foreach x {-0.44 0 0.44} { strip ndiffc $x 11.17 13.17 }
+mirror poly -0.295 11.04 -0.145 13.52
+rect poly -0.295 13.3 0.295 13.52
+polycontact 0 13.62
+mirror metal1 -0.555 13.17 -0.325 13.95
+rect metal1 -0.115 10.27 0.115 11.17
 
 # SENSE ENABLE
-foreach y {1.0 14.62} {
+foreach y {1.0 13.62} {
     via1 0 $y
     via2 0 $y
 }
-rect metal3 -0.17 0.83 0.17 14.79
+rect metal3 -0.17 0.83 0.17 13.79
 
 # PORTS
-pin in 1 metal2 -2.85 12.0 -2.55 15.45
-pin inb 2 metal2 2.55 12.0 2.85 15.45
+pin in 1 metal2 -2.85 11.0 -2.55 14.45
+pin inb 2 metal2 2.55 11.0 2.85 14.45
 pin sae 3 metal3 -0.17 4.0 0.17 6.0
 pin outp 4 metal1 0.475 4.0 0.705 6.0
 pin outn 5 metal1 -0.705 4.0 -0.475 6.0
 pin vpwr 6 metal1 -3.8 0.12 3.8 0.62
-pin vgnd 7 metal1 -3.8 14.95 3.8 15.45
+pin vgnd 7 metal1 -3.8 13.95 3.8 14.45
 
 # OUTPUT
 select top cell

@@ -155,9 +155,28 @@ proc bridge {x1 x2 y} {
     rect metal1 [expr {$x1 + 0.105}] [expr {$y - 0.115}] [expr {$x2 - 0.105}] [expr {$y + 0.115}]
 }
 
+# Tree inverter in two fingers, drains facing each other: the second finger
+# is driven through a poly bar from the first one's gate and its drain is
+# bridged at row(land), where the output lands.
+proc invm {x} {
+    global row
+    set x2 [expr {$x + 1.0}]
+    pair $x $row(yn) $row(yp) 0.64 1.26 $row(j) 1
+    tie $x 0 [expr {$row(yn) - 0.3}]
+    tie $x [expr {$row(yp) + 0.3}] $row(h)
+    fet n 0.64 $x2 [expr {$row(yn) - 0.32}]
+    fet p 1.26 $x2 [expr {$row(yp) + 0.63}]
+    rect poly [expr {$x2 - 0.075}] $row(yn) [expr {$x2 + 0.075}] $row(yp)
+    rect poly $x [expr {$row(j) - 0.085}] $x2 [expr {$row(j) + 0.085}]
+    rect metal1 [expr {$x2 - 0.335}] [expr {$row(yn) - 0.2}] [expr {$x2 - 0.105}] [expr {$row(yp) + 0.2}]
+    rect metal1 [expr {$x + 0.105}] [expr {$row(land) - 0.115}] [expr {$x2 - 0.105}] [expr {$row(land) + 0.115}]
+    rect metal1 [expr {$x2 + 0.105}] 0 [expr {$x2 + 0.335}] [expr {$row(yn) - 0.3}]
+    rect metal1 [expr {$x2 + 0.105}] [expr {$row(yp) + 0.3}] [expr {$x2 + 0.335}] $row(h)
+}
+
 # STAGE CELLS
 # The delay line's tap, drawn the same way. Local frame: vgnd rail at y 0,
-# vpwr rail at 23.62. Column A holds the n-starved inverter, B the p-starved
+# vpwr rail at 24.16. Column A holds the n-starved inverter, B the p-starved
 # one, C the tap inverter. Only the last stage has that inverter, and the
 # others keep its gate poly, so every tap node keeps most of the line's wiring.
 
@@ -165,49 +184,50 @@ set colA 0.55
 set colB 1.6
 set colC 2.65
 set pitch 3.2
-set tapN 10.92
-set tapP 12.32
-set tapG 11.62
-set tapTop 23.62
+set tapN 11.34
+set tapP 12.02
+set tapG 11.68
+set tapWell 11.7
+set tapVbp 23.54
+set tapTop 24.16
 
 proc csinv_n {} {
-    global colA tapN tapP tapG tapTop
-    pair $colA $tapN $tapP 0.42 0.84 $tapG 1
+    global colA tapN tapP tapG tapWell tapTop
+    pair $colA $tapN $tapP 0.84 0.84 $tapG 1
     fet n 9 $colA 5.48
     rect metal1 [expr {$colA - 0.335}] 9.8 [expr {$colA - 0.105}] 10.6
     rect metal1 [expr {$colA + 0.105}] 0 [expr {$colA + 0.335}] 1.2
     rect poly [expr {$colA - 0.075}] 0.62 [expr {$colA + 0.075}] 0.98
     rect poly [expr {$colA - 0.585}] 0.455 [expr {$colA + 0.075}] 0.785
     pcon [expr {$colA - 0.42}] 0.62 1
-    tie $colA 13.0 $tapTop
-    tapdot nsub [expr {$colA - 0.22}] 13.75
-    rect nwell 0 11.9 [expr {$colA + 0.6}] 24.2
+    tie $colA 12.7 $tapTop
+    tapdot nsub [expr {$colA - 0.22}] 13.45
+    rect nwell 0 $tapWell [expr {$colA + 0.6}] [expr {$tapTop + 0.58}]
 }
 
 proc stage {tap} {
-    global colA colB colC pitch tapN tapP tapG tapTop
+    global colA colB colC pitch tapN tapP tapG tapWell tapVbp tapTop
     csinv_n
-    rect nwell 0 11.9 $pitch 24.2
-    pair $colB $tapN $tapP 0.42 0.84 $tapG
+    rect nwell 0 $tapWell $pitch [expr {$tapTop + 0.58}]
+    pair $colB $tapN $tapP 0.42 1.68 $tapG
     rect metal1 [expr {$colA + 0.105}] [expr {$tapG - 0.16}] [expr {$colB - 0.42}] [expr {$tapG + 0.16}]
-    tie $colB 0 10.6
+    tie $colB 0 11.02
     tapdot psub [expr {$colB - 0.22}] 9.9
-    fet p 9 $colB 18.16
-    rect metal1 [expr {$colB - 0.335}] 13.0 [expr {$colB - 0.105}] 13.8
-    rect metal1 [expr {$colB + 0.105}] 22.5 [expr {$colB + 0.335}] $tapTop
-    rect poly [expr {$colB - 0.075}] 22.66 [expr {$colB + 0.075}] 23.0
-    rect poly [expr {$colB - 0.585}] 22.835 [expr {$colB + 0.075}] 23.165
-    pcon [expr {$colB - 0.42}] 23.0 1
+    fet p 9 $colB 18.7
+    rect metal1 [expr {$colB - 0.335}] 13.54 [expr {$colB - 0.105}] 14.34
+    rect metal1 [expr {$colB + 0.105}] 23.04 [expr {$colB + 0.335}] $tapTop
+    rect poly [expr {$colB - 0.075}] 23.2 [expr {$colB + 0.075}] $tapVbp
+    rect poly [expr {$colB - 0.585}] [expr {$tapVbp - 0.165}] [expr {$colB + 0.075}] [expr {$tapVbp + 0.165}]
+    pcon [expr {$colB - 0.42}] $tapVbp 1
     rect metal1 [expr {$colB + 0.105}] [expr {$tapG - 0.16}] [expr {$colC - 0.42}] [expr {$tapG + 0.16}]
 
     if {$tap} {
         pair $colC $tapN $tapP 0.84 0.84 $tapG 1
-        tie $colC 0 10.2
-        tie $colC 13.0 $tapTop
-        tapdot psub [expr {$colC - 0.22}] 9.45
-        tapdot nsub [expr {$colC - 0.22}] 13.75
-        rect metal1 [expr {$colC + 0.105}] 1.5 [expr {$colC + 0.335}] 10.3
-        land [expr {$colC + 0.22}] 1.5
+        tie $colC 0 10.62
+        tie $colC 12.7 $tapTop
+        tapdot psub [expr {$colC - 0.22}] 9.87
+        tapdot nsub [expr {$colC - 0.22}] 13.45
+        land [expr {$colC + 0.22}] 10.66
     } else {
         rect poly [expr {$colC - 0.075}] $tapN [expr {$colC + 0.075}] $tapP
         gate $colC $tapG 1
@@ -240,31 +260,31 @@ stage 1
 
 load rf_wl_delay
 set x0 1.5
-set width 26.7
+set width 23.5
 set heightD 7.85
 set yRow3 [expr {$heightD + 8.66}]
 set yRow2 $yRow3
-set yRow1 [expr {$yRow2 + 12.84}]
+set yRow1 [expr {$yRow2 + 11.04}]
 set yTap $yRow1
 
 proc tapx {k} { expr {$::x0 + $::pitch * $k} }
 
 # STAGES
-for {set k 0} {$k < 7} {incr k} {
+for {set k 0} {$k < 6} {incr k} {
     box values [um [tapx $k]] [um $yTap] [um [tapx $k]] [um $yTap]
-    getcell [expr {$k < 6 ? "rf_wl_stage" : "rf_wl_stage_tap"}] child 0 0
+    getcell [expr {$k < 5 ? "rf_wl_stage" : "rf_wl_stage_tap"}] child 0 0
 }
-box values [um [tapx 7]] [um $yTap] [um [tapx 7]] [um $yTap]
+box values [um [tapx 6]] [um $yTap] [um [tapx 6]] [um $yTap]
 getcell rf_wl_dummy child 0 0
 
 frame 0 $yTap 1
 rail psub 0 $width 0
 rail nsub 0 $width $tapTop
-rect nwell 0 11.9 $width 24.2
+rect nwell 0 $tapWell $width [expr {$tapTop + 0.58}]
 hwire metal2 0 $width 0.62 0.32
-hwire metal2 0 $width 23.0 0.32
+hwire metal2 0 $width $tapVbp 0.32
 hwire metal2 0 $width 0 0.4
-for {set k 0} {$k <= 7} {incr k} {
+for {set k 0} {$k <= 6} {incr k} {
     via1 [expr {[tapx $k] + 1.1}] 0
 }
 hwire metal2 0 [expr {[tapx 0] + $colA - 0.42}] $tapG 0.3
@@ -285,22 +305,22 @@ proc tracks {count} {
 }
 
 # LEVEL 1
-array set row {yn 2.3 yp 3.7 j 2.7 land 3.3 n1 0.62 n2 1.12 p1 5.3 p2 5.8 h 6.42}
-set tb [expr {[tapx 6] + $colC + 0.22}]
+array set row {yn 2.3 yp 2.98 j 2.64 land 3.14 n1 0.62 n2 1.12 p1 4.4 p2 4.9 h 5.52}
+set tb [expr {[tapx 5] + $colC + 0.22}]
 set u [expr {$tb - 1.6}]
 
 frame 0 $yRow1 -1
 rail nsub 0 $width $row(h)
 tracks 2
-tgate [expr {$tb - 0.22}] 0.42 0.42 $row(n1) $row(p1)
+tgate [expr {$tb - 0.22}] 0.84 0.84 $row(n1) $row(p1)
 land $tb $row(land)
 via1 [expr {$tb - 0.44}] $row(j)
 hwire metal2 [expr {$tb - 0.44}] [expr {$tb - 8.3}] $row(j) 0.3
 via2 $u $row(j)
-rect nwell 0 [expr {$row(yp) - 0.5}] $width [expr {$row(h) + 0.6}]
+rect nwell 0 [expr {$row(yp) - 0.32}] $width [expr {$row(h) + 0.6}]
 
 frame 0 0 1
-vwire metal3 $tb [expr {$yRow1 - $row(land)}] [expr {$yTap + 1.5}] 0.3
+vwire metal3 $tb [expr {$yRow1 - $row(land)}] [expr {$yTap + 10.66}] 0.3
 vwire metal3 $u [expr {$yRow2 + $row(land)}] [expr {$yRow1 - $row(j)}] 0.3
 
 # LEVEL 2 AND INVERTER
@@ -310,15 +330,13 @@ set vb [expr {$q + 0.22}]
 frame 0 $yRow2 1
 rail psub 0 $width 0
 tracks 2
-tgate [expr {$u - 0.22}] 0.42 0.42 $row(n1) $row(p1)
+tgate [expr {$u - 0.22}] 0.84 0.84 $row(n1) $row(p1)
 land $u $row(land)
 via1 [expr {$u - 0.44}] $row(j)
 hwire metal2 [expr {$u - 0.44}] [expr {$u - 13.0}] $row(j) 0.3
-pair $q $row(yn) $row(yp) 0.64 1.26 $row(j) 1
-tie $q 0 [expr {$row(yn) - 0.3}]
-tie $q [expr {$row(yp) + 0.3}] $row(h)
+invm $q
 land $vb $row(land)
-rect nwell 0 [expr {$row(yp) - 0.5}] $width $row(h)
+rect nwell 0 [expr {$row(yp) - 0.32}] $width $row(h)
 
 # LEVELS 3 AND 4
 array set row {yn 3.3 yp 5.2 land 3.7 j 4.25 j4 4.8 n1 0.62 n2 1.12 n3 1.62 n4 2.12
@@ -336,7 +354,7 @@ set colI2 [expr {$colI1 + 1.1}]
 set x [expr {$colX - 0.42}]
 
 frame 0 0 1
-vwire metal3 $vb [expr {$yRow3 - $row(land)}] [expr {$yRow2 + 3.3}] 0.3
+vwire metal3 $vb [expr {$yRow3 - $row(land)}] [expr {$yRow2 + 3.14}] 0.3
 
 frame 0 $yRow3 -1
 rail nsub 0 $width $row(h)
@@ -344,7 +362,7 @@ tracks 4
 tgate [expr {$vb - 0.22}] 0.84 0.84 $row(n1) $row(p1)
 land $vb $row(land)
 via1 [expr {$vb - 0.44}] $row(j)
-hwire metal2 [expr {$vb - 0.44}] 5.0 $row(j) 0.3
+hwire metal2 [expr {$vb - 0.44}] [expr {$vb - 12.3}] $row(j) 0.3
 
 # A vgnd piece beside the level 4 joint stands in for the line's second
 # level 3 joint.
@@ -357,8 +375,9 @@ hwire metal2 1.0 [expr {$width - 1.0}] $row(j4) 0.3
 via2 $x $row(j4)
 
 # A second x run under the joints makes up for the NAND gates and the longer
-# wiring that sel reaches in the line.
-hwire metal2 1.0 [expr {$vb - 1.1}] 3.1 0.3
+# wiring that sel reaches in the line. It is drawn wide because the cell is
+# a stage narrower than the line, and a longer run would pass under vb.
+hwire metal2 1.0 [expr {$vb - 1.1}] 3.1 0.8
 via2 $x 3.1
 rect nwell 0 [expr {$row(yp) - 0.5}] $width [expr {$row(h) + 0.6}]
 
@@ -414,7 +433,7 @@ hwire metal2 [expr {$colI1 + 0.22}] $width $row(c) 0.3
 
 # SUPPLY STRAPS
 frame 0 0 1
-foreach {xs rails} [list [expr {$width - 1.3}] [list 0 $yRow3 $yTap] [expr {$width - 0.5}] [list $heightD [expr {$yRow2 + 6.42}] [expr {$yTap + $tapTop}]]] {
+foreach {xs rails} [list [expr {$width - 1.3}] [list 0 $yRow3 $yTap] [expr {$width - 0.5}] [list $heightD [expr {$yRow2 + 5.52}] [expr {$yTap + $tapTop}]]] {
     vwire metal3 $xs -0.2 [expr {$yTap + $tapTop + 0.2}] 0.4
     foreach y $rails {
         land $xs $y
@@ -425,7 +444,7 @@ foreach {xs rails} [list [expr {$width - 1.3}] [list 0 $yRow3 $yTap] [expr {$wid
 frame 0 0 1
 label_at clk 0.1 [expr {$yTap + $tapG}] metal2
 label_at saeb 0.1 $row(c) metal2
-label_at vbp 0.1 [expr {$yTap + 23.0}] metal2
+label_at vbp 0.1 [expr {$yTap + $tapVbp}] metal2
 label_at vbn 0.1 [expr {$yTap + 0.62}] metal2
 label_at rclk [expr {$width - 0.1}] $row(c) metal2
 label_at vpwr 0.1 [expr {$yTap + $tapTop}] metal1

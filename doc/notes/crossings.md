@@ -4,8 +4,9 @@ CI runs five corners. The supply, temperature and process ranges allow more
 combinations, and the ones below were run once outside CI with `make
 crossings` (crossings/poise_rf.toml adds them as corners to the macro's
 configuration). Each block's short bench ran once at each crossing without
-mismatch, on the drawn timing core, on 2026-12-22 with the sources of commit
-8000993.
+mismatch, on the drawn timing core, on 2026-12-23 with the sources committed
+together with this table (the redrawn line, which stops after the taps in
+use, and the 4/0.5 amplifier pair).
 
 | Crossing | Process | Supply | Temperature | R and C |
 |---|---|---|---|---|
@@ -19,38 +20,31 @@ mismatch, on the drawn timing core, on 2026-12-22 with the sources of commit
 
 | Figure | Limit | ss_cold_rc_low | ff_hot_low_supply | fs_hot | sf_cold | ff_cold_rc_high |
 |---|---|---|---|---|---|---|
-| delay line D0 (ns) | | 1.89 | 1.11 | 1.40 | 1.50 | 0.73 |
-| mean step (ns) | | 0.220 | 0.125 | 0.159 | 0.185 | 0.088 |
-| DNL (LSB) | 0.5 or less | 0.053 | 0.065 | 0.040 | 0.105 | 0.051 |
+| delay line D0 (ns) | | 1.47 | 0.89 | 1.10 | 1.19 | 0.56 |
+| mean step (ns) | | 0.176 | 0.104 | 0.120 | 0.161 | 0.066 |
+| DNL (LSB) | 0.5 or less | 0.068 | 0.083 | 0.129 | 0.117 | 0.149 |
 | monotonic | yes | yes | yes | yes | yes | yes |
-| step over the 80 mV time | 1 or more | 3.07 | 2.81 | 2.19 | 4.13 | 3.62 |
-| bias current (uA) | 30 or less | 8.3 | 18.9 | 13.9 | 9.2 | 23.0 |
-| bias settling after the ramp (ns) | 350 or less | 231 | 229 | 274 | 198 | 101 |
-| amplifier offset, no mismatch (mV) | | -0.15 | 0.91 | 0.56 | 0.32 | 0.79 |
+| step over the 80 mV time | 1 or more | 2.63 | 2.53 | 1.75 | 3.95 | 2.94 |
+| bias current (uA) | 30 or less | 8.3 | 8.8 | 7.5 | 9.2 | 23.0 |
+| bias settling after the ramp (ns) | 350 or less | 221 | 219 | 263 | 190 | 97 |
+| amplifier offset, no mismatch (mV) | | -0.50 | -0.50 | -0.09 | -0.21 | 0.09 |
 | cells written, of 16 | 16 | 16 | 16 | 16 | 16 | 16 |
 | slowest write (ns) | | 0.22 | 0.13 | 0.15 | 0.19 | 0.08 |
-| mean read split at SAE, code 6 (mV) | | 739 | 393 | 346 | 847 | 642 |
-| weakest of 1,024 stacks, code 6 (mV) | 89 or more | 655 | 360 | 312 | 665 | 593 |
-| read wordline fall after SAE (ns) | | 0.39 | 0.28 | 0.33 | 0.35 | 0.20 |
+| mean read split at SAE, code 5 (mV) | | 427 | 173 | 158 | 493 | 220 |
+| weakest of 1,024 stacks, code 5 (mV) | 89 or more | 390 | 134 | 145 | 409 | 199 |
+| read wordline fall after SAE (ns) | | 0.39 | 0.27 | 0.33 | 0.35 | 0.20 |
 
 No block stopped working and no row was missed. The weak_cell figures are
-at code 6, the code that training applies at ss_cold, and without mismatch,
+at code 5, the code that training applies at ss_cold, and without mismatch,
 so their sigma is that of the data pattern and the position along the line
-only. They were run after the rest, with the sources of commit 62c4ee8, which
-takes out the wordline stop device (read_wordline_end.md) and holds the
-bench's write wordlines low. The least split is at fs_hot, where the read
-stack is slowest against the line.
-
-The delay-line and bias rows were run with the sources of commit 8000993,
-whose delay-line bench still carried the stop devices' 64 um of gate on
-saeb. Without it D0 is up to 0.15 ns shorter (1.71 ns against 1.86 ns at
-ss_cold), and the steps are unchanged.
+only. The least split is at ff_hot_low_supply and fs_hot, where the read
+stack is slowest against the line, and it is still 1.5 times the 89 mV that
+the row asks at ss_cold. The bias current is the bias cell's own, from the delay_line bench.
 
 ## Macro at the worst crossing
 
-ss_cold_rc_low gave the longest delays, so the macro bench ran there once,
-with the sources of commit 62c4ee8: training completes at T = 5 (code 6
-applied), the pattern reads with no bit error, the first user write lands at
-the 14th edge, the least split at SAE is 723 mV, and the access time is
-3.63 ns at 1.62 V. The access time misses the 3.0 ns limit there as it does
-at ss_cold (signoff/pending).
+ss_cold_rc_low gave the longest delays, so the macro bench ran there once
+with the same sources: training completes at T = 4 (code 5 applied), the
+pattern reads with no bit error, the first user write lands at the 14th
+edge, the least split at SAE is 409 mV, and the access time is 2.86 ns at
+1.62 V, within the 3.0 ns limit.

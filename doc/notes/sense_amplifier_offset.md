@@ -32,3 +32,6 @@ bias toward reading a one, which the output latch's unequal loads on outp
 and outn may explain. It is not a row, and the guard step leaves more than
 150 mV of split at every corner. The input pair adds about 27 fF to each
 read bitline, which the delay line tracks.
+
+The pair was later cut to 4/0.5 to save bitline energy
+(sense_amplifier_kickback.md).
