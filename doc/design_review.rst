@@ -27,8 +27,9 @@ and the other cells as schematics with estimated wire loads.
        delay of the line's own stages (rf_wl_delay), six since the line
        was redrawn.
      - code_range in the macro bench at every corner. The delay_line bench
-       prints D0 and the mean step: T = 5 at all five corners, D0 from 0.65 ns
-       (ff_cold) to 1.73 ns (ss_cold), mean step from 88 to 220 ps.
+       prints D0 and the mean step: T = 4 at all five corners, D0 from 0.56 ns
+       (ff_cold) to 1.47 ns (ss_cold), mean step from 66 to 176 ps (CI run
+       at commit 9c5c3ac).
    * - 2
      - One guard step gives less than 80 mV when T ends a few millivolts above
        zero split and the step at T + 1 is short.
@@ -64,7 +65,7 @@ and the other cells as schematics with estimated wire loads.
        only while SAE is low.
      - power, and the time SAE stays high after clk falls, printed by the
        macro bench: SAE falls 0.21 ns (ff_cold) to 0.46 ns (ss_cold) after clk.
-       Power is 1.74 mW at tt against 1.6, unmet with the drawn core.
+       Power is 1.57 mW at tt against 1.6 (CI run at commit 9c5c3ac).
    * - 5
      - The write wordline ignored the write enable, so a cycle with wen low
        and waddr on a word wrote floating bitlines into it.
@@ -80,8 +81,8 @@ and the other cells as schematics with estimated wire loads.
        at most 30 uA static.
      - power; the delay_line bench prints the bias current and the ratio of
        the mean step to the bitline's 80 mV time at every corner. The bias
-       draws 8.2 uA (sf_hot) to 23.0 uA (ff_cold), and the step over the
-       80 mV time stays between 2.5 and 3.6.
+       draws 7.6 uA (sf_hot) to 23.0 uA (ff_cold), and the step over the
+       80 mV time stays between 2.1 and 3.0 (CI run at commit 9c5c3ac).
    * - 7
      - CI time and memory: about 6,500 transistors give 5.2 GB a run, so at
        most four run at once.
@@ -92,8 +93,8 @@ and the other cells as schematics with estimated wire loads.
        elapsed time are recorded in the README: about 20 CPU minutes and 5.2 GB a run, over the CPU budget by
        about 35%. CI took 60 min 34 s here and 75 min 57 s on the CI machine at
        commit 6185241, 68 min 46 s here at d8772a3, and 45 min 59 s here at
-       cf88779 and 43 min 57 s at 5813894 with the drawn core
-       (doc/notes/run_costs.md).
+       cf88779, 43 min 57 s at 5813894 and 40 min 55 s at 9c5c3ac with the
+       drawn core (doc/notes/run_costs.md).
    * - 8
      - The search overflows: if every trial fails, T = 16 wraps to 0 in four
        bits.
@@ -118,7 +119,7 @@ and the other cells as schematics with estimated wire loads.
      - moderate
      - Budget raised to 7,000 with the bench cells.
      - The macro bench prints the transistor count from ngspice's expanded
-       netlist: 6,810 with the bench cells.
+       netlist: 6,842 with the bench cells.
    * - 11
      - Droop growth at ss_cold is about 20%, not 12%, because logic edges
        slow more than the replica-tracked steps.
@@ -126,9 +127,10 @@ and the other cells as schematics with estimated wire loads.
      - Droop budgeted at 20%, and the guard step must also cover the
        wordline slowing faster than the line.
      - droop_growth and droop_errors at every corner, with the droop placed
-       four ways against a read: the growth is at most 18.9% (ss_cold), and
-       there are no errors except 96 bits in the drooped reads at ss_cold
-       with the drawn core, whose cause is not found yet (pending).
+       four ways against a read: the growth is at most 17.4% (ss_cold), with
+       no read error at any corner (CI run at commit 9c5c3ac). The first
+       drawing of the core read 96 bits late in the drooped reads at
+       ss_cold (doc/notes/drawn_timing_core.md).
 
 Checked and not a fault: read bitline leakage at fast-hot, about 0.1 uA a
 bitline, a few millivolts before SAE.
@@ -183,7 +185,7 @@ Review of the first circuit
 The first circuit was reviewed from its netlists, benches, a waveform of one
 read at tt, its CI run and block runs with fixed-seed mismatch. The cases
 below held, and the last column gives the run that now covers each. Figures
-are from the CI run of 2026-12-22 at commit cf88779 unless another run is named.
+are from the CI run of 2026-12-23 at commit 9c5c3ac unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -204,7 +206,7 @@ are from the CI run of 2026-12-22 at commit cf88779 unless another run is named.
        locked corners. The step over the bitline's 80 mV time is an own
        row at every corner (step_over_t80, at least 1), so the margin that
        training absorbs is printed.
-     - Every row runs at fs_cold. step_over_t80 from 2.52 (fs_cold) to 3.62 (ff_cold).
+     - Every row runs at fs_cold. step_over_t80 from 2.09 (fs_cold) to 2.95 (sf_hot).
        Writes under mismatch at fs, both temperatures: 16 of 16 cells in
        every one of 10 samples (write_mismatch).
    * - 15
@@ -222,7 +224,7 @@ are from the CI run of 2026-12-22 at commit cf88779 unless another run is named.
      - Each output drives one inverter and nothing else, whatever bit is
        stored (doc/notes/output_latch_load.md).
      - sense_offset_mean on the sigma row's 30 samples, with the drawn
-       amplifier: +1.6 mV, sigma 5.9 mV.
+       amplifier: +0.9 mV, sigma 6.5 mV.
    * - 17
      - The read wordline stayed on 0.35 ns after SAE at tt, the low bitline
        fell to 0.22 V, and the kickback pulled the high one down by 0.74 V,
@@ -235,8 +237,8 @@ are from the CI run of 2026-12-22 at commit cf88779 unless another run is named.
        saved, and was taken out (doc/notes/read_wordline_end.md). rclk
        falls faster. The power limit is met by the lines stopping after
        the taps in use (doc/notes/line_stop.md).
-     - power at tt: 1.74 mW against 1.6, unmet with the drawn core and
-       on the pending list.
+     - power at tt: 1.57 mW against 1.6 (1.74 mW with the first drawing,
+       CI run at commit 5813894).
    * - 18
      - No run showed the weakest read stack, because training reads only
        words 14 and 15.
@@ -244,7 +246,7 @@ are from the CI run of 2026-12-22 at commit cf88779 unless another run is named.
      - A run, not an estimate: the weak_cell bench reads 128 mismatched
        stacks at the code training applies at ss_cold and takes the mean
        less 3.2 sigma as the weakest of 1,024.
-     - weak_cell_split at ss_cold, 2 samples: at least 455 mV against
+     - weak_cell_split at ss_cold, 2 samples: at least 202 mV against
        89 mV (the worst offset that the limits allow, 59 mV, plus 30 mV).
    * - 19
      - Every whole-circuit bench set the bias nodes by .ic, so its start-up
@@ -253,7 +255,7 @@ are from the CI run of 2026-12-22 at commit cf88779 unless another run is named.
      - The bias_start bench ramps the supply from zero with no .ic, with
        both lines and both read clock delays on the bias. The whole-circuit
        benches keep their .ic (doc/notes/power_up_state.md).
-     - bias_settle at every corner: at most 252 ns (sf_hot) against 350.
+     - bias_settle at every corner: at most 241 ns (sf_hot) against 350.
 
 The corners that CI leaves out were run once with `make crossings`
 (doc/notes/crossings.md): every block works at each, and the macro trains

@@ -37,34 +37,35 @@ The timing core (both delay lines, both read clock delays, the sense
 amplifiers, the precharge and the bias) is drawn, and every figure below is
 simulated with its capacitance-only extraction. The other cells are still
 schematics with estimated wire loads. The figures are those of the clean-clone
-CI run of 2026-12-22 at commit 5813894 (`.ci/run`, both configurations), one
+CI run of 2026-12-23 at commit 9c5c3ac (`.ci/run`, both configurations), one
 run for each bench, corner and sample, with the droop bench at 1.62 V at
-every corner. poise_rf ended in SIGNOFF OPEN and timing_core in SIGNOFF
-PASS. The run of commit cf88779, on the same circuits, gave the same figures. `make test` repeats every run.
+every corner. poise_rf ended in SIGNOFF OPEN, with only the parts that are
+not built yet open, and timing_core in SIGNOFF PASS. `make test` repeats
+every run.
 
 | Row | Limit | Worst value | At | Status | Run |
 |---|---|---|---|---|---|
 | function_tt | 0 bit errors at tt | 0 | tt | met | macro, tt |
 | training | completes at every corner | completes | all five | met | macro, five corners |
 | pattern | 0 bit errors | 0 | all five | met | macro, five corners |
-| code_range | T from 2 to 13 | 5 | all five | met | macro, five corners |
+| code_range | T from 2 to 13 | 4 | all five | met | macro, five corners |
 | first_write_edge (own row) | 14 or less | 14 | all five | met | macro, five corners |
-| access_time | 3.0 ns or less at 1.62 V | 3.63 ns | ss_cold | not met, pending | droop, five corners |
-| access_typical (stretch) | 1.5 ns or less | 2.09 ns | tt | not met | macro, tt |
-| bitline_split | 80 mV or more | 523 mV | sf_hot | met | macro, five corners |
-| droop_errors | 0 at 1.62 V | 96 | ss_cold | not met, pending | droop, five corners |
-| droop_growth | 25% or less at 1.62 V | 18.9% | ss_cold | met | droop, five corners |
-| sense_offset | sigma 12 mV or less, 30 samples | 5.9 mV | tt | met | sense_offset, tt, 30 seeds |
-| sense_offset_mean (own row) | within 5 mV of zero, same samples | +1.6 mV | tt | met | sense_offset, tt, 30 seeds |
+| access_time | 3.0 ns or less at 1.62 V | 2.90 ns | ss_cold | met | droop, five corners |
+| access_typical (stretch) | 1.5 ns or less | 1.67 ns | tt | not met | macro, tt |
+| bitline_split | 80 mV or more | 183 mV | ff_cold | met | macro, five corners |
+| droop_errors | 0 at 1.62 V | 0 | all five | met | droop, five corners |
+| droop_growth | 25% or less at 1.62 V | 17.4% | ss_cold | met | droop, five corners |
+| sense_offset | sigma 12 mV or less, 30 samples | 6.5 mV | tt | met | sense_offset, tt, 30 seeds |
+| sense_offset_mean (own row) | within 5 mV of zero, same samples | +0.9 mV | tt | met | sense_offset, tt, 30 seeds |
 | delay_monotonic | monotonic | monotonic | all five | met | delay_line, five corners |
-| delay_dnl | 0.5 LSB or less | 0.072 LSB | fs_cold | met | delay_line, five corners |
-| delay_monotonic_mismatch, delay_dnl_mismatch (own rows) | monotonic, 0.5 LSB or less | monotonic, 0.31 LSB | tt | met | delay_line, tt, 10 seeds |
-| step_over_t80 (own row) | 1 or more | 2.52 | fs_cold | met | delay_line, five corners |
+| delay_dnl | 0.5 LSB or less | 0.148 LSB | ff_cold | met | delay_line, five corners |
+| delay_monotonic_mismatch, delay_dnl_mismatch (own rows) | monotonic, 0.5 LSB or less | monotonic, 0.19 LSB | tt | met | delay_line, tt, 10 seeds |
+| step_over_t80 (own row) | 1 or more | 2.09 | fs_cold | met | delay_line, five corners |
 | bias_current_mismatch (own row) | 30 uA or less | 23.9 uA | ff_cold | met | bias_start, ff_cold, 30 seeds |
-| bias_settle (own row) | 350 ns or less | 252 ns | sf_hot | met | bias_start, five corners |
+| bias_settle (own row) | 350 ns or less | 241 ns | sf_hot | met | bias_start, five corners |
 | write_mismatch (own row) | 16 of 16 cells written | 16 | fs_cold, -40 and 125 C | met | write_margin, 10 seeds at each temperature |
-| weak_cell_split (own row) | 89 mV or more | 455 mV | ss_cold | met | weak_cell, ss_cold, 2 seeds |
-| power | 1.6 mW or less at tt | 1.74 mW | tt | not met, pending | power, tt |
+| weak_cell_split (own row) | 89 mV or more | 202 mV | ss_cold | met | weak_cell, ss_cold, 2 seeds |
+| power | 1.6 mW or less at tt | 1.57 mW | tt | met | power, tt |
 | model_access (stretch) | 3.0 ns or less at 1.62 V | none | | not measured: the model is not built | |
 | model_access_error_pct (goal) | 10% or less | none | | pending: the model is not built | |
 | logic_bench | 0 failures | none | | pending: not built | |
@@ -78,43 +79,44 @@ The drawn cells alone (signoff/timing_core.toml, same run):
 | Row | Limit | Worst value | At | Status |
 |---|---|---|---|---|
 | delay_monotonic | monotonic | monotonic | all five | met |
-| delay_dnl | 0.5 LSB or less | 0.079 LSB | sf_hot | met |
-| sense_offset | sigma 12 mV or less, 30 samples | 6.7 mV | tt | met |
+| delay_dnl | 0.5 LSB or less | 0.181 LSB | tt | met |
+| sense_offset | sigma 12 mV or less, 30 samples | 8.8 mV | tt | met |
 | DRC (KLayout deck and Magic), LVS | clean, match | clean, match | five cells | met |
 
 | Cell | Area (um2) |
 |---|---|
-| rf_delay_line | 2,875 |
-| rf_wl_delay | 1,438 |
-| rf_sense_amp | 118 |
+| rf_delay_line | 2,805 |
+| rf_wl_delay | 1,236 |
+| rf_sense_amp | 110 |
 | rf_precharge | 26 |
 | rf_bias | 39 |
 
-The access time, the droop errors at ss_cold and the power miss their limits
-with the drawn core, and are on the pending list. The drawn delay line is
-slower than its schematic (D0 1.73 ns against 1.13 ns at ss_cold, step
-0.22 ns against 0.163 ns, schematics at commit d8772a3), which moves SAE later, and its wiring switches
-every cycle (doc/notes/drawn_timing_core.md). On the schematics the same
-rows gave 2.43 ns, no droop errors and 1.45 mW (CI run at commit d8772a3).
-The droop errors at ss_cold all fall in drooped reads whose settling bits
-take at most 4.32 ns, inside the 4.5 ns sample point, and their cause is not
-found yet.
+With the first drawing of the core the access time, the droop errors at
+ss_cold and the power missed their limits (3.63 ns, 96 late bits and
+1.74 mW, CI run at commit 5813894). The line was then redrawn with wider
+switching devices and tree, the read clock delay lost one stage, the
+amplifier's input pair became 4/0.5, and the lines stop after the taps in
+use (doc/notes/drawn_timing_core.md, sense_amplifier_kickback.md,
+line_stop.md). The droop errors had been late reads, not wrong ones,
+because the benches sample 4.5 ns after the clock source's edge, which
+reaches clk up to 0.71 ns later. On the schematics at commit d8772a3 the
+same rows gave 2.43 ns, no droop errors and 1.45 mW.
 
 Other figures of the same runs:
 
 | Figure | tt | fs_cold | ss_cold | ff_cold | sf_hot |
 |---|---|---|---|---|---|
-| T found by training | 5 | 5 | 5 | 5 | 5 |
-| step from T to T + 1 (ns) | 0.128 | 0.167 | 0.221 | 0.088 | 0.146 |
+| T found by training | 4 | 4 | 4 | 4 | 4 |
+| step from T to T + 1 (ns) | 0.097 | 0.127 | 0.170 | 0.065 | 0.118 |
 | SAE high after clk falls (ns) | 0.29 | 0.37 | 0.46 | 0.21 | 0.34 |
-| access at the corner's supply (ns) | 2.09 | 2.83 | 3.63 | 1.41 | 2.44 |
-| delay at code 0, D0 (ns) | 0.98 | 1.34 | 1.73 | 0.65 | 1.14 |
-| mean delay-line step (ns) | 0.128 | 0.168 | 0.220 | 0.088 | 0.147 |
-| mean step over the bitline's 80 mV time | 3.1 | 2.5 | 3.1 | 3.6 | 3.3 |
-| shared bias current (uA) | 12.4 | 10.1 | 8.3 | 23.0 | 8.2 |
-| bias settling after a supply ramp (ns) | 173 | 203 | 231 | 101 | 252 |
+| access at the corner's supply (ns) | 1.67 | 2.25 | 2.86 | 1.10 | 2.02 |
+| delay at code 0, D0 (ns) | 0.85 | 1.15 | 1.47 | 0.56 | 1.01 |
+| mean delay-line step (ns) | 0.100 | 0.131 | 0.176 | 0.066 | 0.122 |
+| mean step over the bitline's 80 mV time | 2.6 | 2.1 | 2.6 | 2.9 | 3.0 |
+| shared bias current (uA) | 12.4 | 10.1 | 8.3 | 23.0 | 7.6 |
+| bias settling after a supply ramp (ns) | 166 | 194 | 221 | 97 | 241 |
 
-The macro has 6,810 transistors with its bench cells (the macro bench counts
+The macro has 6,842 transistors with its bench cells (the macro bench counts
 them from ngspice's expanded netlist). The corners that CI leaves out were
 run once with `make crossings` (doc/notes/crossings.md).
 
@@ -156,10 +158,10 @@ training, the clock's phases must therefore meet two rules:
   training mux, the read-address latches and the predecoders, and also the
   delay line's reset time at code 15.
 
-With the drawn core the access time at code 15 is about 5.6 ns at ss_cold,
-taken as D0 plus 15 mean steps from the delay_line run plus the trained
-reads' 0.58 ns from SAE to data, both from the CI run at commit cf88779. It
-exceeds a 5 ns high phase even before the controller's path. The
+With the drawn core the access time at code 15 is about 4.6 ns at ss_cold,
+taken as the delay_line run's delay at code 15 (4.10 ns) plus the trained
+reads' 0.5 ns from SAE to data, both from the CI run at commit 9c5c3ac. It
+nearly fills a 5 ns high phase before the controller's path. The
 controller's own figures come from its flow, which is not built yet, so the
 minimum phases are still open (signoff/pending, controller_phases). An
 unsized mapping of the controller already needs up to 4.6 ns from the read
@@ -204,5 +206,6 @@ make crossings  # the short benches at the corners CI leaves out, then the macro
 Each whole-circuit bench needs about 5.2 GB, so four run at once
 (doc/notes/run_costs.md). CI runs eleven of them, with the short benches of
 both configurations on the remaining cores. A clean clone took 45 min 59 s
-here at commit cf88779 and 43 min 57 s at commit 5813894, with the drawn
-core, against 68 min 46 s at commit d8772a3 on the schematics.
+here at commit cf88779, 43 min 57 s at commit 5813894 and 40 min 55 s at
+commit 9c5c3ac, with the drawn core, against 68 min 46 s at commit d8772a3
+on the schematics.

@@ -46,7 +46,10 @@ The benches' 5 ns high phase would not serve such a controller at ss_cold.
 With the drawn timing core (CI run at commit cf88779) code 15 at ss_cold
 gives the sense enable 1.73 + 15 x 0.220 = 5.03 ns after clk, and the trained
 reads take 0.58 ns more to data, so the access at code 15 is about 5.6 ns,
-longer than the 5 ns high phase on its own.
+longer than the 5 ns high phase on its own. With the redrawn line (CI run at
+commit 9c5c3ac) the delay at code 15 is 4.10 ns and the access at code 15
+about 4.6 ns, which still leaves well under 1 ns of a 5 ns high phase for the
+controller.
 
 Precomputing every next code from the registered search, so that the read
 words only select one, brought the unsized path at ss_n40C_1v60 to 4.45 ns

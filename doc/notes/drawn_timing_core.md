@@ -101,4 +101,4 @@ error (one-off runs of 2026-12-22). The CI figures are in the README.
 The wider devices add switching charge. The line and its replica took 2.45
 pJ a cycle at ss_cold against 2.21 pJ before, and the power at tt rose to
 1.80 mW (one-off run). The amplifier's input pair (sense_amplifier_kickback.md)
-and a line that stops at tap 7 for codes below 8 (line_stop.md) take it back.
+and a line that stops after the taps in use (line_stop.md) take it back.

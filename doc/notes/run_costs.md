@@ -43,7 +43,9 @@ minutes would need each whole-circuit run near 10 CPU minutes.
 The clean-clone CI at commit cf88779 (2026-12-22, idle 8-core machine, both
 configurations, the drawn core extracted, the new own rows and two planted
 faults) took 45 min 59 s, and the run at commit 5813894, on the same circuits, 43 min
-57 s, both within the 55 minutes allowed for this stage. The
+57 s. The run at commit 9c5c3ac (2026-12-23), with the redrawn line and the
+line stop, took 40 min 55 s. All three are within the 55 minutes allowed
+for this stage. The
 first wave of four macro runs took about 14 minutes. timing_core runs on two
 cores beside poise_rf's four and finished in a few minutes. Four
 whole-circuit runs held 21 GB of the machine's 23 GB, so nothing else of

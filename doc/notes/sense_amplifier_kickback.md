@@ -38,7 +38,8 @@ amplifiers that predicted about 0.2 mW, but the power bench at tt went only
 from 1.80 to 1.75 mW (one-off runs of 2026-12-22 with the redrawn line,
 before and after). We have not found why the saving in the macro is a
 quarter of the prediction. The weakest read stack still splits by at least
-302 mV at ss_cold (weak_cell_split, against 89 mV).
+202 mV at ss_cold (weak_cell_split, against 89 mV, CI run at commit
+9c5c3ac).
 
 The input pair stays at L 0.5, because the kit's mismatch rises steeply at
 shorter lengths (sense_amplifier_offset.md).
