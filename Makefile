@@ -3,7 +3,7 @@
 BUILD := build
 RTL_SO := $(BUILD)/rtl/rf_cal_cosim.so
 
-.PHONY: all rtl cells benches layout pictures test test-scripts macro late-trial clean
+.PHONY: all rtl cells benches layout pictures plots test test-scripts macro model late-trial clean
 
 all: rtl cells benches layout
 
@@ -29,7 +29,7 @@ $(RTL_SO): $(RTL_SOURCES)
 
 CELLS := rf_cell rf_precharge rf_sense_amp rf_out_latch rf_write_driver \
 	rf_predecode rf_wordline rf_latch rf_dff rf_mux2 rf_sae_flag rf_write_ctl \
-	rf_clock rf_buf rf_delay_line rf_bias rf_wl_delay
+	rf_clock rf_buf rf_code_buf rf_delay_line rf_bias rf_wl_delay
 
 cells: $(CELLS:%=$(BUILD)/cells/%.spice)
 
@@ -87,6 +87,10 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 pictures: layout
 	for cell in $(DRAWN); do tclsh scripts/layout_png.tcl $$cell || exit 1; done
 
+# The datasheet's plots from the last signoff run of the macro, committed
+plots:
+	tclsh scripts/datasheet_plots.tcl $(BUILD)/signoff/poise_rf
+
 benches: $(BUILD)/benches/array_ic.inc $(BUILD)/benches/power_vectors.txt
 
 $(BUILD)/benches/array_ic.inc: scripts/array_ic.tcl
@@ -101,6 +105,11 @@ $(BUILD)/benches/power_vectors.txt: scripts/power_vectors.tcl
 macro: all
 	signoff sim signoff/poise_rf.toml macro --corner tt
 
+# The model's block runs, training, pass map and pattern at one corner
+MODEL_CORNER ?= tt
+model: all
+	signoff sim signoff/poise_rf.toml model --corner $(MODEL_CORNER) --at vdd=1.62 --out $(BUILD)/signoff/model
+
 # Training with the high phase just above the access time at the applied code,
 # so that the first trials come too late. Recorded outside CI.
 LATE_HIGH ?= 1.6n
@@ -110,6 +119,7 @@ late-trial: all
 # TESTS
 test-scripts:
 	tclsh tests/test_count_transistors.tcl
+	tclsh tests/test_model_figures.tcl
 
 # The whole-circuit runs need about 5 GB each, so poise_rf runs four at once,
 # and the drawn core's short benches take two of the cores that leaves idle.

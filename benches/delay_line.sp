@@ -30,10 +30,10 @@ vcode1 code1_s 0 pwl(0 0 {2*period+1n} 0 {2*period+1.1n} {vdd} {4*period+1n} {vd
 vcode2 code2_s 0 pwl(0 0 {4*period+1n} 0 {4*period+1.1n} {vdd} {8*period+1n} {vdd}
 + {8*period+1.1n} 0 {12*period+1n} 0 {12*period+1.1n} {vdd})
 vcode3 code3_s 0 pwl(0 0 {8*period+1n} 0 {8*period+1.1n} {vdd})
-xbuf_code0 code0_s c0 cb0 vpwr 0 rf_buf
-xbuf_code1 code1_s c1 cb1 vpwr 0 rf_buf
-xbuf_code2 code2_s c2 cb2 vpwr 0 rf_buf
-xbuf_code3 code3_s c3 cb3 vpwr 0 rf_buf
+xbuf_code0 code0_s c0 cb0 vpwr 0 rf_code_buf
+xbuf_code1 code1_s c1 cb1 vpwr 0 rf_code_buf
+xbuf_code2 code2_s c2 cb2 vpwr 0 rf_code_buf
+xbuf_code3 code3_s c3 cb3 vpwr 0 rf_code_buf
 * the other line's tree on the same code wires
 xother_code0 c0 cb0 vpwr 0 code_load
 xother_code1 c1 cb1 vpwr 0 code_load

@@ -155,16 +155,18 @@ A second reading of the plan, with no simulation, raised two cases that held.
        compare and next-code logic get a fraction of a nanosecond, and the
        Verilated controller, having no gate delay, can't show it.
      - serious
-     - The datasheet gives the rules for both training phases. The flow, when
-       built, runs at those phases with input delays of the access time at
-       code 15 and output delays covering the training mux, latches and
-       predecoders.
-     - An unsized Yosys mapping timed in OpenSTA needs 4.6 ns from the read
-       words to the flip-flops at ss, -40 C, against about 4.0 ns of access
-       at code 15 at ss_cold on the schematics and 5.6 ns with the drawn
-       core (doc/notes/controller_half_cycle.md). The
-       phases stay open as controller_phases in signoff/pending until the
-       flow runs.
+     - The controller registers the read words at the falling edge and
+       compares them in the low phase that follows, choosing between both
+       outcomes of the trial registered ahead. The code is driven into the
+       tap trees by a stronger buffer, rf_code_buf. The flow clocks the
+       controller at 100 MHz with equal phases, with the access at code 15
+       as input delay and the macro's setup needs, measured by
+       benches/controller_paths.sp, as output delays.
+     - route_violations and the four slack rows (flow bench, sky130hd,
+       ss_n40C_1v60 and ff_n40C_1v95 with a 5% derate): setup slack
+       0.071 ns at ss and 1.859 ns at ff, hold slack 0.640 and 0.183 ns,
+       no violation. The least training phases are 4.41 ns high and 4.93 ns
+       low (doc/notes/controller_half_cycle.md, run of 2026-12-23).
    * - 13
      - A user who waits the plan's 11 cycles after training writes while the
        training mux still selects the controller, and the write is lost.

@@ -38,8 +38,6 @@ module rf_cal (
   logic       train_meta;
   logic       train_sync;
   logic [1:0] trial;
-  logic       error_seen;      // wrong bit in the straight read
-  logic       late_seen;       // flag clear in the straight read
 
   // TRAIN SYNCHRONISER
   always_ff @(negedge clk) begin
@@ -47,22 +45,55 @@ module rf_cal (
     train_sync <= train_meta;
   end
 
+  // READ CAPTURE
+  // The read words and flags are only registered at the end of the high
+  // phase, so that a trial at code 15 has the whole phase to deliver its data.
+  // They are compared in the low phase that follows.
+  logic [15:0] word_a;
+  logic [15:0] word_b;
+  logic        fired_a;
+  logic        fired_b;
+
+  always_ff @(negedge clk) begin
+    word_a <= rdata_a;
+    word_b <= rdata_b;
+    fired_a <= flag_a;
+    fired_b <= flag_b;
+  end
+
   // READ CHECK
   logic       straight_error;
   logic       crossed_error;
   logic       late;
-  logic       trial_up;
+  logic       step_up;
   logic [3:0] step;
-  logic [4:0] result;
+  logic       pending;         // the last trial's crossed read is still to be applied
+  logic       up_unless_late;  // the straight read failed in time, so only lateness can hold the code down
+  logic       up_if_error;     // the straight read passed in time, so a crossed error moves the code up
+  logic [3:0] code_held;
+  logic [3:0] code_up;         // code if the trial moves up, while pending
+  logic [4:0] threshold_held;
+  logic [4:0] threshold_up;
 
-  assign straight_error = (rdata_a != REFERENCE) || (rdata_b != ~REFERENCE);
-  assign crossed_error = (rdata_a != ~REFERENCE) || (rdata_b != REFERENCE);
-  assign late = !flag_a || !flag_b;
-
-  // A late trial moves the code down like a clean one, because its data is stale.
-  assign trial_up = (error_seen || crossed_error) && !(late_seen || late);
+  assign straight_error = (word_a != REFERENCE) || (word_b != ~REFERENCE);
+  assign crossed_error = (word_a != ~REFERENCE) || (word_b != REFERENCE);
+  assign late = !fired_a || !fired_b;
   assign step = 4'd4 >> trial;
-  assign result = {1'b0, code} + {4'd0, trial_up};
+
+  // A late trial moves the code down like a clean one, because its data is
+  // stale. The straight read is judged a cycle ahead, so in the low phase
+  // after the crossed read only its compare and flags remain.
+  assign step_up = (up_unless_late || (up_if_error && crossed_error)) && !late;
+
+  // While a trial is pending, the held registers carry its outcome for a
+  // move down and the up registers its outcome for a move up. The choice is
+  // registered at the next falling edge, when the captured words move on.
+  assign code = step_up ? code_up : code_held;
+  assign threshold = step_up ? threshold_up : threshold_held;
+
+  function automatic logic [3:0] applied(input logic [4:0] found);
+    applied = found >= 5'd14 ? CODE_SAFE : found[3:0] + 4'd1;
+  endfunction
 
   // SEARCH
   // Training takes ten cycles from the first falling edge that sees the
@@ -74,39 +105,62 @@ module rf_cal (
         state <= START;
       else
         state <= WRITE_TRUE;
-      code <= CODE_SAFE;
-      threshold <= '0;
+      code_held <= CODE_SAFE;
+      code_up <= CODE_SAFE;
+      threshold_held <= '0;
+      threshold_up <= '0;
       trial <= '0;
-      error_seen <= 1'b0;
-      late_seen <= 1'b0;
+      pending <= 1'b0;
+      up_unless_late <= 1'b0;
+      up_if_error <= 1'b0;
     end else begin
       case (state)
         WRITE_TRUE: state <= WRITE_COMPLEMENT;
 
         WRITE_COMPLEMENT: begin
-          code <= CODE_FIRST;
+          code_held <= CODE_FIRST;
           state <= READ_STRAIGHT;
         end
 
         READ_STRAIGHT: begin
-          error_seen <= straight_error;
-          late_seen <= late;
+          if (pending) begin
+            code_held <= code;
+            trial <= trial + 2'd1;
+          end
+          pending <= 1'b0;
+          up_unless_late <= 1'b0;
+          up_if_error <= 1'b0;
           state <= READ_CROSSED;
         end
 
+        // The straight read was captured a cycle ago and is judged now.
         READ_CROSSED: begin
+          pending <= 1'b1;
+          up_unless_late <= straight_error && !late;
+          up_if_error <= !late;
           if (trial == 2'd3) begin
-            threshold <= result;
-            code <= result >= 5'd14 ? CODE_SAFE : result[3:0] + 4'd1;
+            code_held <= applied({1'b0, code_held});
+            code_up <= applied({1'b0, code_held} + 5'd1);
+            threshold_held <= {1'b0, code_held};
+            threshold_up <= {1'b0, code_held} + 5'd1;
             state <= FINISHED;
           end else begin
-            code <= trial_up ? code + step : code - step;
-            trial <= trial + 2'd1;
+            code_held <= code_held - step;
+            code_up <= code_held + step;
             state <= READ_STRAIGHT;
           end
         end
 
-        FINISHED: state <= FINISHED;
+        FINISHED: begin
+          if (pending) begin
+            code_held <= code;
+            threshold_held <= threshold;
+          end
+          pending <= 1'b0;
+          up_unless_late <= 1'b0;
+          up_if_error <= 1'b0;
+          state <= FINISHED;
+        end
 
         default: state <= START;
       endcase

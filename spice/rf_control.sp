@@ -108,13 +108,13 @@ xff_wen m_wen ck ckb wen_q wen_qb vpwr vgnd rf_dff
 xwctl clk wen_q we web wclk vpwr vgnd rf_write_ctl
 
 * CODE
-xbuf_code0 cal_code0 c0 cb0 vpwr vgnd rf_buf
+xbuf_code0 cal_code0 c0 cb0 vpwr vgnd rf_code_buf
 xpin_code0 c0 sae_code0 sae_code_b0 vpwr vgnd rf_buf
-xbuf_code1 cal_code1 c1 cb1 vpwr vgnd rf_buf
+xbuf_code1 cal_code1 c1 cb1 vpwr vgnd rf_code_buf
 xpin_code1 c1 sae_code1 sae_code_b1 vpwr vgnd rf_buf
-xbuf_code2 cal_code2 c2 cb2 vpwr vgnd rf_buf
+xbuf_code2 cal_code2 c2 cb2 vpwr vgnd rf_code_buf
 xpin_code2 c2 sae_code2 sae_code_b2 vpwr vgnd rf_buf
-xbuf_code3 cal_code3 c3 cb3 vpwr vgnd rf_buf
+xbuf_code3 cal_code3 c3 cb3 vpwr vgnd rf_code_buf
 xpin_code3 c3 sae_code3 sae_code_b3 vpwr vgnd rf_buf
 
 * CLOCK AND SELECT WIRE

@@ -1,21 +1,11 @@
 set script [file join [file dirname [info script]] .. scripts count_transistors.tcl]
 set cases [file join [file dirname [info script]] cases]
-set failures 0
+source [file join [file dirname [info script]] expect.tcl]
 
 proc run {listing} {
     global script
     set status [catch {exec tclsh $script $listing 2>@1} output]
     return [list $status $output]
-}
-
-proc expect {name got wanted} {
-    global failures
-    if {$got eq $wanted} {
-        puts "pass $name"
-    } else {
-        puts "FAIL $name: got {$got}, wanted {$wanted}"
-        incr failures
-    }
 }
 
 # KNOWN ANSWERS

@@ -1,0 +1,82 @@
+# MACRO FIGURES
+# Read access at code 15 (latest) and code 0 (earliest), delay_line clk to SAE plus SAE to data, CI run at commit 9c5c3ac
+set read_latest_slow 4.61
+set read_earliest_slow 1.98
+set read_latest_fast 1.76
+set read_earliest_fast 0.77
+
+# Least time before the rising edge for each output group, and clk to the
+# latches' ck, from benches/controller_paths.sp at ss_cold and ff_cold
+# (2026-12-23, the code driven by rf_code_buf). The code's figure is the
+# latest change that still fires the sense enable within 5 ps of its time.
+set address_slow 0.855
+set write_slow -0.258
+set code_slow 0.662
+set select_slow 1.433
+set ck_slow 0.714
+set address_fast 0.370
+set write_fast -0.074
+set code_fast 0.340
+set select_fast 0.646
+set ck_fast 0.289
+
+# The timing session names its one corner in timing_corner. The flow loads
+# both corners at once, so there the later figure bounds setup and the
+# earlier one bounds hold.
+proc at_corner {slow fast side} {
+    if {[info exists ::timing_corner]} {
+        return [expr {$::timing_corner eq "slow" ? $slow : $fast}]
+    }
+    return [expr {$side eq "max" ? max($slow, $fast) : min($slow, $fast)}]
+}
+
+# CLOCK
+create_clock -name clk -period 10.0 -waveform {0.0 5.0} [get_ports clk]
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+    set_propagated_clock [all_clocks]
+}
+
+# DERATE
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# DRIVE AND LOAD
+# Outputs see the macro's rf_buf input (1.6 fF) and 3 fF of wire, as in the
+# controller_paths bench. The code drives rf_code_buf, whose input gates are
+# four times wider.
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
+set_load 0.005 [all_outputs]
+set_load 0.011 [get_ports {code[*]}]
+
+# INPUTS
+# The controller's clk is the macro's clk pin, from which the macro's figures
+# count, so every budget is taken against the port and the tree's latency is
+# timed as it is.
+set read_ports [get_ports {rdata_a[*] rdata_b[*] flag_a flag_b}]
+set_input_delay -clock clk -max [at_corner $read_latest_slow $read_latest_fast max] $read_ports
+set_input_delay -clock clk -min [at_corner $read_earliest_slow $read_earliest_fast min] $read_ports
+
+# train is asynchronous and reaches only the synchroniser's first stage. Its
+# wire is bounded, to keep that stage near the pin, and has no hold check.
+set_input_delay -clock clk 0.0 [get_ports train]
+set_max_delay 2.0 -ignore_clock_latency -from [get_ports train]
+set_false_path -hold -from [get_ports train]
+
+# OUTPUTS
+# The macro's latches and flip-flops close on ck, so an output has to hold
+# until ck rises, which the path through rf_buf and rf_mux2 only makes
+# easier. The code has to hold until the line has fired at code 15, which
+# the read at code 15 bounds.
+proc output_budget {ports slow fast hold_slow hold_fast} {
+    set_output_delay -clock clk -max [at_corner $slow $fast max] $ports
+    set_output_delay -clock clk -min [at_corner [expr {-$hold_slow}] [expr {-$hold_fast}] min] $ports
+}
+output_budget [get_ports {raddr_a[*] raddr_b[*]}] $address_slow $address_fast $ck_slow $ck_fast
+output_budget [get_ports {waddr[*] wdata[*] wen}] $write_slow $write_fast $ck_slow $ck_fast
+output_budget [get_ports busy] $select_slow $select_fast $ck_slow $ck_fast
+output_budget [get_ports {code[*]}] $code_slow $code_fast $read_latest_slow $read_latest_fast
+
+# threshold and done are read by the testbenches only. They are held to the
+# next falling edge, where the controller registers them itself.
+set_output_delay -clock clk -clock_fall -max 0.0 [get_ports {threshold[*] done}]
+set_output_delay -clock clk -clock_fall -min 0.0 [get_ports {threshold[*] done}]

@@ -34,14 +34,17 @@ waddr/wdata/wen ──► mux ──► flip-flops ──► predecoders ──�
 ## Results
 
 The timing core (both delay lines, both read clock delays, the sense
-amplifiers, the precharge and the bias) is drawn, and every figure below is
-simulated with its capacitance-only extraction. The other cells are still
-schematics with estimated wire loads. The figures are those of the clean-clone
-CI run of 2026-12-23 at commit 9c5c3ac (`.ci/run`, both configurations), one
-run for each bench, corner and sample, with the droop bench at 1.62 V at
-every corner. poise_rf ended in SIGNOFF OPEN, with only the parts that are
-not built yet open, and timing_core in SIGNOFF PASS. `make test` repeats
-every run.
+amplifiers, the precharge and the bias) is drawn, and every transistor figure
+below is simulated with its capacitance-only extraction. The other cells are
+still schematics with estimated wire loads. The transistor figures are those
+of the clean-clone CI run of 2026-12-23 at commit 9c5c3ac (`.ci/run`, both
+configurations), one run for each bench, corner and sample, with the droop
+bench at 1.62 V at every corner. The macro has since gained a stronger code
+buffer (rf_code_buf) and a controller that compares in the low phase, which
+leave every read and the search itself as they were. The model, logic, reset
+and flow rows come from runs of the same day on the present sources
+(`signoff sim` for the model, logic and reset benches, the flow script for
+the flow rows). `make test` repeats every run.
 
 | Row | Limit | Worst value | At | Status | Run |
 |---|---|---|---|---|---|
@@ -66,13 +69,15 @@ every run.
 | write_mismatch (own row) | 16 of 16 cells written | 16 | fs_cold, -40 and 125 C | met | write_margin, 10 seeds at each temperature |
 | weak_cell_split (own row) | 89 mV or more | 202 mV | ss_cold | met | weak_cell, ss_cold, 2 seeds |
 | power | 1.6 mW or less at tt | 1.57 mW | tt | met | power, tt |
-| model_access (stretch) | 3.0 ns or less at 1.62 V | none | | not measured: the model is not built | |
-| model_access_error_pct (goal) | 10% or less | none | | pending: the model is not built | |
-| logic_bench | 0 failures | none | | pending: not built | |
-| logic_reset | 0 unknown outputs | none | | pending: not built | |
-| route_violations | 0 | none | | pending: the flow is not built | |
-| setup_slack_slow, hold_slack_slow | 0 ns or more | none | | pending: the flow is not built | |
-| setup_slack_fast, hold_slack_fast | 0 ns or more | none | | pending: the flow is not built | |
+| model_access (stretch) | 3.0 ns or less at 1.62 V | 2.77 ns | ss_cold | met | model, five corners (model) |
+| model_access_error_pct (goal) | 10% or less | 4.5% | ss_cold | met | model and droop |
+| model_pattern (own row) | 0 bit errors | 0 | all five | met | model, five corners (model) |
+| model_split (own row) | 80 mV or more | 155 mV | fs_cold | met | model, five corners (model) |
+| logic_bench | 0 failures | 0 of 55 cases | | met | logic (Icarus, model) |
+| logic_reset | 0 unknown outputs | 0 | | met | reset (Icarus) |
+| route_violations | 0 | 0 | | met | flow |
+| setup_slack_slow, hold_slack_slow | 0 ns or more | 0.071 ns, 0.640 ns | ss_n40C_1v60 | met | flow |
+| setup_slack_fast, hold_slack_fast | 0 ns or more | 1.859 ns, 0.183 ns | ff_n40C_1v95 | met | flow |
 
 The drawn cells alone (signoff/timing_core.toml, same run):
 
@@ -141,33 +146,29 @@ train low as edge 1, the controller owns the array up to edge 13, and edge 14
 is the first whose reads and writes are the user's. This holds for the
 synchroniser's slowest case, train falling just after a falling edge. There is
 no busy pin, so the user counts edges. Training overwrites words 14 and 15.
+train must be high over at least two falling edges, and the controller's
+outputs are defined from the third.
 
 At power-up the shared bias has no start-up circuit and settles from the
 supply alone, within 350 ns of the supply entering its range at every corner
 (bias_settle). train must therefore stay high until 0.5 us after the supply
 is up.
 
-The controller samples the read words at the falling edge that ends each
-training read and sets the next code and addresses at that edge. While
-training, the clock's phases must therefore meet two rules:
+The controller registers the read words and SAE flags at the falling edge
+that ends each training read, and chooses the next code in the low phase that
+follows. Routed on sky130hd and timed with a 5% derate, with the macro's
+access at code 15 as the input delay and the macro's own setup needs as
+output delays (flow/rf_cal.sdc), it needs while training:
 
-- The high phase must exceed the access time at code 15 plus the controller's
-  path from the read words through its compare and next-code logic to its
-  flip-flops, with their setup.
-- The low phase must exceed the controller's clock-to-output delay plus the
-  training mux, the read-address latches and the predecoders, and also the
-  delay line's reset time at code 15.
+| Phase | Least value | Set at |
+|---|---|---|
+| high | 4.41 ns | ss_cold |
+| low | 4.93 ns | ss_cold |
 
-With the drawn core the access time at code 15 is about 4.6 ns at ss_cold,
-taken as the delay_line run's delay at code 15 (4.10 ns) plus the trained
-reads' 0.5 ns from SAE to data, both from the CI run at commit 9c5c3ac. It
-nearly fills a 5 ns high phase before the controller's path. The
-controller's own figures come from its flow, which is not built yet, so the
-minimum phases are still open (signoff/pending, controller_phases). An
-unsized mapping of the controller already needs up to 4.6 ns from the read
-words to its flip-flops at ss, -40 C (doc/notes/controller_half_cycle.md), so
-training at ss_cold needs a longer high phase than 5 ns with such a netlist.
-After training, the reads only need the access time at the applied code.
+So training holds at 100 MHz with equal phases at every corner
+(doc/notes/controller_half_cycle.md). The low phase must also exceed the
+delay line's reset time at the code in use. After training, the high phase
+only needs the access time at the applied code.
 
 ## Layout of the sources
 
@@ -176,18 +177,22 @@ After training, the reads only need the access time at the applied code.
 | cells/ | leaf cells as xschem schematics, with the reasons for their sizes beside the devices |
 | spice/ | hand-written levels above the leaves, up to the macro poise_rf |
 | rtl/ | the calibration controller and its d_cosim top |
+| model/ | the timed real-number model of the macro, its bench (block runs, training, pass map, pattern) and the read path deck it takes its parameters from |
+| verif/ | the controller's self-checking bench on the model and its Icarus reset test |
+| flow/ | the controller's stock OpenROAD flow script and its constraints |
 | benches/ | plain ngspice testbenches |
 | layout/ | one Magic Tcl script for each drawn cell of the timing core |
-| scripts/ | Tcl: the bench power-up state, the power bench's random vectors, the transistor count, the layout pictures |
+| scripts/ | Tcl: the bench power-up state, the power bench's random vectors, the transistor count, the layout pictures, the datasheet's plots |
 | signoff/ | the two sign-off configurations (poise_rf for the macro, timing_core for the drawn cells alone), the locked limits and the pending list |
 | crossings/ | the configuration of the corners that CI leaves out, run by `make crossings` |
 | tests/ | the controller's cosimulation test, the script tests, their cases and the planted faults |
-| doc/ | the design review table, the design notes and the layout pictures |
+| doc/ | the datasheet, the design review table, the design notes and the pictures |
 
 ## Running
 
 The project needs `signoff`, the sign-off command installed on this machine,
-with ngspice 45, xschem, Verilator, Magic and the sky130A kit under $PDK_ROOT. Only a
+with ngspice 45, xschem, Verilator, Icarus Verilog, Magic, OpenROAD with the
+stock flow scripts under $FLOW_HOME, and the sky130A kit under $PDK_ROOT. Only a
 run whose last line is SIGNOFF PASS is signed off. Everything else (OPEN,
 PARTIAL, FAIL) is not.
 
@@ -195,10 +200,13 @@ PARTIAL, FAIL) is not.
 make            # controller library, cell netlists, layouts, bench inputs
 make test       # script and controller tests, then signoff run on both configurations
 make pictures   # doc/layout_CELL.png from the layouts, with scripts/layout_png.tcl
+make plots      # doc/datasheet_*.png from the last signoff run, with scripts/datasheet_plots.tcl
 make crossings  # the short benches at the corners CI leaves out, then the macro at the worst
 ```
 
-`make macro` runs the macro bench at tt and prints its figures. CI runs
+`make macro` runs the macro bench at tt and prints its figures, and `make
+model` the model bench (MODEL_CORNER, tt by default). The datasheet is
+doc/datasheet.md. CI runs
 `.ci/run`, which installs what the build needs and calls `make test`.
 
 ## Run costs

@@ -1,72 +1,68 @@
 # Controller half-cycle paths
 
 The controller samples the read words at the falling edge that ends each
-training read, and sets the next code and the next addresses at that same
-edge. So two half-cycle paths run between the controller and the macro:
+training read, and the code of the next trial must reach the macro before the
+next rising edge. Two half-cycle paths therefore run between the controller
+and the macro:
 
-- In the high phase, the read words become valid one access time after the
-  rising edge and must pass the 32-bit compare and the next-code logic before
-  the controller's flip-flops close.
-- In the low phase, the new addresses must pass the training mux, the
-  read-address latches and the predecoders, and the new code the line's tap
-  tree, before the rising edge.
+- In the high phase, the read words and SAE flags become valid one access
+  time after the rising edge and must reach the controller's flip-flops.
+- In the low phase, the next code must be chosen from the read just captured
+  and reach the delay lines' tap trees, and the next addresses must pass the
+  training mux, the read-address latches and the predecoders.
 
 The whole-circuit runs can't show either path, because the Verilated
-controller has no gate delay. The slack rows can't show them until the flow
-gives the controller a clock with these phases and input and output delays.
+controller has no gate delay. The flow (flow/rf_cal.tcl) times both.
 
-## Estimate
+## First controller
 
-We mapped rtl/rf_cal.sv onto sky130_fd_sc_hd with Yosys (`synth -flatten`,
-`dfflibmap` and `abc` with the ss_n40C_1v60 Liberty, lpflow cells left out)
-and timed the netlist in OpenSTA with ideal wires and clocks: a 10 ns clock
-with a 5 ns high phase, zero input delay on the read words and flags after the
-rising edge, 0.2 ns input slews and 10 fF loads. The netlist is unsized, with
-none of the buffering and repair that the flow will do, so these are upper
-figures, not slack.
+The first controller compared the live read words at the falling edge and set
+the next code there. Mapped onto sky130_fd_sc_hd without sizing (Yosys and
+OpenSTA, ss_n40C_1v60 Liberty, ideal wires), the path from the read words
+through the compare and the next-code adder to the flip-flops took 4.56 ns
+with setup. With the drawn core the access at code 15 is about 4.6 ns at
+ss_cold, so a trial at code 15 would have needed a high phase of about 9 ns.
 
-| Liberty | read words to flip-flops, with setup (ns) | flip-flop to outputs (ns) |
+## Fix
+
+The read words and flags are now only registered at the falling edge. The
+straight read of a trial is compared in the following cycle, and both
+outcomes of the trial (one step up, one step down, or for the last trial the
+two applied codes and values of T) are registered when its crossed read
+starts. In the low phase after the crossed read, the compare of the captured
+words and the two flags only selects between those registers, and the choice
+is registered at the next falling edge. Training keeps its ten cycles, so the
+first usable edge is still edge 14, and the cosimulation test, the logic bench
+and the whole-circuit benches see the same search.
+
+The first routed run with the words registered at the falling edge still
+computed the next code with an adder after the compare, and missed setup in
+the low phase at ss by 7.3 ns. Four changes closed it:
+
+- Both outcomes of a trial are registered ahead, as above, so only a mux
+  follows the compare.
+- The macro drove the code wires into both tap trees from one rf_buf, whose
+  first inverter (0.42 um NMOS) drives the complement wire. The code took
+  3.2 ns to settle at ss_cold. A new leaf, rf_code_buf, with both stages four
+  times rf_buf's first, settles it in 0.88 ns.
+- At ss and -40 C the flow's three- and four-input ORs and NORs took 0.9 to
+  1.5 ns each in the 32-bit compare. The flow leaves them out.
+- The code's output delay is the least lead of the code over clk that still
+  fires the sense enable within 5 ps of its settled time
+  (benches/controller_paths.sp), 0.66 ns at ss_cold and 0.34 ns at ff_cold,
+  instead of the time the wires take to settle to 10% of the rail.
+
+## Result
+
+Routed on sky130hd, with a 5% derate and the input and output delays of
+flow/rf_cal.sdc (run of 2026-12-23):
+
+| Figure | ss_n40C_1v60 | ff_n40C_1v95 |
 |---|---|---|
-| ss_n40C_1v60 | 4.56 | 7.98 |
-| ss_100C_1v60 | 3.87 | 5.59 |
-| tt_025C_1v80 | 1.95 | 2.90 |
+| setup slack (ns) | 0.071 | 1.859 |
+| hold slack (ns) | 0.640 | 0.183 |
 
-The output figure comes from one nor3b_1 driving the whole output decode,
-which repair would buffer. The input path runs through the compare and then
-the adder's carry.
-
-From the delay-line runs of the CI run at commit 6185241, code 15 at ss_cold
-gives the sense enable 1.13 + 15 x 0.163 = 3.58 ns after clk. The trained
-reads there take about 0.47 ns more from sense enable to data (2.41 ns of
-access at code 5, against 1.95 ns to its sense enable), so the access at code
-15 is about 4.0 ns. With the unsized controller a training trial at code 8
-needs about 7.6 ns of high phase at ss_cold, and one at code 15 about 8.6 ns.
-The benches' 5 ns high phase would not serve such a controller at ss_cold.
-
-With the drawn timing core (CI run at commit cf88779) code 15 at ss_cold
-gives the sense enable 1.73 + 15 x 0.220 = 5.03 ns after clk, and the trained
-reads take 0.58 ns more to data, so the access at code 15 is about 5.6 ns,
-longer than the 5 ns high phase on its own. With the redrawn line (CI run at
-commit 9c5c3ac) the delay at code 15 is 4.10 ns and the access at code 15
-about 4.6 ns, which still leaves well under 1 ns of a 5 ns high phase for the
-controller.
-
-Precomputing every next code from the registered search, so that the read
-words only select one, brought the unsized path at ss_n40C_1v60 to 4.45 ns
-with setup. That gain is too small to matter before the flow sizes the
-netlist, so the controller was left as it is.
-
-## Rule for the flow
-
-The flow clocks the controller at the training phases of the datasheet. The
-read words and SAE flags get input delays equal to the access time at code 15
-at the flow's corner, and the code, addresses, data and write request get
-output delays that cover the training mux, the read-address latches and the
-predecoders. Until that runs, the datasheet gives the rule for the phases
-without the controller's figure, and the case stays in signoff/pending as
-controller_phases.
-
-If the high-phase path can't close at a useful clock, the controller can
-capture the compare result at the next rising edge instead. The output
-latches hold a read's word until the next sense enable, so that path gets a
-whole cycle, for one more cycle a trial.
+The least high phase for training is 4.41 ns and the least low phase
+4.93 ns, each the larger of the two corners and both set at ss. Training
+holds at 100 MHz with equal phases at every corner, with 71 ps to spare in
+the low phase at ss_cold.

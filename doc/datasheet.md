@@ -1,0 +1,244 @@
+# poise_rf datasheet
+
+poise_rf is a 16-word by 16-bit register file with two read ports and one
+write port, built as a transistor-level hard macro on sky130 with 1.8 V
+devices. It runs from 1.62 to 1.98 V between -40 and 125 C. Reads are timed
+by a sense enable whose delay is trained against the array itself: a
+calibration controller inside the macro writes a reference word, reads it
+back at trial codes of a tapped current-starved delay line, and settles by
+successive approximation on the least code that reads correctly, plus one
+guard step. The read path therefore carries one step of margin at every
+corner instead of a delay sized for the slowest one.
+
+## Block diagram
+
+```
+            clk ─┬────────────────────────────┬──────────────┐
+                 │                            │              │
+raddr_a/b ──► training mux ──► latches ──► predecoders ──► final gates ──► read wordlines
+waddr/wdata/wen ──► mux ──► flip-flops ──► predecoders ──► write gates ──► write wordlines
+                 ▲                                 ▲ rclk (fixed delay, rf_wl_delay)
+                 │                                 │
+     rf_cal (calibration controller)        ┌─────┴──────────────┐
+     reference word, compare, search ──code──►  delay line, port A │──► SAE ─► 16 sense amps ─► output latches ─► rdata_a
+                 ▲                           │  delay line, port B │──► SAE ─► 16 sense amps ─► output latches ─► rdata_b
+                 │                           └─────┬──────────────┘
+                 └──── rdata, SAE flags            replica bias (shared)
+
+             256 cells: 6T core, two read stacks per port on RBL/RBLB, PMOS precharge
+```
+
+## Pins
+
+| Pin | Direction | Width | Function |
+|---|---|---|---|
+| clk | in | 1 | clock; every timing figure counts from its rising edge at 50% |
+| raddr_a, raddr_b | in | 4 each | read addresses, latched at the rising edge |
+| waddr, wdata, wen | in | 4, 16, 1 | write address, data and enable, captured at the rising edge |
+| train | in | 1 | high over at least two falling edges resets the controller; training starts when it falls |
+| rdata_a, rdata_b | out | 16 each | read words, held from one sense enable to the next |
+| sae_code | out | 4 | sense-enable code in use; 15 after training marks a failed search |
+| vpwr, vgnd | supply | | 1.62 to 1.98 V |
+
+Each output can drive a sky130_fd_sc_hd__inv_1 and 10 fF of wire, as in
+every bench.
+
+## Operation
+
+A read and a write take one clock cycle each, and a cycle can hold both
+reads and a write.
+
+- While clk is low, the read addresses pass transparent latches and the
+  predecoders, the read bitlines are precharged, and the write captured at
+  the last rising edge is done.
+- At the rising edge the read latches close and the write address, data and
+  enable are captured.
+- While clk is high, each port's read wordline rises after a fixed delay,
+  the selected cells pull one of each pair of read bitlines down, and the
+  port's delay line fires the sense enable at the trained code. The sense
+  amplifiers latch, the output latches take the word and the wordline ends.
+- A read returns the word as it stood before the write of the same cycle.
+
+Access time is measured from clk at 50% to the last rdata bit at 50%, on a
+read whose word differs from the one before.
+
+## Training
+
+Training starts when train falls and takes the array for ten cycles. train
+passes two falling-edge flip-flops, so the controller is in its start state
+from the third falling edge after train rises, and train must be high over
+at least two falling edges. The controller then writes the reference word
+A53C to word 15 and its complement to word 14, and makes four trials of two
+reads each at codes 8, then 4 or 12, then plus or minus 2, then plus or
+minus 1. Each trial reads word 15 on port A with word 14 on port B, then the
+reverse, so that every sense amplifier reads both polarities. A wrong bit
+moves the code up, a clean read moves it down, and a trial whose sense
+enable has not fired by the falling edge counts as too long and moves it
+down. The applied code is T + 1, where T is the least code found to read.
+
+| Rule | Value |
+|---|---|
+| first rising edge that the user owns, counted from the first that sees train low | 14 |
+| words overwritten by training | 14 and 15 |
+| train high after the supply is up, for the bias to settle | 0.5 us |
+| T at every corner | 2 to 13 |
+
+The first usable edge holds for the synchroniser's slowest case, train
+falling just after a falling edge. There is no busy pin, so the user counts
+edges.
+
+## Clock
+
+While training, the controller samples the read words at the falling edge
+that ends each read, and chooses the next code in the low phase that
+follows. The phases below come from the controller routed on sky130hd with a
+5% derate, with the macro's access at code 15 as the input delay and the
+macro's own setup needs as output delays (doc/notes/controller_half_cycle.md).
+
+| Phase | Least value | Set by |
+|---|---|---|
+| high, while training | 4.41 ns | ss_cold: access at code 15 (4.61 ns) to the controller's capture flip-flops |
+| low, while training | 4.93 ns | ss_cold: the compare and code choice, and the code's lead of 0.66 ns at the macro |
+| high, after training | access time at the applied code | |
+
+Training holds at 100 MHz with equal phases at every corner.
+
+## Setup and hold at the pins
+
+From benches/controller_paths.sp (2026-12-23), which drives the macro's
+control block from the training side, one buffer more than a user pin sees,
+so the setup figures are upper bounds.
+
+| Input | Setup (ns), ss_cold | Setup (ns), ff_cold | Hold (ns), ss_cold | Hold (ns), ff_cold |
+|---|---|---|---|---|
+| raddr_a, raddr_b | 0.86 | 0.37 | 0.71 | 0.29 |
+| waddr, wdata, wen | -0.26 | -0.07 | 0.71 | 0.29 |
+
+The hold figures are the delay from clk to the internal clock that closes
+the latches and flip-flops, which the inputs must outlast.
+
+## Results
+
+Figures at 1.62 V unless marked. Transistor figures come from the whole
+circuit with the drawn timing core extracted and the other cells as
+schematics with estimated wire loads (CI run at commit 9c5c3ac, whose
+circuits the present macro keeps, except for the code buffer rf_code_buf,
+which only acts while the code changes). Model figures come from the model
+bench at the same corners (runs of 2026-12-23).
+
+| Figure | Limit | tt | fs_cold | ss_cold | ff_cold | sf_hot | Source |
+|---|---|---|---|---|---|---|---|
+| access time (ns) | 3.0 or less | 2.20 | 2.26 | 2.90 | 1.87 | 2.03 | transistors, extracted core (droop) |
+| access time (ns) | | 2.26 | 2.16 | 2.77 | 1.93 | 2.12 | model |
+| model minus transistors | 10% or less | +2.8% | -4.6% | -4.5% | +3.0% | +4.8% | model and droop |
+| T after training | 2 to 13 | 4 | 4 | 4 | 4 | 4 | transistors |
+| T after training | | 5 | 4 | 4 | 5 | 5 | model |
+| access growth under a 100 mV droop | 25% or less | 14.0% | 15.5% | 17.4% | 14.8% | 11.4% | transistors (droop) |
+| read errors under the droop | 0 | 0 | 0 | 0 | 0 | 0 | transistors (droop) |
+| access at the corner's supply (ns) | | 1.67 | 2.25 | 2.86 | 1.10 | 2.02 | transistors (macro) |
+| bitline split at the sense enable, corner's supply (mV) | 80 or more | 260 | 292 | 409 | 183 | 238 | transistors (macro) |
+| delay at code 0, D0 (ns) | | 1.11 | 1.15 | 1.47 | 0.94 | 1.02 | model bench |
+| mean delay step (ns) | | 0.130 | 0.131 | 0.175 | 0.112 | 0.122 | model bench |
+
+The access time limit of the specification applies at 1.62 V, which the
+droop bench runs at every corner. The access time at tt and 1.8 V is
+1.67 ns, above the stretch goal of 1.5 ns.
+
+![Access time against corner](datasheet_access.png)
+
+The model reads one code later than the transistors at tt, ff_cold and
+sf_hot. There the read wordline reaches 50% 4 to 29 ps after the sense
+enable at code 4, so the bitlines have barely moved: the transistor
+amplifiers, which have no mismatch in these runs, resolve the few millivolts
+the right way, while the model's drawn offsets do not. The guard step then
+carries the transistors to code 5, where the split is 140 to 350 mV.
+
+## Delay line
+
+![Delay against code](datasheet_delay.png)
+
+The line is monotonic at every corner with a DNL of 0.15 LSB or less on the
+drawn and extracted cells, and under fixed-seed mismatch at tt its DNL is
+0.19 LSB or less (CI run at commit 9c5c3ac).
+
+## Pass map
+
+The model reads the reference words at every code at every corner. A
+filled square is a code whose reads are right, and the heavy outline marks
+the code that training applies.
+
+![Pass map](datasheet_pass_map.png)
+
+## One read
+
+The read of word 1 at code 5, tt and 1.62 V, from the model bench's block
+run of the read path. The wordline rises just after the sense enable would
+fire at code 4, the bitline falls at about 1.3 V/ns, and the wordline ends
+soon after the sense enable.
+
+![One read](datasheet_read.png)
+
+## Power
+
+1.57 mW at tt, 1.8 V and 100 MHz, with two reads and one write a cycle on
+random data (limit 1.6 mW, CI run at commit 9c5c3ac). The controller is
+logic outside this figure.
+
+## Area
+
+| Block | Area (um2) |
+|---|---|
+| rf_delay_line, drawn (two in the macro) | 2,805 |
+| rf_wl_delay, drawn (two) | 1,236 |
+| rf_sense_amp, drawn (32) | 110 |
+| rf_precharge, drawn (32) | 26 |
+| rf_bias, drawn (one) | 39 |
+| rf_cal, routed on sky130hd (die) | 9,978 |
+
+The rest of the macro is still schematic, so no macro outline is given. The
+macro has 6,842 transistors with its bench cells.
+
+![Delay line layout](layout_rf_delay_line.png)
+
+## Model
+
+model/poise_rf.sv is a timed real-number model of the macro with the same
+pins, for chip-level simulation. A read at code c fires the sense enable
+D(c) after the rising edge if clk is still high. Each amplifier sees a split
+of the bitline slew times the time since its wordline reached 50%, and
+resolves against its own offset, drawn once from the corner's mean and
+sigma. The word appears a sense-to-output delay later, and the SAE flag a
+flag delay after the sense enable. Writes, the read latches, the training
+mux and the controller (rtl/rf_cal.sv itself) behave as in the macro.
+
+| Parameter | tt | fs_cold | ss_cold | ff_cold | sf_hot |
+|---|---|---|---|---|---|
+| wordline at 50% (ns) | 1.62 | 1.64 | 2.13 | 1.38 | 1.52 |
+| bitline slew (mV/ns) | 1,278 | 1,015 | 922 | 1,636 | 1,732 |
+| sense to output (ns) | 0.38 | 0.36 | 0.43 | 0.32 | 0.38 |
+| SAE flag after the sense enable (ns) | 0.11 | 0.11 | 0.14 | 0.09 | 0.10 |
+| offset mean (mV), 10 seeds | +2.7 | +2.3 | +2.5 | +2.7 | +3.0 |
+| offset sigma (mV), 10 seeds | 8.7 | 8.1 | 8.5 | 8.7 | 10.0 |
+
+The delays at the 16 codes are in the corner files. The slew is 80 mV over
+the time from the wordline's 50% point to an 80 mV split, so it takes in the
+wordline's own rise, and the model's split is a straight line through those
+two points.
+
+Integration:
+
+- Compile model/poise_rf.sv with rtl/rf_cal.sv (Icarus: `iverilog -g2012`).
+- Give the corner file with `+poise_rf_corner=FILE` or the parameter
+  CORNER_FILE. The model bench writes one for each corner (corner.txt in its
+  run folder), and model/corners/ holds those of the runs above, all at
+  1.62 V. A file has lines of a key and its values: delay_ns (16 values),
+  wordline_ns, slew_mv_per_ns, offset_mean_mv, offset_sigma_mv,
+  sense_to_output_ns, flag_ns, and optionally setup_ns for a read address
+  setup check and seed.
+- Define USE_POWER_PINS to get vpwr and vgnd. The outputs go unknown unless
+  vpwr is 1 and vgnd is 0.
+- A read whose address or code is unknown, or whose address changed within
+  setup_ns of the edge, returns an unknown word.
+
+The model has no supply droop, no power and no metastability, and it
+does not check write setup or hold.
