@@ -166,7 +166,7 @@ A second reading of the plan, with no simulation, raised two cases that held.
        ss_n40C_1v60 and ff_n40C_1v95 with a 5% derate): setup slack
        0.071 ns at ss and 1.859 ns at ff, hold slack 0.640 and 0.183 ns,
        no violation. The least training phases are 4.41 ns high and 4.93 ns
-       low (doc/notes/controller_half_cycle.md, run of 2026-12-23).
+       low (doc/notes/controller_half_cycle.md, CI run at commit dca5590).
    * - 13
      - A user who waits the plan's 11 cycles after training writes while the
        training mux still selects the controller, and the write is lost.

@@ -36,15 +36,13 @@ waddr/wdata/wen ──► mux ──► flip-flops ──► predecoders ──�
 The timing core (both delay lines, both read clock delays, the sense
 amplifiers, the precharge and the bias) is drawn, and every transistor figure
 below is simulated with its capacitance-only extraction. The other cells are
-still schematics with estimated wire loads. The transistor figures are those
-of the clean-clone CI run of 2026-12-23 at commit 9c5c3ac (`.ci/run`, both
-configurations), one run for each bench, corner and sample, with the droop
-bench at 1.62 V at every corner. The macro has since gained a stronger code
-buffer (rf_code_buf) and a controller that compares in the low phase, which
-leave every read and the search itself as they were. The model, logic, reset
-and flow rows come from runs of the same day on the present sources
-(`signoff sim` for the model, logic and reset benches, the flow script for
-the flow rows). `make test` repeats every run.
+still schematics with estimated wire loads, and the model's figures come from
+the model (model/poise_rf.sv) with its parameters from block runs at the same
+corner. The figures are those of the clean-clone CI run of 2026-12-23 at
+commit dca5590 (`.ci/run`, both configurations), one run for each bench,
+corner and sample, with the droop and model benches at 1.62 V at every
+corner. Both configurations ended in SIGNOFF PASS. `make test` repeats every
+run.
 
 | Row | Limit | Worst value | At | Status | Run |
 |---|---|---|---|---|---|
@@ -53,16 +51,16 @@ the flow rows). `make test` repeats every run.
 | pattern | 0 bit errors | 0 | all five | met | macro, five corners |
 | code_range | T from 2 to 13 | 4 | all five | met | macro, five corners |
 | first_write_edge (own row) | 14 or less | 14 | all five | met | macro, five corners |
-| access_time | 3.0 ns or less at 1.62 V | 2.90 ns | ss_cold | met | droop, five corners |
+| access_time | 3.0 ns or less at 1.62 V | 2.88 ns | ss_cold | met | droop, five corners |
 | access_typical (stretch) | 1.5 ns or less | 1.67 ns | tt | not met | macro, tt |
-| bitline_split | 80 mV or more | 183 mV | ff_cold | met | macro, five corners |
+| bitline_split | 80 mV or more | 236 mV | ff_cold | met | macro, five corners |
 | droop_errors | 0 at 1.62 V | 0 | all five | met | droop, five corners |
-| droop_growth | 25% or less at 1.62 V | 17.4% | ss_cold | met | droop, five corners |
+| droop_growth | 25% or less at 1.62 V | 18.1% | ss_cold | met | droop, five corners |
 | sense_offset | sigma 12 mV or less, 30 samples | 6.5 mV | tt | met | sense_offset, tt, 30 seeds |
 | sense_offset_mean (own row) | within 5 mV of zero, same samples | +0.9 mV | tt | met | sense_offset, tt, 30 seeds |
 | delay_monotonic | monotonic | monotonic | all five | met | delay_line, five corners |
-| delay_dnl | 0.5 LSB or less | 0.148 LSB | ff_cold | met | delay_line, five corners |
-| delay_monotonic_mismatch, delay_dnl_mismatch (own rows) | monotonic, 0.5 LSB or less | monotonic, 0.19 LSB | tt | met | delay_line, tt, 10 seeds |
+| delay_dnl | 0.5 LSB or less | 0.103 LSB | sf_hot | met | delay_line, five corners |
+| delay_monotonic_mismatch, delay_dnl_mismatch (own rows) | monotonic, 0.5 LSB or less | monotonic, 0.20 LSB | tt | met | delay_line, tt, 10 seeds |
 | step_over_t80 (own row) | 1 or more | 2.09 | fs_cold | met | delay_line, five corners |
 | bias_current_mismatch (own row) | 30 uA or less | 23.9 uA | ff_cold | met | bias_start, ff_cold, 30 seeds |
 | bias_settle (own row) | 350 ns or less | 241 ns | sf_hot | met | bias_start, five corners |
@@ -70,7 +68,7 @@ the flow rows). `make test` repeats every run.
 | weak_cell_split (own row) | 89 mV or more | 202 mV | ss_cold | met | weak_cell, ss_cold, 2 seeds |
 | power | 1.6 mW or less at tt | 1.57 mW | tt | met | power, tt |
 | model_access (stretch) | 3.0 ns or less at 1.62 V | 2.77 ns | ss_cold | met | model, five corners (model) |
-| model_access_error_pct (goal) | 10% or less | 4.5% | ss_cold | met | model and droop |
+| model_access_error_pct (goal) | 10% or less | 3.8% | ss_cold | met | model and droop |
 | model_pattern (own row) | 0 bit errors | 0 | all five | met | model, five corners (model) |
 | model_split (own row) | 80 mV or more | 155 mV | fs_cold | met | model, five corners (model) |
 | logic_bench | 0 failures | 0 of 55 cases | | met | logic (Icarus, model) |
@@ -107,14 +105,19 @@ because the benches sample 4.5 ns after the clock source's edge, which
 reaches clk up to 0.71 ns later. On the schematics at commit d8772a3 the
 same rows gave 2.43 ns, no droop errors and 1.45 mW.
 
-Other figures of the same runs:
+Other figures of the same runs (the model's reasons for reading one code
+later at three corners are in the datasheet):
 
 | Figure | tt | fs_cold | ss_cold | ff_cold | sf_hot |
 |---|---|---|---|---|---|
 | T found by training | 4 | 4 | 4 | 4 | 4 |
-| step from T to T + 1 (ns) | 0.097 | 0.127 | 0.170 | 0.065 | 0.118 |
+| step from T to T + 1 (ns) | 0.097 | 0.127 | 0.171 | 0.065 | 0.118 |
 | SAE high after clk falls (ns) | 0.29 | 0.37 | 0.46 | 0.21 | 0.34 |
-| access at the corner's supply (ns) | 1.67 | 2.25 | 2.86 | 1.10 | 2.02 |
+| access at the corner's supply (ns) | 1.67 | 2.24 | 2.87 | 1.11 | 2.02 |
+| access at 1.62 V (ns) | 2.20 | 2.25 | 2.88 | 1.87 | 2.03 |
+| model: T at 1.62 V | 5 | 4 | 4 | 5 | 5 |
+| model: access at 1.62 V (ns) | 2.26 | 2.16 | 2.77 | 1.93 | 2.12 |
+| model against transistors | +2.9% | -4.1% | -3.8% | +3.1% | +4.6% |
 | delay at code 0, D0 (ns) | 0.85 | 1.15 | 1.47 | 0.56 | 1.01 |
 | mean delay-line step (ns) | 0.100 | 0.131 | 0.176 | 0.066 | 0.122 |
 | mean step over the bitline's 80 mV time | 2.6 | 2.1 | 2.6 | 2.9 | 3.0 |
@@ -158,7 +161,8 @@ The controller registers the read words and SAE flags at the falling edge
 that ends each training read, and chooses the next code in the low phase that
 follows. Routed on sky130hd and timed with a 5% derate, with the macro's
 access at code 15 as the input delay and the macro's own setup needs as
-output delays (flow/rf_cal.sdc), it needs while training:
+output delays (flow/rf_cal.sdc), it needs while training (flow bench, CI run
+at commit dca5590):
 
 | Phase | Least value | Set at |
 |---|---|---|
@@ -213,7 +217,8 @@ doc/datasheet.md. CI runs
 
 Each whole-circuit bench needs about 5.2 GB, so four run at once
 (doc/notes/run_costs.md). CI runs eleven of them, with the short benches of
-both configurations on the remaining cores. A clean clone took 45 min 59 s
-here at commit cf88779, 43 min 57 s at commit 5813894 and 40 min 55 s at
-commit 9c5c3ac, with the drawn core, against 68 min 46 s at commit d8772a3
-on the schematics.
+both configurations on the remaining cores. A clean clone took 40 min 55 s
+at commit 9c5c3ac and 64 min 7 s at commit dca5590, which added the model
+bench and the flow. That is over the 60 minutes allowed for this stage: the
+planted fault on the model reruns the model bench at five corners one after
+another, 21 minutes in all.

@@ -92,7 +92,7 @@ edges.
 While training, the controller samples the read words at the falling edge
 that ends each read, and chooses the next code in the low phase that
 follows. The phases below come from the controller routed on sky130hd with a
-5% derate, with the macro's access at code 15 as the input delay and the
+5% derate (flow bench, CI run at commit dca5590), with the macro's access at code 15 as the input delay and the
 macro's own setup needs as output delays (doc/notes/controller_half_cycle.md).
 
 | Phase | Least value | Set by |
@@ -119,24 +119,23 @@ the latches and flip-flops, which the inputs must outlast.
 
 ## Results
 
-Figures at 1.62 V unless marked. Transistor figures come from the whole
-circuit with the drawn timing core extracted and the other cells as
-schematics with estimated wire loads (CI run at commit 9c5c3ac, whose
-circuits the present macro keeps, except for the code buffer rf_code_buf,
-which only acts while the code changes). Model figures come from the model
-bench at the same corners (runs of 2026-12-23).
+Figures at 1.62 V unless marked, from the clean-clone CI run of 2026-12-23
+at commit dca5590. Transistor figures come from the whole circuit with the
+drawn timing core extracted and the other cells as schematics with
+estimated wire loads. Model figures come from the model bench at the same
+corners.
 
 | Figure | Limit | tt | fs_cold | ss_cold | ff_cold | sf_hot | Source |
 |---|---|---|---|---|---|---|---|
-| access time (ns) | 3.0 or less | 2.20 | 2.26 | 2.90 | 1.87 | 2.03 | transistors, extracted core (droop) |
+| access time (ns) | 3.0 or less | 2.20 | 2.25 | 2.88 | 1.87 | 2.03 | transistors, extracted core (droop) |
 | access time (ns) | | 2.26 | 2.16 | 2.77 | 1.93 | 2.12 | model |
-| model minus transistors | 10% or less | +2.8% | -4.6% | -4.5% | +3.0% | +4.8% | model and droop |
+| model against transistors | 10% or less | +2.9% | -4.1% | -3.8% | +3.1% | +4.6% | model and droop |
 | T after training | 2 to 13 | 4 | 4 | 4 | 4 | 4 | transistors |
 | T after training | | 5 | 4 | 4 | 5 | 5 | model |
-| access growth under a 100 mV droop | 25% or less | 14.0% | 15.5% | 17.4% | 14.8% | 11.4% | transistors (droop) |
+| access growth under a 100 mV droop | 25% or less | 13.9% | 15.9% | 18.1% | 14.8% | 11.3% | transistors (droop) |
 | read errors under the droop | 0 | 0 | 0 | 0 | 0 | 0 | transistors (droop) |
-| access at the corner's supply (ns) | | 1.67 | 2.25 | 2.86 | 1.10 | 2.02 | transistors (macro) |
-| bitline split at the sense enable, corner's supply (mV) | 80 or more | 260 | 292 | 409 | 183 | 238 | transistors (macro) |
+| access at the corner's supply (ns) | | 1.67 | 2.24 | 2.87 | 1.11 | 2.02 | transistors (macro) |
+| bitline split at the sense enable, corner's supply (mV) | 80 or more | 259 | 280 | 379 | 236 | 239 | transistors (macro) |
 | delay at code 0, D0 (ns) | | 1.11 | 1.15 | 1.47 | 0.94 | 1.02 | model bench |
 | mean delay step (ns) | | 0.130 | 0.131 | 0.175 | 0.112 | 0.122 | model bench |
 
@@ -151,15 +150,17 @@ sf_hot. There the read wordline reaches 50% 4 to 29 ps after the sense
 enable at code 4, so the bitlines have barely moved: the transistor
 amplifiers, which have no mismatch in these runs, resolve the few millivolts
 the right way, while the model's drawn offsets do not. The guard step then
-carries the transistors to code 5, where the split is 140 to 350 mV.
+carries the transistors to code 5, where the macro bench measures splits of
+236 to 379 mV at the corners' own supplies.
 
 ## Delay line
 
 ![Delay against code](datasheet_delay.png)
 
-The line is monotonic at every corner with a DNL of 0.15 LSB or less on the
-drawn and extracted cells, and under fixed-seed mismatch at tt its DNL is
-0.19 LSB or less (CI run at commit 9c5c3ac).
+The line is monotonic at every corner with a DNL of 0.10 LSB or less on the
+drawn and extracted cells in the macro's bench, 0.18 LSB or less in the drawn
+core's own bench, and under fixed-seed mismatch at tt its DNL is 0.20 LSB or
+less (CI run at commit dca5590).
 
 ## Pass map
 
@@ -172,16 +173,17 @@ the code that training applies.
 ## One read
 
 The read of word 1 at code 5, tt and 1.62 V, from the model bench's block
-run of the read path. The wordline rises just after the sense enable would
-fire at code 4, the bitline falls at about 1.3 V/ns, and the wordline ends
-soon after the sense enable.
+run of the read path. The wordline reaches 50% just after the sense enable
+would have fired at code 4, the split reaches 80 mV 64 ps later, and the
+wordline ends soon after the sense enable. The kickback of the amplifier
+pulls the high bitline down by about 0.5 V once it has decided.
 
 ![One read](datasheet_read.png)
 
 ## Power
 
 1.57 mW at tt, 1.8 V and 100 MHz, with two reads and one write a cycle on
-random data (limit 1.6 mW, CI run at commit 9c5c3ac). The controller is
+random data (limit 1.6 mW, CI run at commit dca5590). The controller is
 logic outside this figure.
 
 ## Area

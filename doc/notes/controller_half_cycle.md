@@ -55,7 +55,7 @@ the low phase at ss by 7.3 ns. Four changes closed it:
 ## Result
 
 Routed on sky130hd, with a 5% derate and the input and output delays of
-flow/rf_cal.sdc (run of 2026-12-23):
+flow/rf_cal.sdc (flow bench, CI run at commit dca5590):
 
 | Figure | ss_n40C_1v60 | ff_n40C_1v95 |
 |---|---|---|

@@ -52,3 +52,24 @@ whole-circuit runs held 21 GB of the machine's 23 GB, so nothing else of
 that size may run beside CI: an earlier CI run of commit 8000993, with two
 weak_cell runs started by hand beside it, lost eight of its whole-circuit
 runs to the kernel's out-of-memory killer.
+
+## With the model and the flow
+
+The clean-clone CI at commit dca5590 (2026-12-23, idle 8-core machine) took
+64 min 7 s, over the 60 minutes allowed for this stage. Its spec runs took
+43 minutes and its planted faults 21 minutes.
+
+- The model bench takes about 4.3 minutes a corner on one core: 2 minutes
+  for the read path deck (16 cycles of the line, a wordline path and a
+  column) and 13 s for each of the ten offset samples, of which 2.7 s is
+  setting up and the rest eleven bisection transients.
+- Its five corners run among the short benches beside the whole-circuit
+  waves. The flow takes about 3 minutes, and the logic bench and the reset
+  test a few seconds.
+- The planted fault on the model (tests/faults/read_stack_length.patch)
+  reruns the model bench at all five corners, and the faults ran them one
+  after another, from 05:55 to 06:16. That is the whole overrun.
+
+Running the fault's corners side by side, or halving the model bench (a
+10 ns period in the read path deck, fewer bisection steps), would bring CI
+back under 60 minutes. Neither has been tried yet.
