@@ -25,22 +25,33 @@ proc body {path} {
     return $text
 }
 
-proc run_deck {name lines} {
+proc write_deck {name lines} {
     global dir
     set deck [file join $dir $name.sp]
     set file [open $deck w]
     puts $file "poise_rf model block run: $name"
     puts $file [join $lines \n]
     close $file
+    return $deck
+}
+
+proc read_log {name} {
+    global dir
+    set file [open [file join $dir $name.log]]
+    set text [read $file]
+    close $file
+    return $text
+}
+
+proc run_deck {name lines} {
+    global dir
+    set deck [write_deck $name $lines]
     set log [file join $dir $name.log]
     if {[catch {exec ngspice -b $deck < /dev/null >& $log} message]} {
         puts stderr "model_bench: ngspice failed on $name ($message), see $log"
         exit 1
     }
-    set file [open $log]
-    set text [read $file]
-    close $file
-    return $text
+    return [read_log $name]
 }
 
 set common [list ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)" ".include $cells"]
@@ -69,16 +80,26 @@ if {![regsub {MC_MM_SWITCH=0} $header {MC_MM_SWITCH=1} header]
     puts stderr "model_bench: the header has no mismatch switch or seed"
     exit 1
 }
-set offsets {}
+
+# The samples run four at a time, each in its own process on one thread.
+set decks {}
 for {set seed 1} {$seed <= $samples} {incr seed} {
     set sample_header [file join $dir header_$seed.spice]
     set file [open $sample_header w]
     puts -nonewline $file [regsub {seed=[0-9]+} $header seed=$seed]
     close $file
-    set lines [list ".include $sample_header" ".include $env(SIGNOFF_NETLIST)" ".include $cells" \
-        [body [file join $root benches sense_offset.sp]]]
-    set text [run_deck offset_$seed $lines]
-    if {[catch {last_figure [figures $text] offset_mv} offset]} {
+    lappend decks [write_deck offset_$seed [list ".include $sample_header" \
+        ".include $env(SIGNOFF_NETLIST)" ".include $cells" \
+        [body [file join $root benches sense_offset.sp]]]]
+}
+if {[catch {exec xargs -P 4 -n 1 sh -c {ngspice -b "$0" < /dev/null > "${0%.sp}.log" 2>&1} \
+        << [join $decks \n]} message]} {
+    puts stderr "model_bench: ngspice failed on an offset sample ($message)"
+    exit 1
+}
+set offsets {}
+for {set seed 1} {$seed <= $samples} {incr seed} {
+    if {[catch {last_figure [figures [read_log offset_$seed]] offset_mv} offset]} {
         puts stderr "model_bench: no offset in sample $seed"
         exit 1
     }
