@@ -41,8 +41,9 @@ the model (model/poise_rf.sv) with its parameters from block runs at the same
 corner. The figures are those of the clean-clone CI run of 2026-12-23 at
 commit dca5590 (`.ci/run`, both configurations), one run for each bench,
 corner and sample, with the droop and model benches at 1.62 V at every
-corner. Both configurations ended in SIGNOFF PASS. `make test` repeats every
-run.
+corner. Both configurations ended in SIGNOFF PASS, and the CI run at commit
+5025c67, which only runs the model's offset samples side by side, gave the
+same figures. `make test` repeats every run.
 
 | Row | Limit | Worst value | At | Status | Run |
 |---|---|---|---|---|---|
@@ -219,6 +220,8 @@ Each whole-circuit bench needs about 5.2 GB, so four run at once
 (doc/notes/run_costs.md). CI runs eleven of them, with the short benches of
 both configurations on the remaining cores. A clean clone took 40 min 55 s
 at commit 9c5c3ac and 64 min 7 s at commit dca5590, which added the model
-bench and the flow. That is over the 60 minutes allowed for this stage: the
+bench and the flow, over the 60 minutes allowed for this stage, because the
 planted fault on the model reruns the model bench at five corners one after
-another, 21 minutes in all.
+another. With the model's offset samples run four at a time (commit
+5025c67), the same CI took 59 min 14 s, with both configurations in SIGNOFF
+PASS and the same figures.

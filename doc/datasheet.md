@@ -64,8 +64,9 @@ read whose word differs from the one before.
 
 ## Training
 
-Training starts when train falls and takes the array for ten cycles. train
-passes two falling-edge flip-flops, so the controller is in its start state
+Training starts when train falls and holds the array up to the 13th rising
+edge after that, counted as in the table below. train passes two
+falling-edge flip-flops, so the controller is in its start state
 from the third falling edge after train rises, and train must be high over
 at least two falling edges. The controller then writes the reference word
 A53C to word 15 and its complement to word 14, and makes four trials of two
@@ -74,14 +75,15 @@ minus 1. Each trial reads word 15 on port A with word 14 on port B, then the
 reverse, so that every sense amplifier reads both polarities. A wrong bit
 moves the code up, a clean read moves it down, and a trial whose sense
 enable has not fired by the falling edge counts as too long and moves it
-down. The applied code is T + 1, where T is the least code found to read.
+down. The applied code is T + 1, clamped at 15, where T is the least code
+found to read.
 
 | Rule | Value |
 |---|---|
 | first rising edge that the user owns, counted from the first that sees train low | 14 |
 | words overwritten by training | 14 and 15 |
 | train high after the supply is up, for the bias to settle | 0.5 us |
-| T at every corner | 2 to 13 |
+| T found at the five corners (transistors, CI run at commit dca5590) | 4 |
 
 The first usable edge holds for the synchroniser's slowest case, train
 falling just after a falling edge. There is no busy pin, so the user counts
@@ -92,8 +94,9 @@ edges.
 While training, the controller samples the read words at the falling edge
 that ends each read, and chooses the next code in the low phase that
 follows. The phases below come from the controller routed on sky130hd with a
-5% derate (flow bench, CI run at commit dca5590), with the macro's access at code 15 as the input delay and the
-macro's own setup needs as output delays (doc/notes/controller_half_cycle.md).
+5% derate (flow bench, CI run at commit dca5590), with the macro's access at
+code 15 as the input delay and the macro's own setup needs as output delays
+(doc/notes/controller_half_cycle.md).
 
 | Phase | Least value | Set by |
 |---|---|---|
@@ -237,8 +240,8 @@ Integration:
   wordline_ns, slew_mv_per_ns, offset_mean_mv, offset_sigma_mv,
   sense_to_output_ns, flag_ns, and optionally setup_ns for a read address
   setup check and seed.
-- Define USE_POWER_PINS to get vpwr and vgnd. The outputs go unknown unless
-  vpwr is 1 and vgnd is 0.
+- Define USE_POWER_PINS to get vpwr and vgnd. Reads then return an unknown
+  word unless vpwr is 1 and vgnd is 0.
 - A read whose address or code is unknown, or whose address changed within
   setup_ns of the edge, returns an unknown word.
 

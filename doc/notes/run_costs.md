@@ -70,6 +70,12 @@ The clean-clone CI at commit dca5590 (2026-12-23, idle 8-core machine) took
   reruns the model bench at all five corners, and the faults ran them one
   after another, from 05:55 to 06:16. That is the whole overrun.
 
-Running the fault's corners side by side, or halving the model bench (a
-10 ns period in the read path deck, fewer bisection steps), would bring CI
-back under 60 minutes. Neither has been tried yet.
+At commit 5025c67 the model bench runs its ten offset samples four at a
+time, each in its own process on one thread, with the same figures. A corner
+then takes about 2.7 minutes. The clean-clone CI at that commit (2026-12-23,
+idle 8-core machine) took 59 min 14 s: 46 minutes of spec runs and
+13 minutes of planted faults, so it is back within the 60 minutes, by less
+than a minute. The spec runs took 3 minutes longer than at dca5590 because a
+weak_cell sample ran last and alone. Running the fault's corners side by
+side, or a shorter read path deck, would give more room, and neither has
+been tried.
