@@ -176,7 +176,7 @@ the code that training applies.
 ## One read
 
 The read of word 1 at code 5, tt and 1.62 V, from the model bench's block
-run of the read path. The wordline reaches 50% just after the sense enable
+run of the read path (CI run at commit dca5590). The wordline reaches 50% just after the sense enable
 would have fired at code 4, the split reaches 80 mV 64 ps later, and the
 wordline ends soon after the sense enable. The kickback of the amplifier
 pulls the high bitline down by about 0.5 V once it has decided.
@@ -190,6 +190,9 @@ random data (limit 1.6 mW, CI run at commit dca5590). The controller is
 logic outside this figure.
 
 ## Area
+
+The drawn cells' areas are those of their layouts at commit dca5590, and the
+controller's is the die of the flow bench in the CI run at that commit.
 
 | Block | Area (um2) |
 |---|---|
@@ -215,6 +218,8 @@ resolves against its own offset, drawn once from the corner's mean and
 sigma. The word appears a sense-to-output delay later, and the SAE flag a
 flag delay after the sense enable. Writes, the read latches, the training
 mux and the controller (rtl/rf_cal.sv itself) behave as in the macro.
+
+The parameters that the model bench measured in the same CI run, at 1.62 V:
 
 | Parameter | tt | fs_cold | ss_cold | ff_cold | sf_hot |
 |---|---|---|---|---|---|
