@@ -3,7 +3,7 @@
 BUILD := build
 RTL_SO := $(BUILD)/rtl/rf_cal_cosim.so
 
-.PHONY: all rtl cells benches layout pictures plots test test-scripts macro model late-trial clean
+.PHONY: all rtl cells benches layout pictures plots test test-scripts macro model late-trial wire-cap clean
 
 all: rtl cells benches layout
 
@@ -116,17 +116,33 @@ LATE_HIGH ?= 1.6n
 late-trial: all
 	signoff sim signoff/poise_rf.toml macro --corner tt --at high=$(LATE_HIGH) --out $(BUILD)/signoff/late_trial
 
+# The macro at ss_cold with every capacitor inside the macro raised by
+# WIRE_CAP, against the same run as extracted. The corners move only the kit's
+# capacitor devices, so this stands in for wiring at its slow corner. Recorded
+# outside CI.
+WIRE_CAP ?= 1.15
+wire-cap: all
+	signoff sim signoff/poise_rf.toml macro --corner ss_cold --samples 0 --out $(BUILD)/wire_cap/nominal
+	tclsh scripts/wire_cap.tcl $(BUILD)/wire_cap/nominal/spec/macro/ss_cold $(BUILD)/wire_cap/raised $(WIRE_CAP)
+	cd $(BUILD)/wire_cap/raised && echo 'set num_threads=1' > .spiceinit && ngspice -b run.sp > run.log 2>&1
+	@for run in nominal/spec/macro/ss_cold raised; do \
+	  echo "$$run:"; grep -E '^(train_done|cal_code|bit_errors|access_ns|split_mv) = ' $(BUILD)/wire_cap/$$run/run.log \
+	    || { echo "wire-cap: no figures in $$run"; exit 1; }; \
+	done
+
 # TESTS
 test-scripts:
 	tclsh tests/test_count_transistors.tcl
 	tclsh tests/test_model_figures.tcl
+	tclsh tests/test_wire_cap.tcl
 
-# The whole-circuit runs need about 5 GB each, so poise_rf runs four at once,
-# and the drawn core's short benches take two of the cores that leaves idle.
+# The whole-circuit runs need about 5.5 GB each, so poise_rf runs three at
+# once to keep the peak under 19 GB, and the drawn core's short benches take
+# two of the cores that leaves idle.
 test: all test-scripts cosim-test
 	mkdir -p $(BUILD)
 	signoff run signoff/timing_core.toml -j 2 > $(BUILD)/timing_core.log 2>&1 & core=$$!; \
-	signoff run signoff/poise_rf.toml -j 4 || status=1; \
+	signoff run signoff/poise_rf.toml -j 3 || status=1; \
 	wait $$core || status=1; \
 	cat $(BUILD)/timing_core.log; \
 	echo "signoff/pending:"; cat signoff/pending; \

@@ -165,7 +165,7 @@ while direction ge 0
     reset
     tran 10p 8.6n 0 50p
     meas tran clock_edge when v(clk)=$&vhalf rise=1
-    meas tran data_edge when v(cal_wd0)=$&vhalf cross=1
+    meas tran data_edge when v(cal_wd0)=$&vhalf cross=1 td=1n
     meas tran clock_inner when v(xctl.ck)=$&vhalf rise=1
     meas tran stored find v(d0) at=8.5n
     let ck = clock_inner - clock_edge

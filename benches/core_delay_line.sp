@@ -48,8 +48,8 @@ ccodeb2 cb2 0 24f
 ccodeb3 cb3 0 24f
 
 * LINE
-xbias vbp vbn vpwr 0 rf_bias
-xdl clk c0 cb0 c1 cb1 c2 cb2 c3 cb3 vbp vbn sae saeb
+xbias vbp vpwr 0 rf_bias
+xdl clk c0 cb0 c1 cb1 c2 cb2 c3 cb3 vbp sae saeb
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 vpwr 0 rf_delay_line
 
 * SAE LOAD
@@ -73,7 +73,7 @@ xsa13 vpwr vpwr sl13 o13 ob13 vpwr 0 rf_sense_amp
 xsa14 vpwr vpwr sl14 o14 ob14 vpwr 0 rf_sense_amp
 xsa15 vpwr vpwr sl15 o15 ob15 vpwr 0 rf_sense_amp
 xflag sae 0 0 vpwr vpwr flag sky130_fd_sc_hd__inv_1
-xrclk clk saeb vbp vbn rclk vpwr 0 rf_wl_delay
+xrclk clk saeb vbp rclk vpwr 0 rf_wl_delay
 xen_p vpwr rclk vpwr vpwr sky130_fd_pr__pfet_01v8 w=13.44 l=0.15 nf=16 ad=1.95 as=2.19 pd=18.1 ps=20.4
 xen_n 0 rclk 0 0 sky130_fd_pr__nfet_01v8 w=20.16 l=0.15 nf=16 ad=2.92 as=3.29 pd=24.6 ps=27.6
 cw_rclk rclk 0 15f
@@ -82,7 +82,7 @@ cw_rclk rclk 0 15f
 .csparam clock_period={period}
 .csparam stop_time={16.5*period}
 .save clk sae i(vsource)
-.save xdl.t0 xdl.t15
+.save xdl.t15
 
 .control
 tran 10p $&stop_time 0 100p

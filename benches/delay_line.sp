@@ -45,8 +45,8 @@ cgate_cb cb vgnd 12f
 .ends
 
 * LINE
-xbias vbp vbn vbias 0 rf_bias
-xdl clk c0 cb0 c1 cb1 c2 cb2 c3 cb3 vbp vbn sae saeb
+xbias vbp vbias 0 rf_bias
+xdl clk c0 cb0 c1 cb1 c2 cb2 c3 cb3 vbp sae saeb
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 vpwr 0 rf_delay_line
 
 * SAE LOAD
@@ -68,7 +68,7 @@ xsa13 vpwr vpwr sl13 o13 ob13 vpwr 0 rf_sense_amp
 xsa14 vpwr vpwr sl14 o14 ob14 vpwr 0 rf_sense_amp
 xsa15 vpwr vpwr sl15 o15 ob15 vpwr 0 rf_sense_amp
 xflag sae clk flag vpwr 0 rf_sae_flag
-xrclk clk saeb vbp vbn rclk vpwr 0 rf_wl_delay
+xrclk clk saeb vbp rclk vpwr 0 rf_wl_delay
 cw_rclk rclk 0 15f
 
 * BITLINE
@@ -114,7 +114,7 @@ cw_rblb_b rblb_b 0 8f
 .csparam clock_period={period}
 .csparam stop_time={16.5*period}
 .save clk sae rbl rblb word i(vbias_supply)
-.save xdl.t0 xdl.t1 xdl.t2 xdl.t3 xdl.t4 xdl.t5 xdl.t6 xdl.t7
+.save xdl.t1 xdl.t2 xdl.t3 xdl.t4 xdl.t5 xdl.t6 xdl.t7
 .save xdl.t8 xdl.t9 xdl.t10 xdl.t11 xdl.t12 xdl.t13 xdl.t14 xdl.t15
 
 .control

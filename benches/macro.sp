@@ -32,7 +32,7 @@ vsource source 0 {vdd}
 .save xdut.xcore.xarr.xcol13.rbla xdut.xcore.xarr.xcol13.rblba xdut.xcore.xarr.xcol13.rblb xdut.xcore.xarr.xcol13.rblbb
 .save xdut.xcore.xarr.xcol14.rbla xdut.xcore.xarr.xcol14.rblba xdut.xcore.xarr.xcol14.rblb xdut.xcore.xarr.xcol14.rblbb
 .save xdut.xcore.xarr.xcol15.rbla xdut.xcore.xarr.xcol15.rblba xdut.xcore.xarr.xcol15.rblb xdut.xcore.xarr.xcol15.rblbb
-.save xdut.xcore.xtim.xdla.t0 xdut.xcore.xtim.xdla.t1 xdut.xcore.xtim.xdla.t2 xdut.xcore.xtim.xdla.t3 xdut.xcore.xtim.xdla.t4 xdut.xcore.xtim.xdla.t5 xdut.xcore.xtim.xdla.t6 xdut.xcore.xtim.xdla.t7 xdut.xcore.xtim.xdla.t8 xdut.xcore.xtim.xdla.t9 xdut.xcore.xtim.xdla.t10 xdut.xcore.xtim.xdla.t11 xdut.xcore.xtim.xdla.t12 xdut.xcore.xtim.xdla.t13 xdut.xcore.xtim.xdla.t14 xdut.xcore.xtim.xdla.t15
+.save xdut.xcore.xtim.xdla.t1 xdut.xcore.xtim.xdla.t2 xdut.xcore.xtim.xdla.t3 xdut.xcore.xtim.xdla.t4 xdut.xcore.xtim.xdla.t5 xdut.xcore.xtim.xdla.t6 xdut.xcore.xtim.xdla.t7 xdut.xcore.xtim.xdla.t8 xdut.xcore.xtim.xdla.t9 xdut.xcore.xtim.xdla.t10 xdut.xcore.xtim.xdla.t11 xdut.xcore.xtim.xdla.t12 xdut.xcore.xtim.xdla.t13 xdut.xcore.xtim.xdla.t14 xdut.xcore.xtim.xdla.t15
 
 .option noinit
 .csparam vhalf={vdd/2}
@@ -66,10 +66,14 @@ let cal_code = (t_bit0 gt vhalf) + 2*(t_bit1 gt vhalf) + 4*(t_bit2 gt vhalf) + 8
 let applied_code = (code_bit0 gt vhalf) + 2*(code_bit1 gt vhalf) + 4*(code_bit2 gt vhalf) + 8*(code_bit3 gt vhalf)
 
 * TRIALS
+* The least split at SAE over both reads of a trial, every column and both
+* ports, is kept with its code, so that the split at T can be printed.
 * Trial n reads at the rising edges at 55 + 20n and 65 + 20n ns with the
 * code that the controller set half a cycle before. A flag that is clear at
 * the falling edge marks a read whose sense enable came too late.
 let late_reads = 0
+let trial_splits = 0*vector(5)
+let trial_codes = -1 + 0*vector(5)
 let trial = 1
 while trial le 4
   let first_read = (55 + 20*trial)*1e-9
@@ -80,6 +84,7 @@ while trial le 4
   meas tran c3 find v(sae_code3) at=$&during
   let trial_code = (c0 gt vhalf) + 2*(c1 gt vhalf) + 4*(c2 gt vhalf) + 8*(c3 gt vhalf)
   echo "trial{$&trial}_code = $&trial_code"
+  let trial_split = 10
   let read = 0
   while read lt 2
     let edge = first_read + read*10e-9 + clock_high - 0.5e-9
@@ -87,8 +92,29 @@ while trial le 4
     meas tran flag_a_level find v(xdut.flag_a) at=$&trial_fall
     meas tran flag_b_level find v(xdut.flag_b) at=$&trial_fall
     let late_reads = late_reads + (flag_a_level lt vhalf) + (flag_b_level lt vhalf)
+    let trial_rise = first_read + read*10e-9 - 1e-9
+    meas tran trial_clock when v(clk)=$&vhalf rise=1 td=$&trial_rise
+    foreach port a b
+      let j = 0
+      while j lt 16
+        let sense = 0
+        meas tran sense when v(xdut.xcore.sae_$port{$&j})=$&vhalf rise=1 td=$&trial_clock
+        if sense gt 0
+          let bitline = v(xdut.xcore.xarr.xcol{$&j}.rbl$port) - v(xdut.xcore.xarr.xcol{$&j}.rblb$port)
+          meas tran difference find bitline at=$&sense
+          let trial_split = trial_split - (trial_split - abs(difference))*(abs(difference) lt trial_split)
+        else
+          let trial_split = 0
+        end
+        let j = j + 1
+      end
+    end
     let read = read + 1
   end
+  let trial_splits[trial] = trial_split
+  let trial_codes[trial] = trial_code
+  let trial_split_mv = trial_split*1e3
+  echo "trial{$&trial}_split_mv = $&trial_split_mv"
   let trial = trial + 1
 end
 
@@ -188,6 +214,17 @@ meas tran edge_one when v(clk)=$&vhalf rise=1 td=$&train_fall
 meas tran write_edge when v(clk)=$&vhalf rise=1 td=$&write_start
 let first_write_edge = 1 + floor((write_edge - edge_one)/clock_period + 0.5)
 
+* SPLIT AT T
+* T is always a code that training tried and read right, so one trial holds it.
+let split_t = -1
+let trial = 1
+while trial le 4
+  if trial_codes[trial] eq cal_code
+    let split_t = trial_splits[trial]
+  end
+  let trial = trial + 1
+end
+
 * STEP FROM T TO T + 1
 let step = 0
 if (cal_code ge 0) and (cal_code le 14)
@@ -200,6 +237,7 @@ end
 * FIGURES
 let access_ns = access*1e9
 let split_mv = split*1e3
+let split_t_mv = split_t*1e3
 let step_ns = step*1e9
 let sae_after_fall_ns = sae_late*1e9
 echo "train_done = $&train_done"
@@ -209,6 +247,7 @@ echo "bit_errors = $&bit_errors"
 echo "wen_low_errors = $&wen_low_errors"
 echo "access_ns = $&access_ns"
 echo "split_mv = $&split_mv"
+echo "split_t_mv = $&split_t_mv"
 echo "step_ns = $&step_ns"
 echo "sae_after_fall_ns = $&sae_after_fall_ns"
 echo "late_reads = $&late_reads"

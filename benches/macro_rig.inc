@@ -43,5 +43,5 @@ xdut clk raddr_a0 raddr_a1 raddr_a2 raddr_a3 raddr_b0 raddr_b1 raddr_b2 raddr_b3
 * POWER-UP
 * The run starts from these values (uic). From them the bias settles before the
 * first training read at 75 ns. Its start-up from zero is the bias_start bench's.
-.ic v(vpwr)={vdd} v(xdut.xcore.xtim.vbp)={vdd-1.1} v(xdut.xcore.xtim.vbn)=0.9
+.ic v(vpwr)={vdd} v(xdut.xcore.xtim.vbp)={vdd-1.1}
 .include $ROOT/build/benches/array_ic.inc

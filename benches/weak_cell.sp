@@ -26,10 +26,10 @@ vcb2 cb2 0 {vdd - vdd*(floor(code/4) - 2*floor(code/8))}
 vcb3 cb3 0 {vdd - vdd*floor(code/8)}
 
 * TIMING
-xbias vbp vbn vpwr 0 rf_bias
-xdl clk c0 cb0 c1 cb1 c2 cb2 c3 cb3 vbp vbn sae saeb
+xbias vbp vpwr 0 rf_bias
+xdl clk c0 cb0 c1 cb1 c2 cb2 c3 cb3 vbp sae saeb
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 vpwr 0 rf_delay_line
-xrclk clk saeb vbp vbn rclk vpwr 0 rf_wl_delay
+xrclk clk saeb vbp rclk vpwr 0 rf_wl_delay
 xflag sae clk flag vpwr 0 rf_sae_flag
 cw_rclk rclk 0 15f
 
@@ -385,7 +385,7 @@ xsense15 vpwr vpwr sl15 out15 outb15 vpwr 0 rf_sense_amp
 .ic v(xcell7_13.q)={vdd} v(xcell7_13.qb)=0
 .ic v(xcell7_14.q)=0 v(xcell7_14.qb)={vdd}
 .ic v(xcell7_15.q)={vdd} v(xcell7_15.qb)=0
-.ic v(vbp)={vdd-1.1} v(vbn)=0.9
+.ic v(vbp)={vdd-1.1}
 
 .csparam vhalf={vdd/2}
 .save clk sae

@@ -4,18 +4,15 @@ K {}
 V {}
 S {}
 E {}
-T {n-starved inverter with enable
-en low holds out high, so the
-line stops ahead of this stage
-en sits above the starver: below it,
-its node would kick vbn at every code change} 20 -190 0 0 0.3 0.3 {}
-C {devices/iopin.sym} -50 0 0 1 {name=p1 lab=vpwr}
-C {devices/iopin.sym} -50 40 0 1 {name=p2 lab=vgnd}
-C {devices/ipin.sym} -50 120 0 0 {name=p3 lab=in}
-C {devices/ipin.sym} -50 160 0 0 {name=p4 lab=vbp}
-C {devices/ipin.sym} -50 200 0 0 {name=p5 lab=vbn}
-C {devices/ipin.sym} -50 240 0 0 {name=p6 lab=en}
-C {devices/opin.sym} 339 120 0 0 {name=p7 lab=out}
+T {gated copy of rf_csinv_n
+the enable sits between switch and starver
+so that no node floats onto the starver
+the keeper holds out high while disabled} 20 -200 0 0 0.3 0.3 {}
+C {devices/iopin.sym} -400 0 0 1 {name=p1 lab=vpwr}
+C {devices/iopin.sym} -400 40 0 1 {name=p2 lab=vgnd}
+C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=in}
+C {devices/ipin.sym} -400 120 0 0 {name=p4 lab=en}
+C {devices/opin.sym} 3400 160 0 0 {name=p5 lab=out}
 C {sky130_fd_pr/pfet_01v8.sym} 110 140 0 0 {name=p
 L=0.15
 W=0.84
@@ -30,11 +27,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 130 110 0 1 {name=l1a sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 90 140 0 0 {name=l1b sig_type=std_logic lab=in}
-C {devices/lab_pin.sym} 130 170 0 1 {name=l1c sig_type=std_logic lab=vpwr}
-C {devices/lab_pin.sym} 130 140 0 1 {name=l1d sig_type=std_logic lab=vpwr}
-C {sky130_fd_pr/pfet_01v8.sym} 410 140 0 0 {name=pk
+C {devices/lab_pin.sym} 90 140 0 0 {name=l1 sig_type=std_logic lab=in}
+C {devices/lab_pin.sym} 130 110 0 1 {name=l2 sig_type=std_logic lab=vpwr}
+C {devices/lab_pin.sym} 130 170 0 1 {name=l3 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 130 140 0 1 {name=l4 sig_type=std_logic lab=vpwr}
+C {sky130_fd_pr/pfet_01v8.sym} 310 140 0 0 {name=k
 L=0.15
 W=0.42
 nf=1
@@ -48,11 +45,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 430 110 0 1 {name=l2a sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 390 140 0 0 {name=l2b sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 430 170 0 1 {name=l2c sig_type=std_logic lab=vpwr}
-C {devices/lab_pin.sym} 430 140 0 1 {name=l2d sig_type=std_logic lab=vpwr}
-C {sky130_fd_pr/nfet_01v8.sym} 110 300 0 0 {name=n
+C {devices/lab_pin.sym} 290 140 0 0 {name=l5 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 330 110 0 1 {name=l6 sig_type=std_logic lab=vpwr}
+C {devices/lab_pin.sym} 330 170 0 1 {name=l7 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 330 140 0 1 {name=l8 sig_type=std_logic lab=vpwr}
+C {sky130_fd_pr/nfet_01v8.sym} 110 280 0 0 {name=n
 L=0.15
 W=0.84
 nf=1
@@ -66,11 +63,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 130 270 0 1 {name=l3a sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 90 300 0 0 {name=l3b sig_type=std_logic lab=in}
-C {devices/lab_pin.sym} 130 330 0 1 {name=l3c sig_type=std_logic lab=q}
-C {devices/lab_pin.sym} 130 300 0 1 {name=l3d sig_type=std_logic lab=vgnd}
-C {sky130_fd_pr/nfet_01v8.sym} 110 440 0 0 {name=ne
+C {devices/lab_pin.sym} 90 280 0 0 {name=l9 sig_type=std_logic lab=in}
+C {devices/lab_pin.sym} 130 250 0 1 {name=l10 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 130 310 0 1 {name=l11 sig_type=std_logic lab=q}
+C {devices/lab_pin.sym} 130 280 0 1 {name=l12 sig_type=std_logic lab=vgnd}
+C {sky130_fd_pr/nfet_01v8.sym} 110 420 0 0 {name=e
 L=0.15
 W=1.68
 nf=1
@@ -84,13 +81,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 130 410 0 1 {name=l4a sig_type=std_logic lab=q}
-C {devices/lab_pin.sym} 90 440 0 0 {name=l4b sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 130 470 0 1 {name=l4c sig_type=std_logic lab=sn}
-C {devices/lab_pin.sym} 130 440 0 1 {name=l4d sig_type=std_logic lab=vgnd}
-C {sky130_fd_pr/nfet_01v8.sym} 110 580 0 0 {name=ns
+C {devices/lab_pin.sym} 90 420 0 0 {name=l13 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 130 390 0 1 {name=l14 sig_type=std_logic lab=q}
+C {devices/lab_pin.sym} 130 450 0 1 {name=l15 sig_type=std_logic lab=sn}
+C {devices/lab_pin.sym} 130 420 0 1 {name=l16 sig_type=std_logic lab=vgnd}
+C {sky130_fd_pr/nfet_01v8.sym} 110 560 0 0 {name=s1
 L=0.15
-W=9
+W=1.26
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -102,7 +99,25 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 130 550 0 1 {name=l5a sig_type=std_logic lab=sn}
-C {devices/lab_pin.sym} 90 580 0 0 {name=l5b sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 130 610 0 1 {name=l5c sig_type=std_logic lab=vgnd}
-C {devices/lab_pin.sym} 130 580 0 1 {name=l5d sig_type=std_logic lab=vgnd}
+C {devices/lab_pin.sym} 90 560 0 0 {name=l17 sig_type=std_logic lab=vpwr}
+C {devices/lab_pin.sym} 130 530 0 1 {name=l18 sig_type=std_logic lab=sn}
+C {devices/lab_pin.sym} 130 590 0 1 {name=l19 sig_type=std_logic lab=sm}
+C {devices/lab_pin.sym} 130 560 0 1 {name=l20 sig_type=std_logic lab=vgnd}
+C {sky130_fd_pr/nfet_01v8.sym} 110 700 0 0 {name=s2
+L=0.15
+W=1.26
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 90 700 0 0 {name=l21 sig_type=std_logic lab=vpwr}
+C {devices/lab_pin.sym} 130 670 0 1 {name=l22 sig_type=std_logic lab=sm}
+C {devices/lab_pin.sym} 130 730 0 1 {name=l23 sig_type=std_logic lab=vgnd}
+C {devices/lab_pin.sym} 130 700 0 1 {name=l24 sig_type=std_logic lab=vgnd}

@@ -4,32 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {tap buffer} 20 -110 0 0 0.3 0.3 {}
-N 110 -50 110 -30 {lab=vpwr}
-N 110 30 110 70 {lab=y}
-N 110 70 110 110 {lab=y}
-N 110 70 150 70 {lab=y}
-N 110 170 110 190 {lab=vgnd}
-N 110 0 180 0 {lab=vpwr}
-N 110 140 180 140 {lab=vgnd}
-N 50 0 70 0 {lab=a}
-N 50 140 70 140 {lab=a}
-N 50 0 50 70 {lab=a}
-N 50 70 50 140 {lab=a}
-N 30 70 50 70 {lab=a}
-C {devices/iopin.sym} -50 0 0 1 {name=p7 lab=vpwr}
-C {devices/iopin.sym} -50 40 0 1 {name=p8 lab=vgnd}
-C {devices/ipin.sym} -50 120 0 0 {name=p9 lab=a}
-C {devices/opin.sym} 270 120 0 0 {name=p10 lab=y}
-C {devices/lab_pin.sym} 110 -50 0 1 {name=l1 sig_type=std_logic lab=vpwr}
-C {devices/lab_pin.sym} 150 70 0 1 {name=l2 sig_type=std_logic lab=y}
-C {devices/lab_pin.sym} 110 190 0 1 {name=l3 sig_type=std_logic lab=vgnd}
-C {devices/lab_pin.sym} 180 0 0 1 {name=l4 sig_type=std_logic lab=vpwr}
-C {devices/lab_pin.sym} 180 140 0 1 {name=l5 sig_type=std_logic lab=vgnd}
-C {devices/lab_pin.sym} 30 70 0 0 {name=l6 sig_type=std_logic lab=a}
-C {sky130_fd_pr/pfet_01v8.sym} 90 0 0 0 {name=p
+T {drives one first-level gate of the tree} 20 -120 0 0 0.3 0.3 {}
+C {devices/iopin.sym} -400 0 0 1 {name=p1 lab=vpwr}
+C {devices/iopin.sym} -400 40 0 1 {name=p2 lab=vgnd}
+C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=a}
+C {devices/opin.sym} 3400 120 0 0 {name=p4 lab=y}
+C {sky130_fd_pr/pfet_01v8.sym} 110 140 0 0 {name=p
 L=0.15
-W=0.84
+W=1.26
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -41,7 +23,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 90 140 0 0 {name=n
+C {devices/lab_pin.sym} 90 140 0 0 {name=l1 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 130 110 0 1 {name=l2 sig_type=std_logic lab=vpwr}
+C {devices/lab_pin.sym} 130 170 0 1 {name=l3 sig_type=std_logic lab=y}
+C {devices/lab_pin.sym} 130 140 0 1 {name=l4 sig_type=std_logic lab=vpwr}
+C {sky130_fd_pr/nfet_01v8.sym} 110 280 0 0 {name=n
 L=0.15
 W=0.84
 nf=1
@@ -55,3 +41,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
+C {devices/lab_pin.sym} 90 280 0 0 {name=l5 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 130 250 0 1 {name=l6 sig_type=std_logic lab=y}
+C {devices/lab_pin.sym} 130 310 0 1 {name=l7 sig_type=std_logic lab=vgnd}
+C {devices/lab_pin.sym} 130 280 0 1 {name=l8 sig_type=std_logic lab=vgnd}

@@ -7,14 +7,27 @@ E {}
 T {reset
 output pair at L 0.3, its
 mismatch sets when each side
-lets go of the output} 20 -150 0 0 0.3 0.3 {}
+lets go of the output
+0.6 wide, which still precharges
+in a fraction of the low phase,
+to keep the sae load down} 20 -190 0 0 0.3 0.3 {}
 T {strongarm latch
 input pair 4/0.5, as short
 kit devices mismatch badly
-cross-coupled nmos 3/0.3, its
+cross-coupled nmos 2.5/0.3, its
 offset is barely divided down
 with inputs near vpwr
-tail sets the regeneration current} 1120 -190 0 0 0.3 0.3 {}
+tail sets the regeneration current
+both trimmed from 3 and 4 um to pay
+for the low-Vt pfets' energy} 1120 -230 0 0 0.3 0.3 {}
+T {latch pfets low-Vt 1.5/0.35: with standard
+pfets both latch devices sit below threshold
+at the metastable point at 1.62 V, -40 C} 1620 -190 0 0 0.3 0.3 {}
+T {dummies of the drawn input pair row, gates on vgnd
+dl and dr at its ends, dcl and dcr in its middle,
+whose strip between them is vgnd
+their x1 and x2 strips are the fingers' own,
+so ad and pd are counted on i1 and i2} 1780 420 0 0 0.3 0.3 {}
 N 130 -50 130 -30 {lab=vpwr}
 N 130 30 130 50 {lab=outn}
 N 130 0 200 0 {lab=vpwr}
@@ -116,7 +129,7 @@ C {devices/lab_pin.sym} 1430 70 0 0 {name=l36 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 1430 280 0 0 {name=l37 sig_type=std_logic lab=inb}
 C {sky130_fd_pr/nfet_01v8.sym} 1220 420 0 0 {name=tail
 L=0.15
-W=4
+W=3.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -158,7 +171,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1220 140 0 0 {name=n1
 L=0.3
-W=3
+W=2.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -172,7 +185,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1490 140 0 0 {name=n2
 L=0.3
-W=3
+W=2.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -184,8 +197,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 1220 0 0 0 {name=p1
-L=0.3
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1220 0 0 0 {name=p1
+L=0.35
 W=1.5
 nf=1
 mult=1
@@ -195,11 +208,11 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 1490 0 0 0 {name=p2
-L=0.3
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1490 0 0 0 {name=p2
+L=0.35
 W=1.5
 nf=1
 mult=1
@@ -209,12 +222,12 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 110 0 0 0 {name=r1
 L=0.3
-W=1
+W=0.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -228,7 +241,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 890 0 0 0 {name=r2
 L=0.3
-W=1
+W=0.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -266,5 +279,77 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 570 0 1 {name=l45 sig_type=std_logic lab=x1}
+C {devices/lab_pin.sym} 1780 600 0 0 {name=l46 sig_type=std_logic lab=vgnd}
+C {devices/lab_pin.sym} 1820 630 0 1 {name=l47 sig_type=std_logic lab=vgnd}
+C {devices/lab_pin.sym} 1820 600 0 1 {name=l48 sig_type=std_logic lab=vgnd}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 600 0 0 {name=dl
+L=0.5
+W=2
+nf=1
+mult=1
+ad=0
+pd=0
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2020 570 0 1 {name=l49 sig_type=std_logic lab=x2}
+C {devices/lab_pin.sym} 1980 600 0 0 {name=l50 sig_type=std_logic lab=vgnd}
+C {devices/lab_pin.sym} 2020 630 0 1 {name=l51 sig_type=std_logic lab=vgnd}
+C {devices/lab_pin.sym} 2020 600 0 1 {name=l52 sig_type=std_logic lab=vgnd}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 600 0 0 {name=dcl
+L=0.5
+W=2
+nf=1
+mult=1
+ad=0
+pd=0
+as=0.29
+ps=0.29
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2420 570 0 1 {name=l57 sig_type=std_logic lab=x2}
+C {devices/lab_pin.sym} 2380 600 0 0 {name=l58 sig_type=std_logic lab=vgnd}
+C {devices/lab_pin.sym} 2420 630 0 1 {name=l59 sig_type=std_logic lab=vgnd}
+C {devices/lab_pin.sym} 2420 600 0 1 {name=l60 sig_type=std_logic lab=vgnd}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 600 0 0 {name=dcr
+L=0.5
+W=2
+nf=1
+mult=1
+ad=0
+pd=0
+as=0.29
+ps=0.29
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2220 570 0 1 {name=l53 sig_type=std_logic lab=x1}
+C {devices/lab_pin.sym} 2180 600 0 0 {name=l54 sig_type=std_logic lab=vgnd}
+C {devices/lab_pin.sym} 2220 630 0 1 {name=l55 sig_type=std_logic lab=vgnd}
+C {devices/lab_pin.sym} 2220 600 0 1 {name=l56 sig_type=std_logic lab=vgnd}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 600 0 0 {name=dr
+L=0.5
+W=2
+nf=1
+mult=1
+ad=0
+pd=0
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
 spiceprefix=X
 }

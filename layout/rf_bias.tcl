@@ -25,11 +25,6 @@ proc polycontact {x y} {
     rect locali [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
     mcon $x $y
 }
-proc via1 {x y} {
-    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
 proc pin {name index layer x0 y0 x1 y1} {
     box values [um $x0] [um $y0] [um $x1] [um $y1]
     label $name c $layer
@@ -39,29 +34,30 @@ proc pin {name index layer x0 y0 x1 y1} {
 load rf_bias -silent
 
 # SUPPLY RAILS AND TAPS
-rect psubdiff -2.4 0.12 2.4 0.42
-rect psubdiffcont -2.27 0.185 2.27 0.355
-rect locali -2.35 0.185 2.35 0.355
-rect viali -2.27 0.185 2.27 0.355
-rect metal1 -2.6 0 2.6 0.5
+rect psubdiff -2.4 0.12 1.7 0.42
+rect psubdiffcont -2.27 0.185 1.57 0.355
+rect locali -2.35 0.185 1.65 0.355
+rect viali -2.27 0.185 1.57 0.355
+rect metal1 -2.6 0 1.9 0.5
 
-rect nwell -2.6 5.1 2.6 7.45
-rect nsubdiff -2.4 6.9 2.4 7.25
-rect nsubdiffcont -2.27 6.99 2.27 7.16
-rect locali -2.35 6.99 2.35 7.16
-rect viali -2.27 6.99 2.27 7.16
-rect metal1 -2.6 6.82 2.6 7.32
+rect nwell -2.6 5.1 1.9 7.45
+rect nsubdiff -2.4 6.9 1.7 7.25
+rect nsubdiffcont -2.27 6.99 1.57 7.16
+rect locali -2.35 6.99 1.65 7.16
+rect viali -2.27 6.99 1.57 7.16
+rect metal1 -2.6 6.82 1.9 7.32
 
-# MIRROR PFETS
-# Xpd is split in two fingers around Xpm, every finger with its source on the left.
-foreach centre {-1.48 0 1.48} {
+# DIODE PFET
+# Xpd in two mirrored fingers, drains facing the vbp line between them.
+foreach {centre side} {-0.9 -1 0.9 1} {
     rect pdiff [expr {$centre - 0.59}] 5.71 [expr {$centre + 0.59}] 6.55
     rect poly [expr {$centre - 0.3}] 5.3 [expr {$centre + 0.3}] 6.68
     strip pdiffc [expr {$centre - 0.445}] 5.71 6.55
     strip pdiffc [expr {$centre + 0.445}] 5.71 6.55
-    rect metal1 [expr {$centre - 0.56}] 6.55 [expr {$centre - 0.33}] 6.82
+    set source [expr {$centre + $side * 0.445}]
+    rect metal1 [expr {$source - 0.115}] 6.55 [expr {$source + 0.115}] 6.82
 }
-rect poly -1.78 5.3 1.78 5.48
+rect poly -1.2 5.3 1.2 5.48
 polycontact 0 5.39
 
 # REPLICA STACK
@@ -77,30 +73,15 @@ rect metal1 -1.715 0.5 -1.485 0.83
 polycontact -2.35 2.74
 rect metal1 -2.465 2.6 -2.235 6.82
 
-# MIRROR NFET
-rect ndiff 1.0 0.8 2.18 1.64
-rect poly 1.29 0.67 1.89 2.0
-strip ndiffc 1.145 0.8 1.64
-strip ndiffc 2.035 0.8 1.64
-polycontact 1.59 2.05
-rect metal1 1.03 0.5 1.26 0.8
-
-# BIAS NETS
+# VBP
 rect metal1 -0.81 0.83 0.115 1.06
-rect metal1 -0.115 0.83 0.115 6.1
-via1 0 6.1
-via1 -1.035 6.1
-via1 1.925 6.1
-rect metal2 -1.035 5.94 1.925 6.26
-rect metal1 0.33 2.15 0.56 5.71
-rect metal1 0.33 2.15 2.15 2.43
-rect metal1 1.92 1.64 2.15 2.43
+rect metal1 -0.115 0.83 0.115 6.3
+rect metal1 -0.57 6.0 0.57 6.3
 
 # PORTS
 pin vbp 1 metal1 -0.115 2.5 0.115 3.5
-pin vbn 2 metal1 0.33 3.0 0.56 4.0
-pin vpwr 3 metal1 -2.6 6.82 2.6 7.32
-pin vgnd 4 metal1 -2.6 0 2.6 0.5
+pin vpwr 2 metal1 -2.6 6.82 1.9 7.32
+pin vgnd 3 metal1 -2.6 0 1.9 0.5
 
 # OUTPUT
 select top cell

@@ -4,7 +4,7 @@
 
 file mkdir build/layout
 cd build/layout
-file delete -force rf_delay_line.mag rf_dl_tap.mag rf_dl_tap_gated.mag rf_dl_dummy.mag
+file delete -force rf_delay_line.mag rf_dl_tap.mag rf_dl_tap_gated.mag rf_dl_tap_clk.mag rf_dl_dummy.mag
 units internal
 snap internal
 
@@ -54,6 +54,18 @@ proc via2 {x y} {
     square metal2 $x $y 0.185
     square metal3 $x $y 0.185
     square via2 $x $y 0.14
+}
+
+proc land {x y} {
+    via1 $x $y
+    via2 $x $y
+}
+
+proc label_at {name x y layer} {
+    set xc [um [expr {$::ox + $x}]]
+    set yc [um [expr {$::oy + $::fy * $y}]]
+    box values $xc $yc $xc $yc
+    label $name center $layer
 }
 
 # Poly contact with its li and m1 landing, and a via1 when asked.
@@ -110,14 +122,20 @@ proc pair {x yn yp wn wp gy {up 0} {joined 1}} {
 }
 
 # Transmission device pair: both strips joined through the gap, nfet gate
-# contact down at track ny, pfet gate contact up at track py.
-proc tgate {x wn wp ny py} {
+# contact down at track ny, pfet gate contact up at track py. A strip named
+# in li crosses the gap on li, away from an m2 joint that runs over it.
+proc tgate {x wn wp ny py {li {}}} {
     set yn $::row(yn)
     set yp $::row(yp)
     fet n $wn $x [expr {$yn - $wn / 2.0}]
     fet p $wp $x [expr {$yp + $wp / 2.0}]
-    rect metal1 [expr {$x - 0.335}] [expr {$yn - 0.2}] [expr {$x - 0.105}] [expr {$yp + 0.2}]
-    rect metal1 [expr {$x + 0.105}] [expr {$yn - 0.2}] [expr {$x + 0.335}] [expr {$yp + 0.2}]
+    foreach {side sign} {left -1 right 1} {
+        if {$side in $li} {
+            lijoin [expr {$x + $sign * 0.22}] $yn $yp
+        } else {
+            rect metal1 [expr {$x + $sign * 0.105}] [expr {$yn - 0.2}] [expr {$x + $sign * 0.335}] [expr {$yp + 0.2}]
+        }
+    }
     rect poly [expr {$x - 0.075}] $ny [expr {$x + 0.075}] [expr {$yn - $wn}]
     pcon $x $ny 1
     rect poly [expr {$x - 0.075}] [expr {$yp + $wp}] [expr {$x + 0.075}] $py
@@ -129,55 +147,149 @@ proc tie {x from to} {
     rect metal1 [expr {$x - 0.335}] $from [expr {$x - 0.105}] $to
 }
 
-# Tree inverter in two fingers, drains facing each other: the second finger
-# is driven through a poly bar from the first one's gate and its drain is
-# bridged at row(land), where the output lands.
+# Contact strip at x joined across the gap from y0 to y1 on li, where an m2
+# joint runs over the gap and would couple to it on m1.
+proc lijoin {x y0 y1} {
+    rect locali [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] $y1
+}
+
+# Contact strip of a hand-drawn device at cx, over its diffusion from y0 to y1.
+proc strip {kind cx y0 y1} {
+    rect ${kind}diffc [expr {$cx - 0.085}] [expr {$y0 + 0.06}] [expr {$cx + 0.085}] [expr {$y1 - 0.06}]
+    rect viali [expr {$cx - 0.085}] [expr {$y0 + 0.06}] [expr {$cx + 0.085}] [expr {$y1 - 0.06}]
+    rect locali [expr {$cx - 0.085}] [expr {$y0 - 0.02}] [expr {$cx + 0.085}] [expr {$y1 + 0.02}]
+    rect metal1 [expr {$cx - 0.115}] $y0 [expr {$cx + 0.115}] $y1
+}
+
+# Two devices on one diffusion from y0 to y1, gates at x and x + 0.44 and
+# contact strips at x - 0.22, x + 0.22 and x + 0.66. The caller draws the
+# gate poly over it.
+proc twin {kind x y0 y1} {
+    rect ${kind}diff [expr {$x - 0.365}] $y0 [expr {$x + 0.805}] $y1
+    foreach cx [list [expr {$x - 0.22}] [expr {$x + 0.22}] [expr {$x + 0.66}]] {
+        strip $kind $cx $y0 $y1
+    }
+}
+
+# Tree inverter in two fingers on one diffusion, sharing the drain strip in
+# the middle, which crosses the gap on li under the input joint. The gates
+# join on a poly bar at row(j) and take the input from the left.
 proc invm {x} {
     global row
-    set x2 [expr {$x + 1.0}]
-    pair $x $row(yn) $row(yp) 0.64 1.26 $row(j) 1
-    tie $x 0 [expr {$row(yn) - 0.3}]
-    tie $x [expr {$row(yp) + 0.3}] $row(h)
-    fet n 0.64 $x2 [expr {$row(yn) - 0.32}]
-    fet p 1.26 $x2 [expr {$row(yp) + 0.63}]
-    rect poly [expr {$x2 - 0.075}] $row(yn) [expr {$x2 + 0.075}] $row(yp)
+    set x2 [expr {$x + 0.44}]
+    set nb [expr {$row(yn) - 0.64}]
+    set pt [expr {$row(yp) + 1.26}]
+    twin n $x $nb $row(yn)
+    twin p $x $row(yp) $pt
+    foreach g [list $x $x2] {
+        rect poly [expr {$g - 0.075}] [expr {$nb - 0.13}] [expr {$g + 0.075}] [expr {$pt + 0.13}]
+    }
     rect poly $x [expr {$row(j) - 0.085}] $x2 [expr {$row(j) + 0.085}]
-    rect metal1 [expr {$x2 - 0.335}] [expr {$row(yn) - 0.2}] [expr {$x2 - 0.105}] [expr {$row(yp) + 0.2}]
-    rect metal1 [expr {$x + 0.105}] [expr {$row(land) - 0.115}] [expr {$x2 - 0.105}] [expr {$row(land) + 0.115}]
-    rect metal1 [expr {$x2 + 0.105}] 0 [expr {$x2 + 0.335}] [expr {$row(yn) - 0.3}]
-    rect metal1 [expr {$x2 + 0.105}] [expr {$row(yp) + 0.3}] [expr {$x2 + 0.335}] $row(h)
+    rect poly [expr {$x - 0.585}] [expr {$row(j) - 0.165}] [expr {$x + 0.075}] [expr {$row(j) + 0.165}]
+    pcon [expr {$x - 0.42}] $row(j) 1
+    lijoin [expr {$x + 0.22}] $row(yn) $row(yp)
+    foreach xs [list [expr {$x - 0.22}] [expr {$x + 0.66}]] {
+        vwire metal1 $xs 0 [expr {$row(yn) - 0.3}] 0.23
+        vwire metal1 $xs [expr {$row(yp) + 0.3}] $row(h) 0.23
+    }
+}
+
+# Two second-level gates on one diffusion with sel in the middle. The v
+# strips cross the gap on li, sel on m1. Each gate's contacts sit off its
+# own poly, away from its twin, so that the two land on neighbouring tracks.
+proc tgtwin {x n0 p0 n1 p1} {
+    global row
+    set nb [expr {$row(yn) - 0.84}]
+    set pt [expr {$row(yp) + 0.84}]
+    twin n $x $nb $row(yn)
+    twin p $x $row(yp) $pt
+    foreach g [list $x [expr {$x + 0.44}]] dx {-0.09 0.09} ny [list $n0 $n1] py [list $p0 $p1] {
+        rect poly [expr {$g - 0.075}] $ny [expr {$g + 0.075}] [expr {$row(yn) + 0.13}]
+        pcon [expr {$g + $dx}] $ny 1
+        rect poly [expr {$g - 0.075}] [expr {$row(yp) - 0.13}] [expr {$g + 0.075}] $py
+        pcon [expr {$g + $dx}] $py 1
+    }
+    foreach cx [list [expr {$x - 0.22}] [expr {$x + 0.66}]] {
+        lijoin $cx $row(yn) $row(yp)
+    }
+    rect metal1 [expr {$x + 0.105}] [expr {$row(yn) - 0.2}] [expr {$x + 0.335}] [expr {$row(yp) + 0.2}]
 }
 
 # TAP CELL
-# Local frame: vgnd rail at y 0, vpwr rail at 24.16. Column A holds the
+# Local frame: vgnd rail at y 0, vpwr rail at 17.82. Column A holds the
 # n-starved inverter, B the p-starved one, C the tap inverter. The n and p
 # rows are only 0.68 apart, just enough for the gate contacts, to keep the
 # drain strips of the tap nodes short. The tap output drops on m3 from the
-# foot of its nfet drain rather than running down on m1.
+# foot of its nfet drain.
 
 set colA 0.55
 set colB 1.6
 set colC 2.65
 set pitch 3.2
-set tapN 11.34
-set tapP 12.02
-set tapG 11.68
-set tapWell 11.7
-set tapVbp 23.54
-set tapTop 24.16
+set tapN 5.42
+set tapP 6.1
+set tapG 5.76
+set tapWell 5.78
+set tapVg 0.62
+set tapVbp 17.2
+set tapTop 17.82
+set tapDrop 4.74
+set tapEn 0.9
+set tapEnLow 1.98
+set tapEnHigh 8.38
+
+# Starver stack under the switch at x: two 1.26 devices on one gate poly,
+# which is tied to the vpwr track at tapVg. The upper device's left strip
+# is the starved node, its right strip crosses to the lower device's left
+# strip, and the lower device's right strip goes to vgnd.
+proc starver {x} {
+    global tapVg
+    fet n 1.26 $x 3.43
+    fet n 1.26 $x 1.61
+    rect poly [expr {$x - 0.075}] $tapVg [expr {$x + 0.075}] 4.06
+    rect poly [expr {$x - 0.585}] [expr {$tapVg - 0.165}] [expr {$x + 0.075}] [expr {$tapVg + 0.165}]
+    pcon [expr {$x - 0.42}] $tapVg 1
+    rect metal1 [expr {$x + 0.105}] 2.41 [expr {$x + 0.335}] 2.8
+    rect metal1 [expr {$x - 0.335}] 2.41 [expr {$x + 0.335}] 2.63
+    rect metal1 [expr {$x - 0.335}] 2.24 [expr {$x - 0.105}] 2.63
+    rect metal1 [expr {$x + 0.105}] 0 [expr {$x + 0.335}] 1.2
+}
 
 proc csinv_n {} {
     global colA tapN tapP tapG tapWell tapTop
     pair $colA $tapN $tapP 0.84 0.84 $tapG 1
-    fet n 9 $colA 5.48
-    rect metal1 [expr {$colA - 0.335}] 9.8 [expr {$colA - 0.105}] 10.6
-    rect metal1 [expr {$colA + 0.105}] 0 [expr {$colA + 0.335}] 1.2
-    rect poly [expr {$colA - 0.075}] 0.62 [expr {$colA + 0.075}] 0.98
-    rect poly [expr {$colA - 0.585}] 0.455 [expr {$colA + 0.075}] 0.785
-    pcon [expr {$colA - 0.42}] 0.62 1
-    tie $colA 12.7 $tapTop
-    tapdot nsub [expr {$colA - 0.22}] 13.45
+    starver $colA
+    rect metal1 [expr {$colA - 0.335}] 3.88 [expr {$colA - 0.105}] 4.76
+    tie $colA 6.78 $tapTop
+    tapdot nsub [expr {$colA - 0.22}] 7.97
     rect nwell 0 $tapWell [expr {$colA + 0.6}] [expr {$tapTop + 0.58}]
+}
+
+proc csinv_p {} {
+    global colA colB tapN tapP tapG tapVbp tapTop
+    pair $colB $tapN $tapP 0.42 1.26 $tapG
+    rect metal1 [expr {$colA + 0.105}] [expr {$tapG - 0.16}] [expr {$colB - 0.42}] [expr {$tapG + 0.16}]
+    fet p 9 $colB 12.36
+    rect metal1 [expr {$colB - 0.335}] 7.2 [expr {$colB - 0.105}] 8.0
+    rect metal1 [expr {$colB + 0.105}] 16.7 [expr {$colB + 0.335}] $tapTop
+    rect poly [expr {$colB - 0.075}] 16.86 [expr {$colB + 0.075}] $tapVbp
+    rect poly [expr {$colB - 0.585}] [expr {$tapVbp - 0.165}] [expr {$colB + 0.075}] [expr {$tapVbp + 0.165}]
+    pcon [expr {$colB - 0.42}] $tapVbp 1
+}
+
+# Tap inverter, its output via at the foot of the nfet drain, and the m2
+# joint from the tap node on to the next cell's input, which passes over the
+# inverter's own drain, so that drain crosses the gap on li.
+proc tapinv {} {
+    global colA colB colC pitch tapN tapP tapG tapTop tapDrop
+    pair $colC $tapN $tapP 0.84 1.26 $tapG 1 0
+    lijoin [expr {$colC + 0.22}] $tapN $tapP
+    tie $colC 0 4.7
+    tie $colC 6.78 $tapTop
+    tapdot psub [expr {$colC - 0.22}] 3.95
+    tapdot nsub [expr {$colC - 0.22}] 7.97
+    land [expr {$colC + 0.22}] $tapDrop
+    hwire metal2 [expr {$colC - 0.42}] [expr {$pitch + $colA - 0.42}] $tapG 0.3
 }
 
 load rf_dl_dummy
@@ -188,39 +300,25 @@ csinv_n
 load rf_dl_tap
 frame 0 0 1
 csinv_n
-
 rect nwell 0 $tapWell $pitch [expr {$tapTop + 0.58}]
-pair $colB $tapN $tapP 0.42 1.68 $tapG
-rect metal1 [expr {$colA + 0.105}] [expr {$tapG - 0.16}] [expr {$colB - 0.42}] [expr {$tapG + 0.16}]
-tie $colB 0 11.02
-tapdot psub [expr {$colB - 0.22}] 9.9
-fet p 9 $colB 18.7
-rect metal1 [expr {$colB - 0.335}] 13.54 [expr {$colB - 0.105}] 14.34
-rect metal1 [expr {$colB + 0.105}] 23.04 [expr {$colB + 0.335}] $tapTop
-rect poly [expr {$colB - 0.075}] 23.2 [expr {$colB + 0.075}] $tapVbp
-rect poly [expr {$colB - 0.585}] [expr {$tapVbp - 0.165}] [expr {$colB + 0.075}] [expr {$tapVbp + 0.165}]
-pcon [expr {$colB - 0.42}] $tapVbp 1
-
-pair $colC $tapN $tapP 0.84 0.84 $tapG 1
+csinv_p
 rect metal1 [expr {$colB + 0.105}] [expr {$tapG - 0.16}] [expr {$colC - 0.42}] [expr {$tapG + 0.16}]
-tie $colC 0 10.62
-tie $colC 12.7 $tapTop
-tapdot psub [expr {$colC - 0.22}] 9.87
-tapdot nsub [expr {$colC - 0.22}] 13.45
-via1 [expr {$colC + 0.22}] 10.66
-via2 [expr {$colC + 0.22}] 10.66
+tie $colB 0 [expr {$tapN - 0.32}]
+tapdot psub [expr {$colB - 0.22}] 3.52
+tapinv
 
-# Output on to the next tap's input.
-hwire metal2 [expr {$colC - 0.42}] [expr {$pitch + $colA - 0.42}] $tapG 0.3
+# Tap 0 is clk itself, so its cell holds the tap inverter alone.
+load rf_dl_tap_clk
+frame 0 0 1
+rect nwell 0 $tapWell $pitch [expr {$tapTop + 0.58}]
+tapinv
 
 # GATED TAP
-# Taps 6 and 8 carry the enabled first halves of their stages. The enable
-# nfet sits in column A between the switch and the starver, which moves down
-# into column B, so column B's nfet source reaches vgnd through a bar to
-# column C's tie. The keeper sits over column A's pfet, and both en gates
-# land on one m3 strap at x tapEn.
-
-set tapEn 0.9
+# Stages 4 and 8 start with the enabled inverter. The enable nfet sits in
+# column A between the switch and the starver stack, which moves down into
+# column B, so column B's nfet source reaches vgnd through a bar to column
+# C's tie. The keeper sits over column A's pfet, and both en gates land on
+# one m3 strap at x tapEn.
 
 load rf_dl_tap_gated
 frame 0 0 1
@@ -228,72 +326,62 @@ rect nwell 0 $tapWell $pitch [expr {$tapTop + 0.58}]
 
 # Switch, enable and keeper
 pair $colA $tapN $tapP 0.84 0.84 $tapG 1
-fet n 1.68 $colA 9.14
-rect metal1 [expr {$colA - 0.335}] 9.8 [expr {$colA - 0.105}] 10.6
-rect poly [expr {$colA - 0.075}] 7.9 [expr {$colA + 0.075}] 8.3
-rect poly [expr {$colA - 0.075}] 7.735 $tapEn 8.065
-pcon $tapEn 7.9 1
-via2 $tapEn 7.9
-fet p 0.42 $colA 13.56
-rect metal1 [expr {$colA + 0.105}] 12.7 [expr {$colA + 0.335}] 13.6
-rect poly [expr {$colA - 0.075}] 13.77 [expr {$colA + 0.075}] 14.3
-rect poly [expr {$colA - 0.075}] 14.135 $tapEn 14.465
-pcon $tapEn 14.3 1
-via2 $tapEn 14.3
-vwire metal3 $tapEn 7.9 14.3 0.3
-tie $colA 12.7 $tapTop
-tapdot nsub [expr {$colA - 0.22}] 15.0
+fet n 1.68 $colA 3.22
+rect metal1 [expr {$colA - 0.335}] 3.88 [expr {$colA - 0.105}] 4.76
+rect poly [expr {$colA - 0.075}] $tapEnLow [expr {$colA + 0.075}] 2.38
+rect poly [expr {$colA - 0.075}] [expr {$tapEnLow - 0.165}] $tapEn [expr {$tapEnLow + 0.165}]
+pcon $tapEn $tapEnLow 1
+via2 $tapEn $tapEnLow
+fet p 0.42 $colA 7.64
+rect metal1 [expr {$colA + 0.105}] 6.78 [expr {$colA + 0.335}] 7.68
+rect poly [expr {$colA - 0.075}] 7.85 [expr {$colA + 0.075}] $tapEnHigh
+rect poly [expr {$colA - 0.075}] [expr {$tapEnHigh - 0.165}] $tapEn [expr {$tapEnHigh + 0.165}]
+pcon $tapEn $tapEnHigh 1
+via2 $tapEn $tapEnHigh
+vwire metal3 $tapEn $tapEnLow $tapEnHigh 0.3
+tie $colA 6.78 $tapTop
+tapdot nsub [expr {$colA - 0.22}] 9.02
 
-# Column B with the n starver
-pair $colB $tapN $tapP 0.42 1.68 $tapG
-rect metal1 [expr {$colA + 0.105}] [expr {$tapG - 0.16}] [expr {$colB - 0.42}] [expr {$tapG + 0.16}]
-tie $colB 10.45 11.02
-rect metal1 [expr {$colB - 0.335}] 10.45 [expr {$colC - 0.105}] 10.75
-fet n 9 $colB 5.48
-rect metal1 [expr {$colA + 0.105}] 9.0 [expr {$colB - 0.105}] 9.3
-rect metal1 [expr {$colB + 0.105}] 0 [expr {$colB + 0.335}] 1.2
-rect poly [expr {$colB - 0.075}] 0.62 [expr {$colB + 0.075}] 0.98
-rect poly [expr {$colB - 0.585}] 0.455 [expr {$colB + 0.075}] 0.785
-pcon [expr {$colB - 0.42}] 0.62 1
-fet p 9 $colB 18.7
-rect metal1 [expr {$colB - 0.335}] 13.54 [expr {$colB - 0.105}] 14.34
-rect metal1 [expr {$colB + 0.105}] 23.04 [expr {$colB + 0.335}] $tapTop
-rect poly [expr {$colB - 0.075}] 23.2 [expr {$colB + 0.075}] $tapVbp
-rect poly [expr {$colB - 0.585}] [expr {$tapVbp - 0.165}] [expr {$colB + 0.075}] [expr {$tapVbp + 0.165}]
-pcon [expr {$colB - 0.42}] $tapVbp 1
-
-# Tap inverter
-pair $colC $tapN $tapP 0.84 0.84 $tapG 1
+# Column B with the starver stack
+csinv_p
 rect metal1 [expr {$colB + 0.105}] [expr {$tapG - 0.16}] [expr {$colC - 0.42}] [expr {$tapG + 0.16}]
-tie $colC 0 10.62
-tie $colC 12.7 $tapTop
-tapdot psub [expr {$colC - 0.22}] 9.87
-tapdot nsub [expr {$colC - 0.22}] 13.45
-via1 [expr {$colC + 0.22}] 10.66
-via2 [expr {$colC + 0.22}] 10.66
-hwire metal2 [expr {$colC - 0.42}] [expr {$pitch + $colA - 0.42}] $tapG 0.3
+tie $colB 4.53 5.1
+rect metal1 [expr {$colB - 0.335}] 4.53 [expr {$colC - 0.105}] 4.83
+starver $colB
+rect metal1 [expr {$colA + 0.105}] 3.07 [expr {$colB - 0.105}] 3.37
+
+tapinv
 
 # FLOORPLAN
-# Rows from the bottom: local inverters, mux levels 3 and 4, level 2 with
-# the inverters, level 1, then the taps. Odd rows are mirrored about their
-# shared rails.
+# Rows from the bottom: the code decoders, then the second tree level with
+# the SAE NAND and the local inverters, then the first tree level with the
+# tree inverters, then the taps. The first and third rows are mirrored about
+# the rails they share. Tap 0 and its whole path to sae sit at the left end.
 
 load rf_delay_line
 set x0 1.5
 set width 55.5
-set yTap 25.3
-set yRow1 25.3
-set yRow2 14.26
-set yRow3 14.26
-set yRow4 0.0
+set yRow3 5.86
+set yRow2 $yRow3
+set yRow1 [expr {$yRow2 + 16.8}]
+set yTap $yRow1
 
 proc tapx {k} { expr {$::x0 + $::pitch * $k} }
 proc drop {k} { expr {[tapx $k] + $::colC + 0.22} }
 
+# clk comes down the left edge
+set xClk 0.3
+
 # TAPS
 for {set k 0} {$k < 16} {incr k} {
     box values [um [tapx $k]] [um $yTap] [um [tapx $k]] [um $yTap]
-    getcell [expr {$k in {6 8} ? "rf_dl_tap_gated" : "rf_dl_tap"}] child 0 0
+    if {$k == 0} {
+        getcell rf_dl_tap_clk child 0 0
+    } elseif {$k in {4 8}} {
+        getcell rf_dl_tap_gated child 0 0
+    } else {
+        getcell rf_dl_tap child 0 0
+    }
 }
 box values [um [tapx 16]] [um $yTap] [um [tapx 16]] [um $yTap]
 getcell rf_dl_dummy child 0 0
@@ -302,281 +390,322 @@ frame 0 $yTap 1
 rail psub 0 $width 0
 rail nsub 0 $width $tapTop
 rect nwell 0 $tapWell $width [expr {$tapTop + 0.58}]
-hwire metal2 0 $width 0.62 0.32
+hwire metal2 0 $width $tapVg 0.32
 hwire metal2 0 $width $tapVbp 0.32
+hwire metal2 $xClk [expr {[tapx 0] + $colC - 0.42}] $tapG 0.3
 
-# Row 1 code tracks run just under the vgnd rail, so an m2 vgnd strip over the
-# rail keeps their edges off vbn.
-hwire metal2 0 $width 0 0.4
-for {set k 0} {$k <= 16} {incr k} {
-    via1 [expr {[tapx $k] + 1.1}] 0
-}
-hwire metal2 0 [expr {[tapx 0] + $colA - 0.42}] $tapG 0.3
-via2 0.3 $tapG
-
-# LEVEL 1 MUX
-# Each mux row has its code tracks on both sides of the devices, with s the
-# nearer track on each side. The output joint crosses the n-p gap at the
-# inverter's gate-contact height and the inputs land on the pfet strips, so
-# the gap is no taller than that contact needs.
-array set row {yn 2.3 yp 2.98 j 2.64 land 3.14 n1 0.62 n2 1.12 p1 4.4 p2 4.9 h 5.52}
-
-proc tracks {names} {
-    global row
-    set n 0
-    foreach {s sb} $names {
-        set ns $row(n[expr {$n + 2}])
-        set nsb $row(n[expr {$n + 1}])
-        set ps $row(p[expr {$n + 1}])
-        set psb $row(p[expr {$n + 2}])
-        set xs [expr {0.35 + 1.1 * $n / 2}]
-        set xsb [expr {$xs + 0.55}]
-        foreach y [list $ns $nsb $ps $psb] {
-            hwire metal2 0 $::width $y 0.3
-        }
-        via1 $xs $ns
-        via1 $xs $ps
-        vwire metal1 $xs $ns $ps 0.2
-        via1 $xsb $nsb
-        via1 $xsb $psb
-        vwire metal1 $xsb $nsb $psb 0.2
-        label_at $s 0.1 $ns metal2
-        label_at $sb 0.1 $nsb metal2
-        incr n 2
-    }
+# Tracks of a row, as name and local height, from x1 to x2.
+proc track {name y x1 x2} {
+    hwire metal2 $x1 $x2 $y 0.3
 }
 
-proc label_at {name x y layer} {
-    set xc [um [expr {$::ox + $x}]]
-    set yc [um [expr {$::oy + $::fy * $y}]]
-    box values $xc $yc $xc $yc
-    label $name center $layer
-}
-
-# One 2:1 mux: input a lands at xa, b at xb, the output joint is on m2 at
-# row(j). Tracks are given as nfet/pfet heights for the a and b sides.
-proc mux {xa xb w na pa nb pb} {
-    global row
-    set ta [expr {$xa + 0.22}]
-    set tb [expr {$xb - 0.22}]
-    tgate $ta $w $w $na $pa
-    tgate $tb $w $w $nb $pb
-    via1 [expr {$ta + 0.22}] $row(j)
-    via1 [expr {$tb - 0.22}] $row(j)
-    hwire metal2 [expr {$ta + 0.22}] [expr {$tb - 0.22}] $row(j) 0.3
-}
-
-proc land {x y} {
-    via1 $x $y
-    via2 $x $y
-}
+# LEVEL 1
+# One gate under each tap drop, its input landing at the foot of the nfet
+# strip. The four gates of a group share an m2 joint at row(j), which the
+# tree inverter between the second and third gate takes from its gate
+# contact. The inverter's output drops from the top of its pfet drains. The
+# last gate of a group is mirrored so that the joint ends on its output, and
+# every input strip crosses the gap on li, under the joint.
+array set row {yn 3.36 yp 4.04 j 3.70 land 4.20 feet 2.68 h 7.4
+    n1 0.62 n2 1.12 n3 1.62 n4 2.12 p1 5.28 p2 5.78 p3 6.28 p4 6.78}
+set row1 [array get row]
 
 frame 0 $yRow1 -1
 rail nsub 0 $width $row(h)
-tracks {c0 c0b}
-set midL1 {}
-for {set j 0} {$j < 8} {incr j} {
-    set a [drop [expr {2 * $j}]]
-    set b [drop [expr {2 * $j + 1}]]
-    mux $a $b 0.84 $row(n1) $row(p1) $row(n2) $row(p2)
-    land $a $row(land)
-    land $b $row(land)
-    set m [expr {($a + $b) / 2.0}]
-    via2 $m $row(j)
-    lappend midL1 $m
-}
 rect nwell 0 [expr {$row(yp) - 0.32}] $width [expr {$row(h) + 0.6}]
 
-# TAP TO MUX DROPS
+# decoder risers, as x, for s00 to s03 and sb00 to sb03
+set riseS {37.3 41.2 45.3 50.4}
+set riseSB {39.2 43.4 48.5 52.9}
+for {set j 0} {$j < 4} {incr j} {
+    set last [expr {[drop [expr {12 + $j}]] + 0.22}]
+    track s0$j $row(n[expr {$j + 1}]) [expr {[drop $j] - 0.5}] [expr {max($last, [lindex $riseS $j]) + 0.2}]
+    track sb0$j $row(p[expr {$j + 1}]) [expr {[drop $j] - 0.5}] [expr {max($last, [lindex $riseSB $j]) + 0.2}]
+}
+
+set vland {}
+for {set i 0} {$i < 4} {incr i} {
+    for {set j 0} {$j < 4} {incr j} {
+        set k [expr {4 * $i + $j}]
+        set d [drop $k]
+        set sign [expr {$j == 3 ? -1 : 1}]
+        tgate [expr {$d + 0.22 * $sign}] 0.84 0.84 $row(n[expr {$j + 1}]) $row(p[expr {$j + 1}]) \
+            [expr {$j == 3 ? "right" : "left"}]
+        land $d $row(feet)
+        via1 [expr {$d + 0.44 * $sign}] $row(j)
+    }
+    hwire metal2 [expr {[drop [expr {4 * $i}]] + 0.44}] [expr {[drop [expr {4 * $i + 3}]] - 0.44}] $row(j) 0.3
+    set xi [expr {[drop [expr {4 * $i + 1}]] + 1.35}]
+    invm $xi
+    land [expr {$xi + 0.22}] $row(land)
+    lappend vland [expr {$xi + 0.22}]
+}
+
 frame 0 0 1
 for {set k 0} {$k < 16} {incr k} {
-    vwire metal3 [drop $k] [expr {$yRow1 - $row(land)}] [expr {$yTap + 10.66}] 0.3
-}
-foreach m $midL1 {
-    vwire metal3 $m [expr {$yRow2 + $row(land)}] [expr {$yRow1 - $row(j)}] 0.3
+    vwire metal3 [drop $k] [expr {$yRow1 - $row(feet)}] [expr {$yTap + $tapDrop}] 0.3
 }
 
-# LEVEL 2 MUX AND INVERTERS
+# LEVEL 2, SAE NAND AND LOCAL INVERTERS
+# The four second-level gates sit right under tree inverter 0, whose output
+# drops straight onto the first one. sel runs on m2 at row(j) into the NAND.
+# saeb leaves the NAND over its pfets and runs on at row(j) through the local
+# inverters, sae first and then pairs sharing one gate contact. clk comes in
+# from the left edge on its own track below the gates.
+array set row {yn 3.86 yp 4.54 j 4.2 land 5.22 h 9.4 clk 2.62 nn 2.1 saeb 4.84
+    n1 0.62 n2 1.12 n3 1.62 n4 2.12 p1 5.78 p2 6.28 p3 6.78 p4 7.28 p5 7.78 p6 8.28 p7 8.78}
+set row2 [array get row]
+
+set xA [expr {[lindex $vland 0] + 0.22}]
+set xB [expr {$xA + 1.59}]
+set xT [list $xA [expr {$xA + 0.44}] $xB [expr {$xB + 0.44}]]
+set xS [expr {$xB + 1.55}]
+set xK [expr {$xS + 1.1}]
+set xInv [expr {$xK + 1.25}]
+
+# s1i on n4 to n1, sb1i on p1 to p4, v1 to v3 on p5 to p7
+set nS1 {n4 n3 n2 n1}
+set rise1S {10.0 12.9 16.6 18.8}
+set rise1SB {1.2 3.4 5.6 7.8}
+
 frame 0 $yRow2 1
 rail psub 0 $width 0
-tracks {c1 c1b}
-set outL2 {}
-for {set i 0} {$i < 4} {incr i} {
-    set a [lindex $midL1 [expr {2 * $i}]]
-    set b [lindex $midL1 [expr {2 * $i + 1}]]
-    mux $a $b 0.84 $row(n1) $row(p1) $row(n2) $row(p2)
-    land $a $row(land)
-    land $b $row(land)
-    set q [expr {($a + $b) / 2.0}]
-    invm $q
-    land [expr {$q + 0.22}] $row(land)
-    lappend outL2 [expr {$q + 0.22}]
-}
 rect nwell 0 [expr {$row(yp) - 0.32}] $width $row(h)
 
-# STAGE 6 ENABLE
-# en6 = NAND(c3b, NAND(c1, c2)) is made in the free span between the first
-# two level 2 muxes, where c1 runs by and c2 and c3b come up short from the
-# level 3 tracks. en6 crosses to the free gap between the drops of taps 5 and
-# 6 on m2 over the vpwr rail, which passes under only the u2 drop, and then
-# rises on m3 to tap 6's en strap.
-
-# Minimum NAND2: input b at x (series device on vgnd), input a at x + 1.1,
-# output joined on m2 across the pfet row.
-proc nand2 {x upB upA} {
-    global row
-    set x2 [expr {$x + 1.1}]
-    set yc [expr {$row(yp) + 0.21}]
-    pair $x $row(yn) $row(yp) 0.42 0.42 $row(j) $upB 0
-    pair $x2 $row(yn) $row(yp) 0.42 0.42 $row(j) $upA
-    tie $x 0 $row(yn)
-    rect metal1 [expr {$x + 0.105}] [expr {$row(yn) - 0.42}] [expr {$x2 - 0.105}] [expr {$row(yn) - 0.2}]
-    rect metal1 [expr {$x + 0.105}] $row(yp) [expr {$x + 0.335}] $row(h)
-    tie $x2 $row(yp) $row(h)
-    via1 [expr {$x - 0.22}] $yc
-    via1 [expr {$x2 + 0.22}] $yc
-    hwire metal2 [expr {$x - 0.22}] [expr {$x2 + 0.22}] $yc 0.3
+tgtwin $xA $row(n4) $row(p1) $row(n3) $row(p2)
+tgtwin $xB $row(n2) $row(p3) $row(n1) $row(p4)
+for {set i 0} {$i < 4} {incr i} {
+    set x [expr {[lindex $xT $i] + ($i % 2 ? 0.09 : -0.09)}]
+    set ny $row([lindex $nS1 $i])
+    set py $row(p[expr {$i + 1}])
+    set xr [lindex $rise1S $i]
+    track s1$i $ny [expr {min($x, $xr) - 0.2}] [expr {max($x, $xr) + 0.2}]
+    set xr [lindex $rise1SB $i]
+    track sb1$i $py [expr {min($x, $xr) - 0.2}] [expr {max($x, $xr) + 0.2}]
+    set xr [lindex $rise1S $i]
+    via2 $xr $ny
+    via2 [lindex $rise1SB $i] $py
+    if {abs($xr - $x) < 0.7} {
+        hwire metal2 [expr {min($x, $xr)}] [expr {max($x, $xr)}] $ny 0.37
+    }
 }
 
-set xStop 13.7
-set xStop2 [expr {$xStop + 2.2}]
-set yStop [expr {$row(yp) + 0.21}]
-set yGate [expr {$yRow2 + $row(j)}]
-nand2 $xStop 1 1
-nand2 $xStop2 0 1
-vwire metal2 [expr {$xStop + 0.68}] $row(n2) $row(j) 0.3
-rect metal1 [expr {$xStop + 1.205}] [expr {$row(j) - 0.145}] [expr {$xStop2 - 0.42}] [expr {$row(j) + 0.145}]
-via2 [expr {$xStop - 0.42}] $row(j)
-via2 [expr {$xStop2 + 0.68}] $row(j)
+# v0 lands on gate 0's left strip, v1 to v3 come in on their tracks
+set vIn [list [expr {$xA - 0.22}] [expr {$xA + 0.66}] [expr {$xB - 0.22}] [expr {$xB + 0.66}]]
+set selAt [list [expr {$xA + 0.22}] [expr {$xB + 0.22}]]
+for {set i 0} {$i < 4} {incr i} {
+    land [lindex $vIn $i] $row(land)
+}
+foreach x $selAt {
+    via1 $x $row(j)
+}
+for {set i 1} {$i < 4} {incr i} {
+    set y $row(p[expr {$i + 4}])
+    set x [lindex $vIn $i]
+    track v$i $y [expr {$x - 0.2}] [expr {[lindex $vland $i] + 0.2}]
+    via2 $x $y
+    vwire metal3 $x $row(land) $y 0.3
+    via2 [lindex $vland $i] $y
+}
+hwire metal2 [lindex $selAt 0] [expr {$xS - 0.42}] $row(j) 0.3
 
-set xRise [expr {$xStop2 + 1.7}]
-set xEn6 [expr {[tapx 6] + $tapEn}]
-hwire metal2 [expr {$xStop2 + 1.32}] $xRise $yStop 0.37
-via2 $xRise $yStop
-vwire metal3 $xRise $yStop $row(h) 0.3
-via2 $xRise $row(h)
-hwire metal2 $xRise $xEn6 $row(h) 0.3
-via2 $xEn6 $row(h)
-vwire metal3 $xEn6 $row(h) [expr {$yTap + 7.9 - $yRow2}] 0.3
+# NAND: sel column S, clk column K. nS sits on saeb, nK on vgnd, nn joins
+# them on m2. The pfets share their vpwr strips in the middle.
+pair $xS $row(yn) $row(yp) 2.0 2.0 $row(j) 1
+pair $xK $row(yn) $row(yp) 2.0 2.0 $row(j) 1 0
+tie $xS [expr {$row(yp) + 0.3}] $row(h)
+tie $xK 0 [expr {$row(yn) - 0.3}]
+rect metal1 [expr {$xS + 0.105}] [expr {$row(yp) + 1.2}] [expr {$xK - 0.105}] [expr {$row(yp) + 1.5}]
+rect metal1 [expr {$xK + 0.105}] [expr {$row(yp) + 0.3}] [expr {$xK + 0.335}] $row(h)
+via1 [expr {$xS - 0.22}] $row(nn)
+via1 [expr {$xK + 0.22}] $row(nn)
+hwire metal2 [expr {$xS - 0.22}] [expr {$xK + 0.22}] $row(nn) 0.3
+via1 [expr {$xK - 0.22}] $row(saeb)
+hwire metal2 [expr {$xK - 0.22}] [expr {$xInv - 0.42}] $row(saeb) 0.3
+vwire metal2 [expr {$xInv - 0.42}] $row(j) $row(saeb) 0.3
 
-# LEVELS 3 AND 4
-array set row {yn 3.3 yp 5.2 land 3.7 j 4.25 j4 4.8 n1 0.62 n2 1.12 n3 1.62 n4 2.12
-    p1 6.54 p2 7.04 p3 7.54 p4 8.04 h 8.66}
+# clk
+hwire metal2 [expr {$xClk - 0.15}] [expr {$xK - 0.42}] $row(clk) 0.3
+vwire metal2 [expr {$xK - 0.42}] $row(clk) $row(j) 0.3
+via2 $xClk $row(clk)
+
+# Two local inverters on one diffusion, the shared source strip in the
+# middle and the gate contact over it, in the gap. saeb runs over the gap,
+# so the drains on the outer strips cross it on li, and each output is
+# labelled on a patch over its nfet drain.
+proc outlabel {name x} {
+    global row
+    rect metal1 [expr {$x - 0.115}] [expr {$row(yn) - 0.5}] [expr {$x + 0.115}] [expr {$row(yn) - 0.15}]
+    label_at $name $x [expr {$row(yn) - 0.32}] metal1
+}
+
+proc invpair {x} {
+    global row
+    set x2 [expr {$x + 0.44}]
+    set nb [expr {$row(yn) - 0.64}]
+    set pt [expr {$row(yp) + 1.26}]
+    twin n $x $nb $row(yn)
+    twin p $x $row(yp) $pt
+    foreach g [list $x $x2] {
+        rect poly [expr {$g - 0.075}] [expr {$nb - 0.13}] [expr {$g + 0.075}] [expr {$pt + 0.13}]
+    }
+    rect poly $x [expr {$row(j) - 0.085}] $x2 [expr {$row(j) + 0.085}]
+    pcon [expr {$x + 0.22}] $row(j) 1
+    foreach cx [list [expr {$x - 0.22}] [expr {$x + 0.66}]] {
+        lijoin $cx $row(yn) $row(yp)
+    }
+    vwire metal1 [expr {$x + 0.22}] 0 [expr {$row(yn) - 0.3}] 0.23
+    vwire metal1 [expr {$x + 0.22}] [expr {$row(yp) + 0.3}] $row(h) 0.23
+}
+
+pair $xInv $row(yn) $row(yp) 0.64 1.26 $row(j) 1 0
+lijoin [expr {$xInv + 0.22}] $row(yn) $row(yp)
+tie $xInv 0 [expr {$row(yn) - 0.3}]
+tie $xInv [expr {$row(yp) + 0.3}] $row(h)
+outlabel sae [expr {$xInv + 0.22}]
+for {set i 0} {$i < 8} {incr i} {
+    set x [expr {$xInv + 1.3 + 1.46 * $i}]
+    invpair $x
+    outlabel sl[expr {2 * $i}] [expr {$x - 0.22}]
+    outlabel sl[expr {2 * $i + 1}] [expr {$x + 0.66}]
+}
+set xEnd [expr {$xInv + 1.52 + 1.46 * 7}]
+hwire metal2 [expr {$xInv - 0.42}] $xEnd $row(j) 0.3
+label_at saeb $xEnd $row(j) metal2
+
 frame 0 0 1
-foreach e $outL2 {
-    vwire metal3 $e [expr {$yRow3 - $row(land)}] [expr {$yRow2 + 3.14}] 0.3
+vwire metal3 [lindex $vland 0] [expr {$yRow2 + $row(land)}] [expr {$yRow1 - 4.2}] 0.3
+for {set i 1} {$i < 4} {incr i} {
+    vwire metal3 [lindex $vland $i] [expr {$yRow2 + $row(p[expr {$i + 4}])}] [expr {$yRow1 - 4.2}] 0.3
+}
+vwire metal3 $xClk [expr {$yRow2 + $row(clk)}] [expr {$yTap + $tapG}] 0.3
+via2 $xClk [expr {$yTap + $tapG}]
+
+# DECODERS
+# NOR2 and NAND2 gates at a 2.2 pitch, the code tracks in a tall gap between
+# the n and p rows. Each gate's output joins on m2, where its m3 riser leaves
+# for the track it drives. The second-level gates and the stage 4 enable are
+# on the left with c2 and c3, the first-level ones on the right with c0 and c1.
+# The sb1i gates come first, so that their tracks reach the second-level
+# gates from the left and stay clear of the local inverters.
+array set row {yn 1.3 yp 3.48 h 5.86 c1 1.64 c2 2.14 c3 2.64 c4 3.14 nor 1.09 nand 3.69}
+
+# Input a on column A at x, input b on column B at x + 1.1. The pfets are in
+# series from A to B, and the nfets of both columns pull the output down.
+proc nor2 {x ya yb} {
+    global row
+    set xb [expr {$x + 1.1}]
+    pair $x $row(yn) $row(yp) 0.42 1.68 $ya 1 0
+    pair $xb $row(yn) $row(yp) 0.42 1.68 $yb 1 1
+    tie $x 0 [expr {$row(yn) - 0.3}]
+    tie $xb 0 [expr {$row(yn) - 0.3}]
+    tie $x [expr {$row(yp) + 0.3}] $row(h)
+    rect metal1 [expr {$x + 0.105}] [expr {$row(yp) + 0.6}] [expr {$xb - 0.105}] [expr {$row(yp) + 0.9}]
+    via1 [expr {$x + 0.22}] $row(nor)
+    via1 [expr {$xb + 0.22}] $row(nor)
+    hwire metal2 [expr {$x + 0.22}] [expr {$xb + 0.22}] $row(nor) 0.32
+    return $row(nor)
+}
+
+# Input b on column B at x (the nfet on vgnd), input a on column A at
+# x + 1.1 (the nfet on the output). The pfets share their vpwr strips.
+proc nand2 {x ya yb} {
+    global row
+    set xa [expr {$x + 1.1}]
+    pair $x $row(yn) $row(yp) 0.42 0.42 $yb 1 0
+    pair $xa $row(yn) $row(yp) 0.42 0.42 $ya 1 1
+    tie $x 0 [expr {$row(yn) - 0.3}]
+    rect metal1 [expr {$x + 0.105}] [expr {$row(yn) - 0.32}] [expr {$xa - 0.105}] [expr {$row(yn) - 0.1}]
+    rect metal1 [expr {$x + 0.105}] [expr {$row(yp) + 0.1}] [expr {$xa - 0.105}] [expr {$row(yp) + 0.32}]
+    tie $xa [expr {$row(yp) + 0.1}] $row(h)
+    via1 [expr {$x - 0.22}] $row(nand)
+    via1 [expr {$xa + 0.22}] $row(nand)
+    hwire metal2 [expr {$x - 0.22}] [expr {$xa + 0.22}] $row(nand) 0.32
+    return $row(nand)
+}
+
+# Gate, its x, its inputs, its output, its riser and where that lands:
+# a row 2 track, a row 1 track or the stage 4 enable strap.
+set gates {
+    nand2  0.8 c3b c2b sb10 1.2  2 p1
+    nand2  3.0 c3b c2  sb11 3.4  2 p2
+    nand2  5.2 c3  c2b sb12 5.6  2 p3
+    nand2  7.4 c3  c2  sb13 7.8  2 p4
+    nor2   9.6 c3  c2  s10  10.0 2 n4
+    nor2  11.8 c3  c2b s11  12.9 2 n3
+    nand2 14.0 c2b c3b en4  15.2 tap en
+    nor2  16.2 c3b c2  s12  16.6 2 n2
+    nor2  18.4 c3b c2b s13  18.8 2 n1
+    nor2 36.6 c1  c0  s00  37.3 1 n1
+    nand2 38.8 c1b c0b sb00 39.2 1 p1
+    nor2 41.0 c1  c0b s01  41.2 1 n2
+    nand2 43.2 c1b c0  sb01 43.4 1 p2
+    nor2 45.4 c1b c0  s02  45.3 1 n3
+    nand2 47.6 c1  c0b sb02 48.5 1 p3
+    nor2 49.8 c1b c0b s03  50.4 1 n4
+    nand2 52.0 c1  c0  sb03 52.9 1 p4
 }
 
 frame 0 $yRow3 -1
 rail nsub 0 $width $row(h)
-tracks {c2 c2b c3 c3b}
-
-# c3 rises on m3 to tap 8's en strap, between the drops of taps 7 and 8.
-# The row is mirrored, so its top end is at a negative local y.
-set xEn [expr {[tapx 8] + $tapEn}]
-via2 $xEn $row(n4)
-vwire metal3 $xEn $row(n4) [expr {$yRow3 - $yTap - 7.9}] 0.3
-
-# c2 and c3b rise on m3 to the b input of the first NAND and the a input of
-# the second.
-foreach {x track} [list [expr {$xStop - 0.42}] n2 [expr {$xStop2 + 0.68}] n3] {
-    via2 $x $row($track)
-    vwire metal3 $x $row($track) [expr {$yRow3 - $yGate}] 0.3
+rect nwell 0 [expr {$row(yp) - 0.32}] $width [expr {$row(h) + 0.6}]
+foreach {code y} {c3 c1 c3b c2 c2 c3 c2b c4} {
+    track $code $row($y) 0.2 28.3
+    label_at $code 0.3 $row($y) metal2
 }
-
-set midL3 {}
-for {set j 0} {$j < 2} {incr j} {
-    set a [lindex $outL2 [expr {2 * $j}]]
-    set b [lindex $outL2 [expr {2 * $j + 1}]]
-    mux $a $b 0.84 $row(n1) $row(p1) $row(n2) $row(p2)
-    land $a $row(land)
-    land $b $row(land)
-    lappend midL3 [expr {($a + $b) / 2.0}]
+foreach {code y} {c1 c1 c1b c2 c0 c3 c0b c4} {
+    track $code $row($y) 35.9 [expr {$width - 0.1}]
+    label_at $code [expr {$width - 0.2}] $row($y) metal2
 }
-set r0 [lindex $midL3 0]
-set r1 [lindex $midL3 1]
-via1 $r0 $row(j)
-via1 $r1 $row(j)
-set row(j) $row(j4)
-mux $r0 $r1 0.84 $row(n3) $row(p3) $row(n4) $row(p4)
-set sel [expr {($r0 + $r1) / 2.0}]
-via2 $sel $row(j4)
-rect nwell 0 [expr {$row(yp) - 0.5}] $width [expr {$row(h) + 0.6}]
+array set codeY {c3 c1 c3b c2 c2 c3 c2b c4 c1 c1 c1b c2 c0 c3 c0b c4}
 
-# NAND, SAE DRIVER AND LOCAL INVERTERS
-# The NAND and the SAE driver sit under the sel drop, between the two halves
-# of the local inverter row.
-array set row {yn 1.8 yp 3.7 a 2.2 b 2.75 c 3.3 nn 1.3 h 5.6}
-frame 0 0 1
-vwire metal3 $sel $row(c) [expr {$yRow3 - 4.8}] 0.3
-via2 $sel $row(c)
-vwire metal3 0.3 $row(b) [expr {$yTap + $tapG}] 0.3
-via2 0.3 $row(b)
-
-rail psub 0 $width 0
-rail nsub 0 $width $row(h)
-rect nwell 0 [expr {$row(yp) - 0.5}] $width [expr {$row(h) + 0.6}]
-
-set nandx {}
-for {set k 0} {$k < 8} {incr k} {
-    set x [expr {$sel - 5.0 + 1.1 * $k}]
-    lappend nandx $x
-    tie $x [expr {$row(yp) + 0.5}] $row(h)
-    if {$k < 4} {
-        pair $x $row(yn) $row(yp) 1.0 1.25 $row(b) 1 0
-        rect metal1 [expr {$x + 0.105}] [expr {$row(a) - 0.1}] [expr {$x + 0.335}] [expr {$row(yp) + 0.2}]
-        via1 [expr {$x + 0.22}] $row(a)
-        tie $x 0 [expr {$row(yn) - 0.5}]
-        via1 [expr {$x + 0.22}] $row(nn)
-    } else {
-        pair $x $row(yn) $row(yp) 1.0 1.25 $row(c) 1
-        via1 [expr {$x + 0.22}] $row(a)
-        via1 [expr {$x - 0.22}] $row(nn)
+set risers {}
+foreach {kind x a b out xr level target} $gates {
+    set yo [$kind $x $row($codeY($a)) $row($codeY($b))]
+    set x1 [expr {$kind eq "nor2" ? $x + 0.22 : $x - 0.22}]
+    set x2 [expr {$x + 1.32}]
+    if {$xr - 0.185 < $x1 || $xr + 0.185 > $x2} {
+        hwire metal2 [expr {min($x1, $xr - 0.185)}] [expr {max($x2, $xr + 0.185)}] $yo 0.32
     }
+    via2 $xr $yo
+    lappend risers $xr $yo $level $target
 }
-set x [lindex $nandx 0]
-hwire metal2 [expr {$x + 0.22}] [expr {[lindex $nandx 7] - 0.22}] $row(nn) 0.3
-hwire metal2 0.3 [expr {[lindex $nandx 3] - 0.42}] $row(b) 0.3
-hwire metal2 [expr {[lindex $nandx 4] - 0.42}] [expr {max($sel, [lindex $nandx 7] - 0.42)}] $row(c) 0.3
-hwire metal2 1.4 $width $row(a) 0.3
 
-set xmi [expr {[lindex $nandx 7] + 1.25}]
-pair $xmi $row(yn) $row(yp) 0.64 1.26 $row(a) 1
-tie $xmi 0 [expr {$row(yn) - 0.3}]
-tie $xmi [expr {$row(yp) + 0.3}] $row(h)
-via1 [expr {$xmi + 0.22}] $row(b)
-hwire metal2 [expr {$xmi + 0.22}] $width $row(b) 0.3
+# c3 also rises to the stage 8 enable strap
+via2 [expr {[tapx 8] + $tapEn}] $row(c1)
 
-for {set i 0} {$i < 16} {incr i} {
-    set x [expr {$i < 8 ? 2.0 + 2.6 * $i : $xmi + 2.0 + 2.6 * ($i - 8)}]
-    pair $x $row(yn) $row(yp) 0.64 1.26 $row(a) 1
-    tie $x 0 [expr {$row(yn) - 0.3}]
-    tie $x [expr {$row(yp) + 0.3}] $row(h)
-    rect metal1 [expr {$x + 0.105}] 0.62 [expr {$x + 0.335}] [expr {$row(yn) - 0.3}]
-    via1 [expr {$x + 0.22}] 0.62
-    vwire metal2 [expr {$x + 0.22}] -0.5 0.62 0.32
-    label_at sl$i [expr {$x + 0.22}] -0.4 metal2
+frame 0 0 1
+array set row1Y $row1
+array set row2Y $row2
+foreach {xr yo level target} $risers {
+    switch $level {
+        2 { set top [expr {$yRow2 + $row2Y($target)}] }
+        1 { set top [expr {$yRow1 - $row1Y($target)}] }
+        tap { set top [expr {$yTap + $tapEnLow}] }
+    }
+    vwire metal3 $xr [expr {$yRow3 - $yo}] $top 0.3
+    if {$level != "tap"} { via2 $xr $top }
 }
+vwire metal3 [expr {[tapx 8] + $tapEn}] [expr {$yRow3 - $row(c1)}] [expr {$yTap + $tapEnLow}] 0.3
 
 # SUPPLY STRAPS
+# vgnd on the left strap, vpwr and the starver gate track on the right one
 frame 0 0 1
-foreach {x rails} [list [expr {$width - 1.3}] [list 0 $yRow3 $yTap] [expr {$width - 0.5}] [list 5.6 [expr {$yRow2 + 5.52}] [expr {$yTap + $tapTop}]]] {
-    vwire metal3 $x -0.2 [expr {$yTap + $tapTop + 0.2}] 0.4
+set yTop [expr {$yTap + $tapTop}]
+foreach {x rails} [list [expr {$width - 1.3}] [list $yRow2 $yTap] \
+        [expr {$width - 0.5}] [list 0 [expr {$yRow1 - 7.4}] [expr {$yTap + $tapVg}] $yTop]] {
+    vwire metal3 $x -0.2 [expr {$yTop + 0.2}] 0.4
     foreach y $rails {
-        via1 $x $y
-        via2 $x $y
+        land $x $y
     }
 }
 
 # PORT LABELS
 frame 0 0 1
-label_at clk 0.1 [expr {$yTap + $tapG}] metal2
-label_at vbn 0.1 [expr {$yTap + 0.62}] metal2
+label_at clk $xClk [expr {$yTap + $tapG}] metal2
 label_at vbp 0.1 [expr {$yTap + $tapVbp}] metal2
-label_at vpwr 0.1 [expr {$yTap + $tapTop}] metal1
+label_at vpwr 0.1 $yTop metal1
 label_at vgnd 0.1 $yTap metal1
-label_at saeb [expr {$width - 0.1}] 2.2 metal2
-label_at sae [expr {$width - 0.1}] 2.75 metal2
 
 # OUTPUT
 writeall force

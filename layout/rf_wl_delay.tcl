@@ -4,7 +4,7 @@
 
 file mkdir build/layout
 cd build/layout
-file delete -force rf_wl_delay.mag rf_wl_stage.mag rf_wl_stage_tap.mag rf_wl_dummy.mag
+file delete -force rf_wl_delay.mag rf_wl_tap.mag rf_wl_dummy.mag
 units internal
 snap internal
 
@@ -118,26 +118,28 @@ proc pair {x yn yp wn wp gy {up 0} {joined 1}} {
     fet n $wn $x [expr {$yn - $wn / 2.0}]
     fet p $wp $x [expr {$yp + $wp / 2.0}]
     rect poly [expr {$x - 0.075}] $yn [expr {$x + 0.075}] $yp
-    gate $x $gy $up
+    rect poly [expr {$x - 0.585}] [expr {$gy - 0.165}] [expr {$x + 0.075}] [expr {$gy + 0.165}]
+    pcon [expr {$x - 0.42}] $gy $up
     if {$joined} {
         rect metal1 [expr {$x + 0.105}] [expr {$yn - 0.2}] [expr {$x + 0.335}] [expr {$yp + 0.2}]
     }
 }
 
-proc gate {x gy up} {
-    rect poly [expr {$x - 0.585}] [expr {$gy - 0.165}] [expr {$x + 0.075}] [expr {$gy + 0.165}]
-    pcon [expr {$x - 0.42}] $gy $up
-}
-
 # Transmission device pair: both strips joined through the gap, nfet gate
-# contact down at track ny, pfet gate contact up at track py.
-proc tgate {x wn wp ny py} {
+# contact down at track ny, pfet gate contact up at track py. A strip named
+# in li crosses the gap on li, away from an m2 joint that runs over it.
+proc tgate {x wn wp ny py {li {}}} {
     set yn $::row(yn)
     set yp $::row(yp)
     fet n $wn $x [expr {$yn - $wn / 2.0}]
     fet p $wp $x [expr {$yp + $wp / 2.0}]
-    rect metal1 [expr {$x - 0.335}] [expr {$yn - 0.2}] [expr {$x - 0.105}] [expr {$yp + 0.2}]
-    rect metal1 [expr {$x + 0.105}] [expr {$yn - 0.2}] [expr {$x + 0.335}] [expr {$yp + 0.2}]
+    foreach {side sign} {left -1 right 1} {
+        if {$side in $li} {
+            lijoin [expr {$x + $sign * 0.22}] $yn $yp
+        } else {
+            rect metal1 [expr {$x + $sign * 0.105}] [expr {$yn - 0.2}] [expr {$x + $sign * 0.335}] [expr {$yp + 0.2}]
+        }
+    }
     rect poly [expr {$x - 0.075}] $ny [expr {$x + 0.075}] [expr {$yn - $wn}]
     pcon $x $ny 1
     rect poly [expr {$x - 0.075}] [expr {$yp + $wp}] [expr {$x + 0.075}] $py
@@ -149,91 +151,146 @@ proc tie {x from to} {
     rect metal1 [expr {$x - 0.335}] $from [expr {$x - 0.105}] $to
 }
 
-# Joint between the right strip of the device at x1 and the left strip of
-# the device at x2, for series stacks.
-proc bridge {x1 x2 y} {
-    rect metal1 [expr {$x1 + 0.105}] [expr {$y - 0.115}] [expr {$x2 - 0.105}] [expr {$y + 0.115}]
+# Contact strip at x joined across the gap from y0 to y1 on li, where an m2
+# joint runs over the gap and would couple to it on m1.
+proc lijoin {x y0 y1} {
+    rect locali [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] $y1
 }
 
-# Tree inverter in two fingers, drains facing each other: the second finger
-# is driven through a poly bar from the first one's gate and its drain is
-# bridged at row(land), where the output lands.
+# Contact strip of a hand-drawn device at cx, over its diffusion from y0 to y1.
+proc strip {kind cx y0 y1} {
+    rect ${kind}diffc [expr {$cx - 0.085}] [expr {$y0 + 0.06}] [expr {$cx + 0.085}] [expr {$y1 - 0.06}]
+    rect viali [expr {$cx - 0.085}] [expr {$y0 + 0.06}] [expr {$cx + 0.085}] [expr {$y1 - 0.06}]
+    rect locali [expr {$cx - 0.085}] [expr {$y0 - 0.02}] [expr {$cx + 0.085}] [expr {$y1 + 0.02}]
+    rect metal1 [expr {$cx - 0.115}] $y0 [expr {$cx + 0.115}] $y1
+}
+
+# Two devices on one diffusion from y0 to y1, gates at x and x + 0.44 and
+# contact strips at x - 0.22, x + 0.22 and x + 0.66. The caller draws the
+# gate poly over it.
+proc twin {kind x y0 y1} {
+    rect ${kind}diff [expr {$x - 0.365}] $y0 [expr {$x + 0.805}] $y1
+    foreach cx [list [expr {$x - 0.22}] [expr {$x + 0.22}] [expr {$x + 0.66}]] {
+        strip $kind $cx $y0 $y1
+    }
+}
+
+# Tree inverter in two fingers on one diffusion, sharing the drain strip in
+# the middle, which crosses the gap on li under the input joint. The gates
+# join on a poly bar at row(j) and take the input from the left.
 proc invm {x} {
     global row
-    set x2 [expr {$x + 1.0}]
-    pair $x $row(yn) $row(yp) 0.64 1.26 $row(j) 1
-    tie $x 0 [expr {$row(yn) - 0.3}]
-    tie $x [expr {$row(yp) + 0.3}] $row(h)
-    fet n 0.64 $x2 [expr {$row(yn) - 0.32}]
-    fet p 1.26 $x2 [expr {$row(yp) + 0.63}]
-    rect poly [expr {$x2 - 0.075}] $row(yn) [expr {$x2 + 0.075}] $row(yp)
+    set x2 [expr {$x + 0.44}]
+    set nb [expr {$row(yn) - 0.64}]
+    set pt [expr {$row(yp) + 1.26}]
+    twin n $x $nb $row(yn)
+    twin p $x $row(yp) $pt
+    foreach g [list $x $x2] {
+        rect poly [expr {$g - 0.075}] [expr {$nb - 0.13}] [expr {$g + 0.075}] [expr {$pt + 0.13}]
+    }
     rect poly $x [expr {$row(j) - 0.085}] $x2 [expr {$row(j) + 0.085}]
-    rect metal1 [expr {$x2 - 0.335}] [expr {$row(yn) - 0.2}] [expr {$x2 - 0.105}] [expr {$row(yp) + 0.2}]
-    rect metal1 [expr {$x + 0.105}] [expr {$row(land) - 0.115}] [expr {$x2 - 0.105}] [expr {$row(land) + 0.115}]
-    rect metal1 [expr {$x2 + 0.105}] 0 [expr {$x2 + 0.335}] [expr {$row(yn) - 0.3}]
-    rect metal1 [expr {$x2 + 0.105}] [expr {$row(yp) + 0.3}] [expr {$x2 + 0.335}] $row(h)
+    rect poly [expr {$x - 0.585}] [expr {$row(j) - 0.165}] [expr {$x + 0.075}] [expr {$row(j) + 0.165}]
+    pcon [expr {$x - 0.42}] $row(j) 1
+    lijoin [expr {$x + 0.22}] $row(yn) $row(yp)
+    foreach xs [list [expr {$x - 0.22}] [expr {$x + 0.66}]] {
+        vwire metal1 $xs 0 [expr {$row(yn) - 0.3}] 0.23
+        vwire metal1 $xs [expr {$row(yp) + 0.3}] $row(h) 0.23
+    }
 }
 
-# STAGE CELLS
-# The delay line's tap, drawn the same way. Local frame: vgnd rail at y 0,
-# vpwr rail at 24.16. Column A holds the n-starved inverter, B the p-starved
-# one, C the tap inverter. Only the last stage has that inverter, and the
-# others keep its gate poly, so every tap node keeps most of the line's wiring.
+# Two second-level gates on one diffusion with sel in the middle. The v
+# strips cross the gap on li, sel on m1. Each gate's contacts sit off its
+# own poly, away from its twin, so that the two land on neighbouring tracks.
+proc tgtwin {x n0 p0 n1 p1} {
+    global row
+    set nb [expr {$row(yn) - 0.84}]
+    set pt [expr {$row(yp) + 0.84}]
+    twin n $x $nb $row(yn)
+    twin p $x $row(yp) $pt
+    foreach g [list $x [expr {$x + 0.44}]] dx {-0.09 0.09} ny [list $n0 $n1] py [list $p0 $p1] {
+        rect poly [expr {$g - 0.075}] $ny [expr {$g + 0.075}] [expr {$row(yn) + 0.13}]
+        pcon [expr {$g + $dx}] $ny 1
+        rect poly [expr {$g - 0.075}] [expr {$row(yp) - 0.13}] [expr {$g + 0.075}] $py
+        pcon [expr {$g + $dx}] $py 1
+    }
+    foreach cx [list [expr {$x - 0.22}] [expr {$x + 0.66}]] {
+        lijoin $cx $row(yn) $row(yp)
+    }
+    rect metal1 [expr {$x + 0.105}] [expr {$row(yn) - 0.2}] [expr {$x + 0.335}] [expr {$row(yp) + 0.2}]
+}
+
+# TAP CELL
+# The delay line's tap, drawn the same way, so an edit to the tap there must
+# be made here too. Local frame: vgnd rail at y 0, vpwr rail at 17.82.
+# Column A holds the n-starved inverter, B the p-starved one, C the tap
+# inverter. The n and p rows are only 0.68 apart, just enough for the gate
+# contacts, to keep the drain strips of the tap nodes short. The tap output
+# drops on m3 from the foot of its nfet drain.
 
 set colA 0.55
 set colB 1.6
 set colC 2.65
 set pitch 3.2
-set tapN 11.34
-set tapP 12.02
-set tapG 11.68
-set tapWell 11.7
-set tapVbp 23.54
-set tapTop 24.16
+set tapN 5.42
+set tapP 6.1
+set tapG 5.76
+set tapWell 5.78
+set tapVg 0.62
+set tapVbp 17.2
+set tapTop 17.82
+set tapDrop 4.74
+
+# Starver stack under the switch at x: two 1.26 devices on one gate poly,
+# which is tied to the vpwr track at tapVg. The upper device's left strip
+# is the starved node, its right strip crosses to the lower device's left
+# strip, and the lower device's right strip goes to vgnd.
+proc starver {x} {
+    global tapVg
+    fet n 1.26 $x 3.43
+    fet n 1.26 $x 1.61
+    rect poly [expr {$x - 0.075}] $tapVg [expr {$x + 0.075}] 4.06
+    rect poly [expr {$x - 0.585}] [expr {$tapVg - 0.165}] [expr {$x + 0.075}] [expr {$tapVg + 0.165}]
+    pcon [expr {$x - 0.42}] $tapVg 1
+    rect metal1 [expr {$x + 0.105}] 2.41 [expr {$x + 0.335}] 2.8
+    rect metal1 [expr {$x - 0.335}] 2.41 [expr {$x + 0.335}] 2.63
+    rect metal1 [expr {$x - 0.335}] 2.24 [expr {$x - 0.105}] 2.63
+    rect metal1 [expr {$x + 0.105}] 0 [expr {$x + 0.335}] 1.2
+}
 
 proc csinv_n {} {
     global colA tapN tapP tapG tapWell tapTop
     pair $colA $tapN $tapP 0.84 0.84 $tapG 1
-    fet n 9 $colA 5.48
-    rect metal1 [expr {$colA - 0.335}] 9.8 [expr {$colA - 0.105}] 10.6
-    rect metal1 [expr {$colA + 0.105}] 0 [expr {$colA + 0.335}] 1.2
-    rect poly [expr {$colA - 0.075}] 0.62 [expr {$colA + 0.075}] 0.98
-    rect poly [expr {$colA - 0.585}] 0.455 [expr {$colA + 0.075}] 0.785
-    pcon [expr {$colA - 0.42}] 0.62 1
-    tie $colA 12.7 $tapTop
-    tapdot nsub [expr {$colA - 0.22}] 13.45
+    starver $colA
+    rect metal1 [expr {$colA - 0.335}] 3.88 [expr {$colA - 0.105}] 4.76
+    tie $colA 6.78 $tapTop
+    tapdot nsub [expr {$colA - 0.22}] 7.97
     rect nwell 0 $tapWell [expr {$colA + 0.6}] [expr {$tapTop + 0.58}]
 }
 
-proc stage {tap} {
-    global colA colB colC pitch tapN tapP tapG tapWell tapVbp tapTop
-    csinv_n
-    rect nwell 0 $tapWell $pitch [expr {$tapTop + 0.58}]
-    pair $colB $tapN $tapP 0.42 1.68 $tapG
+proc csinv_p {} {
+    global colA colB tapN tapP tapG tapVbp tapTop
+    pair $colB $tapN $tapP 0.42 1.26 $tapG
     rect metal1 [expr {$colA + 0.105}] [expr {$tapG - 0.16}] [expr {$colB - 0.42}] [expr {$tapG + 0.16}]
-    tie $colB 0 11.02
-    tapdot psub [expr {$colB - 0.22}] 9.9
-    fet p 9 $colB 18.7
-    rect metal1 [expr {$colB - 0.335}] 13.54 [expr {$colB - 0.105}] 14.34
-    rect metal1 [expr {$colB + 0.105}] 23.04 [expr {$colB + 0.335}] $tapTop
-    rect poly [expr {$colB - 0.075}] 23.2 [expr {$colB + 0.075}] $tapVbp
+    fet p 9 $colB 12.36
+    rect metal1 [expr {$colB - 0.335}] 7.2 [expr {$colB - 0.105}] 8.0
+    rect metal1 [expr {$colB + 0.105}] 16.7 [expr {$colB + 0.335}] $tapTop
+    rect poly [expr {$colB - 0.075}] 16.86 [expr {$colB + 0.075}] $tapVbp
     rect poly [expr {$colB - 0.585}] [expr {$tapVbp - 0.165}] [expr {$colB + 0.075}] [expr {$tapVbp + 0.165}]
     pcon [expr {$colB - 0.42}] $tapVbp 1
-    rect metal1 [expr {$colB + 0.105}] [expr {$tapG - 0.16}] [expr {$colC - 0.42}] [expr {$tapG + 0.16}]
+}
 
-    if {$tap} {
-        pair $colC $tapN $tapP 0.84 0.84 $tapG 1
-        tie $colC 0 10.62
-        tie $colC 12.7 $tapTop
-        tapdot psub [expr {$colC - 0.22}] 9.87
-        tapdot nsub [expr {$colC - 0.22}] 13.45
-        land [expr {$colC + 0.22}] 10.66
-    } else {
-        rect poly [expr {$colC - 0.075}] $tapN [expr {$colC + 0.075}] $tapP
-        gate $colC $tapG 1
-    }
-
-    # output on to the next stage's input
+# Tap inverter, its output via at the foot of the nfet drain, and the m2
+# joint from the tap node on to the next cell's input, which passes over the
+# inverter's own drain, so that drain crosses the gap on li.
+proc tapinv {} {
+    global colA colB colC pitch tapN tapP tapG tapTop tapDrop
+    pair $colC $tapN $tapP 0.84 1.26 $tapG 1 0
+    lijoin [expr {$colC + 0.22}] $tapN $tapP
+    tie $colC 0 4.7
+    tie $colC 6.78 $tapTop
+    tapdot psub [expr {$colC - 0.22}] 3.95
+    tapdot nsub [expr {$colC - 0.22}] 7.97
+    land [expr {$colC + 0.22}] $tapDrop
     hwire metal2 [expr {$colC - 0.42}] [expr {$pitch + $colA - 0.42}] $tapG 0.3
 }
 
@@ -242,212 +299,214 @@ cellname delete "(UNNAMED)"
 frame 0 0 1
 csinv_n
 
-load rf_wl_stage
+load rf_wl_tap
 frame 0 0 1
-stage 0
-
-load rf_wl_stage_tap
-frame 0 0 1
-stage 1
+csinv_n
+rect nwell 0 $tapWell $pitch [expr {$tapTop + 0.58}]
+csinv_p
+rect metal1 [expr {$colB + 0.105}] [expr {$tapG - 0.16}] [expr {$colC - 0.42}] [expr {$tapG + 0.16}]
+tie $colB 0 [expr {$tapN - 0.32}]
+tapdot psub [expr {$colB - 0.22}] 3.52
+tapinv
 
 # FLOORPLAN
-# Rows from the bottom: NAND and output driver, levels 3 and 4, level 2 with
-# the inverter, level 1, then the stages. Odd rows are mirrored about their
-# shared rails. The tree runs leftwards from the last stage with the delay
-# line's row heights and gate tracks, the tracks tied off. Its joints run
-# longer than the line's to make up for the unselected mux inputs, so each
-# node sees about the wiring of its code-0 counterpart in the line.
+# The delay line's code-0 path in the line's own coordinates. The stage sits
+# where the line's tap 0 is, so the tap drop, the first-level group, tree
+# inverter 0, v and the second-level gates with their joint land exactly
+# where the line has them. The first gate of each level is always on, and
+# the other three are idle with their inputs on vgnd. Their gate tracks run
+# left to m1 posts on the supplies instead of to decoders. The NAND3 takes
+# the place of the line's NAND, with the output inverter after it.
 
 load rf_wl_delay
 set x0 1.5
-set width 23.5
-set heightD 7.85
-set yRow3 [expr {$heightD + 8.66}]
-set yRow2 $yRow3
-set yRow1 [expr {$yRow2 + 11.04}]
+set width 20.9
+set yRow2 0.0
+set yRow1 [expr {$yRow2 + 16.8}]
 set yTap $yRow1
 
 proc tapx {k} { expr {$::x0 + $::pitch * $k} }
+proc drop {k} { expr {[tapx $k] + $::colC + 0.22} }
 
-# STAGES
-for {set k 0} {$k < 6} {incr k} {
-    box values [um [tapx $k]] [um $yTap] [um [tapx $k]] [um $yTap]
-    getcell [expr {$k < 5 ? "rf_wl_stage" : "rf_wl_stage_tap"}] child 0 0
+proc track {name y x1 x2} {
+    hwire metal2 $x1 $x2 $y 0.3
 }
-box values [um [tapx 6]] [um $yTap] [um [tapx 6]] [um $yTap]
+
+# m1 post at x from y1 to y2, with a via1 on each track height given.
+proc post {x y1 y2 ys} {
+    vwire metal1 $x $y1 $y2 0.2
+    foreach y $ys { via1 $x $y }
+}
+
+# STAGE
+box values [um [tapx 0]] [um $yTap] [um [tapx 0]] [um $yTap]
+getcell rf_wl_tap child 0 0
+box values [um [tapx 1]] [um $yTap] [um [tapx 1]] [um $yTap]
 getcell rf_wl_dummy child 0 0
 
 frame 0 $yTap 1
 rail psub 0 $width 0
 rail nsub 0 $width $tapTop
 rect nwell 0 $tapWell $width [expr {$tapTop + 0.58}]
-hwire metal2 0 $width 0.62 0.32
+hwire metal2 0 $width $tapVg 0.32
 hwire metal2 0 $width $tapVbp 0.32
-hwire metal2 0 $width 0 0.4
-for {set k 0} {$k <= 6} {incr k} {
-    via1 [expr {[tapx $k] + 1.1}] 0
-}
 hwire metal2 0 [expr {[tapx 0] + $colA - 0.42}] $tapG 0.3
-via2 0.3 $tapG
-
-# Gate tracks of a row: the n side ones go to vpwr, the p side ones to vgnd,
-# through m1 posts at the left end.
-proc tracks {count} {
-    global row width
-    for {set n 1} {$n <= $count} {incr n} {
-        hwire metal2 0 $width $row(n$n) 0.3
-        hwire metal2 0 $width $row(p$n) 0.3
-        via1 0.35 $row(n$n)
-        via1 0.9 $row(p$n)
-    }
-    vwire metal1 0.35 $row(n1) $row(h) 0.2
-    vwire metal1 0.9 0 $row(p$count) 0.2
-}
 
 # LEVEL 1
-array set row {yn 2.3 yp 2.98 j 2.64 land 3.14 n1 0.62 n2 1.12 p1 4.4 p2 4.9 h 5.52}
-set tb [expr {[tapx 5] + $colC + 0.22}]
-set u [expr {$tb - 1.6}]
+array set row {yn 3.36 yp 4.04 j 3.70 land 4.20 feet 2.68 h 7.4
+    n1 0.62 n2 1.12 n3 1.62 n4 2.12 p1 5.28 p2 5.78 p3 6.28 p4 6.78}
 
 frame 0 $yRow1 -1
 rail nsub 0 $width $row(h)
-tracks 2
-tgate [expr {$tb - 0.22}] 0.84 0.84 $row(n1) $row(p1)
-land $tb $row(land)
-via1 [expr {$tb - 0.44}] $row(j)
-hwire metal2 [expr {$tb - 0.44}] [expr {$tb - 8.3}] $row(j) 0.3
-via2 $u $row(j)
 rect nwell 0 [expr {$row(yp) - 0.32}] $width [expr {$row(h) + 0.6}]
 
-frame 0 0 1
-vwire metal3 $tb [expr {$yRow1 - $row(land)}] [expr {$yTap + 10.66}] 0.3
-vwire metal3 $u [expr {$yRow2 + $row(land)}] [expr {$yRow1 - $row(j)}] 0.3
+set last [expr {[drop 3] + 0.2}]
+track on $row(n1) 1.0 $last
+track off $row(p1) 1.5 $last
+for {set j 2} {$j <= 4} {incr j} {
+    track off $row(n$j) 2.0 $last
+    track on $row(p$j) 2.5 $last
+}
+post 1.0 $row(n1) $row(h) [list $row(n1)]
+post 1.5 0 $row(p1) [list $row(p1)]
+post 2.0 0 $row(n4) [list $row(n2) $row(n3) $row(n4)]
+post 2.5 $row(p2) $row(h) [list $row(p2) $row(p3) $row(p4)]
 
-# LEVEL 2 AND INVERTER
-set q [expr {$u - 3.2}]
-set vb [expr {$q + 0.22}]
+for {set j 0} {$j < 4} {incr j} {
+    set d [drop $j]
+    set sign [expr {$j == 3 ? -1 : 1}]
+    tgate [expr {$d + 0.22 * $sign}] 0.84 0.84 $row(n[expr {$j + 1}]) $row(p[expr {$j + 1}]) \
+        [expr {$j == 3 ? "right" : "left"}]
+    land $d $row(feet)
+    via1 [expr {$d + 0.44 * $sign}] $row(j)
+}
+hwire metal2 [expr {[drop 0] + 0.44}] [expr {[drop 3] - 0.44}] $row(j) 0.3
+set xi [expr {[drop 1] + 1.35}]
+invm $xi
+land [expr {$xi + 0.22}] $row(land)
+set vland [expr {$xi + 0.22}]
+
+# the idle inputs go up to the vgnd rail
+frame 0 0 1
+vwire metal3 [drop 0] [expr {$yRow1 - $row(feet)}] [expr {$yTap + $tapDrop}] 0.3
+for {set j 1} {$j < 4} {incr j} {
+    vwire metal3 [drop $j] [expr {$yRow1 - $row(feet)}] $yTap 0.3
+    land [drop $j] $yTap
+}
+
+# LEVEL 2, NAND3 AND OUTPUT INVERTER
+array set row {yn 3.86 yp 4.54 j 4.2 land 5.22 h 9.4 clk 2.62 n1b 2.1 n2b 1.6 out 4.84
+    n1 0.62 n2 1.12 n3 1.62 n4 2.12 p1 5.78 p2 6.28 p3 6.78 p4 7.28 p5 7.78 p6 8.28 p7 8.78}
+
+set xA [expr {$vland + 0.22}]
+set xB [expr {$xA + 1.59}]
+set xT [list $xA [expr {$xA + 0.44}] $xB [expr {$xB + 0.44}]]
+set xS [expr {$xB + 1.55}]
+set xK [expr {$xS + 1.1}]
+set xE [expr {$xK + 1.1}]
+set xD [expr {$xE + 1.25}]
 
 frame 0 $yRow2 1
 rail psub 0 $width 0
-tracks 2
-tgate [expr {$u - 0.22}] 0.84 0.84 $row(n1) $row(p1)
-land $u $row(land)
-via1 [expr {$u - 0.44}] $row(j)
-hwire metal2 [expr {$u - 0.44}] [expr {$u - 13.0}] $row(j) 0.3
-invm $q
-land $vb $row(land)
 rect nwell 0 [expr {$row(yp) - 0.32}] $width $row(h)
 
-# LEVELS 3 AND 4
-array set row {yn 3.3 yp 5.2 land 3.7 j 4.25 j4 4.8 n1 0.62 n2 1.12 n3 1.62 n4 2.12
-    p1 6.54 p2 7.04 p3 7.54 p4 8.04 h 8.66}
-set r0 [expr {$vb - 6.4}]
+# gate 0 on, gates 1 to 3 off with their inputs on vgnd
+set nS1 {n4 n3 n2 n1}
+tgtwin $xA $row(n4) $row(p1) $row(n3) $row(p2)
+tgtwin $xB $row(n2) $row(p3) $row(n1) $row(p4)
+for {set i 0} {$i < 4} {incr i} {
+    set x [expr {[lindex $xT $i] + ($i % 2 ? 0.09 : -0.09)}]
+    set ny $row([lindex $nS1 $i])
+    set py $row(p[expr {$i + 1}])
+    track [expr {$i ? "off" : "on"}] $ny [expr {$i ? 1.0 : 1.5}] [expr {$x + 0.2}]
+    track [expr {$i ? "on" : "off"}] $py [expr {$i ? 2.5 : 2.0}] [expr {$x + 0.2}]
+}
+post 1.0 0 $row(n3) [list $row(n1) $row(n2) $row(n3)]
+post 1.5 $row(n4) $row(h) [list $row(n4)]
+post 2.0 0 $row(p7) [list $row(p1) $row(p5) $row(p6) $row(p7)]
+post 2.5 $row(p2) $row(h) [list $row(p2) $row(p3) $row(p4)]
 
-# NAND columns, left to right: second saeb pfet, saeb, clk, x, then the
-# output inverter in two fingers.
-set colS2 2.0
-set colS [expr {$colS2 + 1.1}]
-set colK [expr {$colS + 1.1}]
-set colX [expr {$colK + 1.1}]
-set colI1 [expr {$colX + 1.25}]
-set colI2 [expr {$colI1 + 1.1}]
-set x [expr {$colX - 0.42}]
+set vIn [list [expr {$xA - 0.22}] [expr {$xA + 0.66}] [expr {$xB - 0.22}] [expr {$xB + 0.66}]]
+set selAt [list [expr {$xA + 0.22}] [expr {$xB + 0.22}]]
+for {set i 0} {$i < 4} {incr i} {
+    land [lindex $vIn $i] $row(land)
+}
+foreach x $selAt {
+    via1 $x $row(j)
+}
+for {set i 1} {$i < 4} {incr i} {
+    set y $row(p[expr {$i + 4}])
+    set x [lindex $vIn $i]
+    track off $y 2.0 [expr {$x + 0.2}]
+    via2 $x $y
+    vwire metal3 $x $row(land) $y 0.3
+}
+hwire metal2 [lindex $selAt 0] [expr {$xS - 0.42}] $row(j) 0.3
+
+# NAND3: x on column S, clk on K, saeb on E, from rclkb down to vgnd. The
+# stack's two inner nodes join on m2 at n1b and n2b, and the E pfet reaches
+# rclkb through an m2 bar at out.
+pair $xS $row(yn) $row(yp) 2.5 2.0 $row(j) 1
+pair $xK $row(yn) $row(yp) 2.5 2.0 $row(j) 1 0
+pair $xE $row(yn) $row(yp) 2.5 4.0 $row(j) 1 0
+tie $xS [expr {$row(yp) + 0.3}] $row(h)
+rect metal1 [expr {$xS + 0.105}] [expr {$row(yp) + 1.2}] [expr {$xK - 0.105}] [expr {$row(yp) + 1.5}]
+rect metal1 [expr {$xK + 0.105}] [expr {$row(yp) + 0.3}] [expr {$xK + 0.335}] $row(h)
+tie $xE [expr {$row(yp) + 0.3}] $row(h)
+rect metal1 [expr {$xE + 0.105}] 0 [expr {$xE + 0.335}] [expr {$row(yn) - 0.3}]
+via1 [expr {$xS - 0.22}] $row(n1b)
+via1 [expr {$xK + 0.22}] $row(n1b)
+hwire metal2 [expr {$xS - 0.22}] [expr {$xK + 0.22}] $row(n1b) 0.3
+via1 [expr {$xK - 0.22}] $row(n2b)
+via1 [expr {$xE - 0.22}] $row(n2b)
+hwire metal2 [expr {$xK - 0.22}] [expr {$xE - 0.22}] $row(n2b) 0.3
+via1 [expr {$xK - 0.22}] $row(out)
+via1 [expr {$xE + 0.22}] $row(out)
+hwire metal2 [expr {$xK - 0.22}] [expr {$xD - 0.42}] $row(out) 0.3
+vwire metal2 [expr {$xD - 0.42}] $row(j) $row(out) 0.3
+
+# clk
+hwire metal2 0.35 [expr {$xK - 0.42}] $row(clk) 0.3
+vwire metal2 [expr {$xK - 0.42}] $row(clk) $row(j) 0.3
+via2 0.5 $row(clk)
+
+# output inverter in two fingers, drains bridged at row(land)
+set xD2 [expr {$xD + 1.0}]
+pair $xD $row(yn) $row(yp) 2.0 2.0 $row(j) 1
+tie $xD 0 [expr {$row(yn) - 0.3}]
+tie $xD [expr {$row(yp) + 0.3}] $row(h)
+fet n 2.0 $xD2 [expr {$row(yn) - 1.0}]
+fet p 2.0 $xD2 [expr {$row(yp) + 1.0}]
+rect poly [expr {$xD2 - 0.075}] $row(yn) [expr {$xD2 + 0.075}] $row(yp)
+rect poly $xD [expr {$row(j) - 0.085}] $xD2 [expr {$row(j) + 0.085}]
+rect metal1 [expr {$xD2 - 0.335}] [expr {$row(yn) - 0.2}] [expr {$xD2 - 0.105}] [expr {$row(yp) + 0.2}]
+rect metal1 [expr {$xD + 0.105}] [expr {$row(land) - 0.115}] [expr {$xD2 - 0.105}] [expr {$row(land) + 0.115}]
+rect metal1 [expr {$xD2 + 0.105}] 0 [expr {$xD2 + 0.335}] [expr {$row(yn) - 0.3}]
+rect metal1 [expr {$xD2 + 0.105}] [expr {$row(yp) + 0.3}] [expr {$xD2 + 0.335}] $row(h)
+label_at rclk [expr {($xD + $xD2) / 2.0}] $row(land) metal1
+label_at saeb [expr {$xE - 0.42}] $row(j) metal2
 
 frame 0 0 1
-vwire metal3 $vb [expr {$yRow3 - $row(land)}] [expr {$yRow2 + 3.14}] 0.3
-
-frame 0 $yRow3 -1
-rail nsub 0 $width $row(h)
-tracks 4
-tgate [expr {$vb - 0.22}] 0.84 0.84 $row(n1) $row(p1)
-land $vb $row(land)
-via1 [expr {$vb - 0.44}] $row(j)
-hwire metal2 [expr {$vb - 0.44}] [expr {$vb - 12.3}] $row(j) 0.3
-
-# A vgnd piece beside the level 4 joint stands in for the line's second
-# level 3 joint.
-hwire metal2 [expr {$vb + 0.1}] [expr {$width - 1.0}] $row(j) 0.3
-via2 [expr {$width - 1.3}] $row(j)
-via1 $r0 $row(j)
-tgate [expr {$r0 - 0.22}] 0.84 0.84 $row(n3) $row(p3)
-via1 [expr {$r0 - 0.44}] $row(j4)
-hwire metal2 1.0 [expr {$width - 1.0}] $row(j4) 0.3
-via2 $x $row(j4)
-
-# A second x run under the joints makes up for the NAND gates and the longer
-# wiring that sel reaches in the line. It is drawn wide because the cell is
-# a stage narrower than the line, and a longer run would pass under vb.
-hwire metal2 1.0 [expr {$vb - 1.1}] 3.1 0.8
-via2 $x 3.1
-rect nwell 0 [expr {$row(yp) - 0.5}] $width [expr {$row(h) + 0.6}]
-
-# NAND AND OUTPUT DRIVER
-array set row {yn 3.3 yp 5.2 a 3.7 b 4.25 c 4.8}
-set row(h) $heightD
-frame 0 0 1
-vwire metal3 $x $row(c) [expr {$yRow3 - 3.1}] 0.3
-via2 $x $row(c)
-vwire metal3 0.3 $row(b) [expr {$yTap + $tapG}] 0.3
-via2 0.3 $row(b)
-
-rail psub 0 $width 0
-rail nsub 0 $width $row(h)
-rect nwell 0 [expr {$row(yp) - 0.5}] $width [expr {$row(h) + 0.6}]
-
-# saeb pfet, second finger
-fet p 2 $colS2 [expr {$row(yp) + 1.0}]
-rect poly [expr {$colS2 - 0.075}] [expr {$row(c) - 0.165}] [expr {$colS2 + 0.075}] $row(yp)
-gate $colS2 $row(c) 1
-tie $colS2 [expr {$row(yp) + 0.3}] $row(h)
-rect metal1 [expr {$colS2 + 0.105}] [expr {$row(a) - 0.1}] [expr {$colS2 + 0.335}] [expr {$row(yp) + 0.2}]
-via1 [expr {$colS2 + 0.22}] $row(a)
-
-# series stack, saeb at the bottom
-pair $colS $row(yn) $row(yp) 2.5 2 $row(c) 1 0
-pair $colK $row(yn) $row(yp) 2.5 2 $row(b) 1 0
-pair $colX $row(yn) $row(yp) 2.5 2 $row(c) 1
-land $x $row(c)
-foreach col [list $colS $colK] {
-    rect metal1 [expr {$col + 0.105}] [expr {$row(a) - 0.1}] [expr {$col + 0.335}] [expr {$row(yp) + 0.2}]
-    via1 [expr {$col + 0.22}] $row(a)
-}
-foreach col [list $colS $colK $colX] {
-    tie $col [expr {$row(yp) + 0.3}] $row(h)
-}
-tie $colS 0 [expr {$row(yn) - 1.6}]
-bridge $colS $colK [expr {$row(yn) - 1.25}]
-bridge $colK $colX [expr {$row(yn) - 1.25}]
-via1 [expr {$colX + 0.22}] $row(a)
-hwire metal2 [expr {$colS2 + 0.22}] [expr {$colI2 - 0.42}] $row(a) 0.3
-hwire metal2 0 [expr {$colS - 0.42}] $row(c) 0.3
-hwire metal2 0.3 [expr {$colK - 0.42}] $row(b) 0.3
-
-# output inverter
-foreach col [list $colI1 $colI2] {
-    pair $col $row(yn) $row(yp) 2 2 $row(a) 1
-    tie $col 0 [expr {$row(yn) - 0.3}]
-    tie $col [expr {$row(yp) + 0.3}] $row(h)
-    via1 [expr {$col + 0.22}] $row(c)
-}
-hwire metal2 [expr {$colI1 + 0.22}] $width $row(c) 0.3
+vwire metal3 $vland [expr {$yRow2 + $row(land)}] [expr {$yRow1 - 4.2}] 0.3
+vwire metal3 0.5 [expr {$yRow2 + $row(clk)}] [expr {$yTap + $tapG}] 0.3
+via2 0.5 [expr {$yTap + $tapG}]
 
 # SUPPLY STRAPS
 frame 0 0 1
-foreach {xs rails} [list [expr {$width - 1.3}] [list 0 $yRow3 $yTap] [expr {$width - 0.5}] [list $heightD [expr {$yRow2 + 5.52}] [expr {$yTap + $tapTop}]]] {
-    vwire metal3 $xs -0.2 [expr {$yTap + $tapTop + 0.2}] 0.4
+set yTop [expr {$yTap + $tapTop}]
+foreach {x rails} [list [expr {$width - 1.3}] [list $yRow2 $yTap] \
+        [expr {$width - 0.5}] [list [expr {$yRow1 - 7.4}] [expr {$yTap + $tapVg}] $yTop]] {
+    vwire metal3 $x -0.2 [expr {$yTop + 0.2}] 0.4
     foreach y $rails {
-        land $xs $y
+        land $x $y
     }
 }
 
 # PORT LABELS
 frame 0 0 1
 label_at clk 0.1 [expr {$yTap + $tapG}] metal2
-label_at saeb 0.1 $row(c) metal2
 label_at vbp 0.1 [expr {$yTap + $tapVbp}] metal2
-label_at vbn 0.1 [expr {$yTap + 0.62}] metal2
-label_at rclk [expr {$width - 0.1}] $row(c) metal2
-label_at vpwr 0.1 [expr {$yTap + $tapTop}] metal1
+label_at vpwr 0.1 $yTop metal1
 label_at vgnd 0.1 $yTap metal1
 
 # OUTPUT

@@ -1,36 +1,0 @@
-v {xschem version=3.4.7 file_version=1.2}
-G {}
-K {type=subcircuit
-format="@name @pinlist @symname"
-template="name=x1"
-}
-V {}
-S {}
-E {}
-L 4 -60 0 60 0 {}
-L 4 -60 140 60 140 {}
-L 4 -60 0 -60 140 {}
-L 4 60 0 60 140 {}
-L 4 -80 40 -60 40 {}
-L 4 -80 60 -60 60 {}
-L 4 -80 80 -60 80 {}
-L 4 -80 100 -60 100 {}
-L 4 60 40 80 40 {}
-L 4 0 -20 0 0 {}
-L 4 0 140 0 160 {}
-B 5 -82.5 37.5 -77.5 42.5 {name=a dir=in sim_pinnumber=1}
-B 5 -82.5 57.5 -77.5 62.5 {name=b dir=in sim_pinnumber=2}
-B 5 -82.5 77.5 -77.5 82.5 {name=s dir=in sim_pinnumber=3}
-B 5 -82.5 97.5 -77.5 102.5 {name=sb dir=in sim_pinnumber=4}
-B 5 77.5 37.5 82.5 42.5 {name=y dir=out sim_pinnumber=5}
-B 5 -2.5 -22.5 2.5 -17.5 {name=vpwr dir=inout sim_pinnumber=6}
-B 5 -2.5 157.5 2.5 162.5 {name=vgnd dir=inout sim_pinnumber=7}
-T {a} -55 40 0 0 0.2 0.2 {vcenter=true}
-T {b} -55 60 0 0 0.2 0.2 {vcenter=true}
-T {s} -55 80 0 0 0.2 0.2 {vcenter=true}
-T {sb} -55 100 0 0 0.2 0.2 {vcenter=true}
-T {y} 55 40 0 1 0.2 0.2 {vcenter=true}
-T {vpwr} 5 5 0 0 0.2 0.2 {}
-T {vgnd} 5 123 0 0 0.2 0.2 {}
-T {@symname} -60 170 0 0 0.25 0.25 {}
-T {@name} -60 -25 0 0 0.25 0.25 {}
