@@ -97,6 +97,9 @@ let hold_errors = 0
 * Bisection on the split finds where the decision changes side, and the
 * splits below are taken from there. The tolerances are tightened after each
 * reset, because at the project's options the balance wanders by about 0.1 mV.
+* The step is held to 5 ps: at 50 ps the decision near balance followed the
+* time points by more than 0.1 mV at ff_hot_low_supply, and the 0.1 mV run
+* resolved to the wrong side (doc/notes/sense_amplifier_regeneration.md).
 let low = -0.06
 let high = 0.06
 let trial = 0
@@ -105,7 +108,7 @@ while trial lt 17
   alterparam split = $&middle
   reset
   option reltol=1e-5 bypass=0
-  tran 5p 14n 4.5n 50p
+  tran 5p 14n 4.5n 5p
   meas tran decision find difference at=14n
   if decision gt 0
     let high = middle
@@ -129,7 +132,7 @@ while index lt 3
   alterparam split = $&applied
   reset
   option reltol=1e-5 bypass=0
-  tran 5p 14n 4.5n 50p
+  tran 5p 14n 4.5n 5p
   meas tran sae_rise when sae_level=0.5 rise=1
   meas tran resolved when difference=0.5 rise=1
   let times[index] = (resolved - sae_rise)*1e9

@@ -1,9 +1,9 @@
 poise_rf weakest read stack: bitline split of 128 mismatched stacks at the trained code
 
-* The code that training applies at ss_cold with the drawn core, T = 4 plus
-* the guard step (droop bench at 1.62 V, run of 2026-12-22). A change that
-* moves it must move this value.
-.param code=5
+* The code that training applies at ss_cold with the drawn core, T = 2 plus
+* the guard step (macro bench at ss_cold, 1.62 V, run of 2026-12-23). A
+* change that moves it must move this value.
+.param code=3
 .param period=10n
 
 * SUPPLY

@@ -1,24 +1,26 @@
 # MACRO FIGURES
-# Read access at code 15 (latest) and code 0 (earliest), delay_line clk to SAE plus SAE to data, CI run at commit 9c5c3ac
-set read_latest_slow 4.61
-set read_earliest_slow 1.98
-set read_latest_fast 1.76
-set read_earliest_fast 0.77
+# Read access at code 15 (latest) and code 0 (earliest), delay_line clk to SAE
+# plus SAE to data, from the model bench's block runs (access15_ns, access0_ns)
+# of 2026-12-23: ss_cold at 1.62 V, ff_cold at 1.98 V
+set read_latest_slow 3.68
+set read_earliest_slow 1.24
+set read_latest_fast 1.72
+set read_earliest_fast 0.58
 
 # Least time before the rising edge for each output group, and clk to the
 # latches' ck, from benches/controller_paths.sp at ss_cold and ff_cold
 # (2026-12-23, the code driven by rf_code_buf). The code's figure is the
 # latest change that still fires the sense enable within 5 ps of its time.
-set address_slow 0.855
-set write_slow -0.258
-set code_slow 0.662
-set select_slow 1.433
-set ck_slow 0.714
-set address_fast 0.370
-set write_fast -0.074
-set code_fast 0.340
-set select_fast 0.646
-set ck_fast 0.289
+set address_slow 1.015
+set write_slow -0.178
+set code_slow 0.181
+set select_slow 1.595
+set ck_slow 0.635
+set address_fast 0.471
+set write_fast -0.067
+set code_fast 0.118
+set select_fast 0.749
+set ck_fast 0.286
 
 # The timing session names its one corner in timing_corner. The flow loads
 # both corners at once, so there the later figure bounds setup and the

@@ -206,7 +206,7 @@ make            # controller library, cell netlists, layouts, bench inputs
 make test       # script and controller tests, then signoff run on both configurations
 make pictures   # doc/layout_CELL.png from the layouts, with scripts/layout_png.tcl
 make plots      # doc/datasheet_*.png from the last signoff run, with scripts/datasheet_plots.tcl
-make crossings  # the short benches at the corners CI leaves out, then the macro at the worst
+make crossings  # the short benches at the corners CI leaves out, then the macro at the slowest and fastest
 ```
 
 `make macro` runs the macro bench at tt and prints its figures, and `make

@@ -5,8 +5,9 @@ combinations, and the ones below were run once outside CI with `make
 crossings` (crossings/poise_rf.toml adds them as corners to the macro's
 configuration). Each block's short bench ran once at each crossing without
 mismatch, on the drawn timing core, on 2026-12-23 with the sources committed
-together with this table (the redrawn line, which stops after the taps in
-use, and the 4/0.5 amplifier pair).
+together with this table (the line with tap 0 at clk and the read-stack
+starvers, the low-Vt latch amplifier, its output latch with hold gates, and
+weak_cell at code 3).
 
 | Crossing | Process | Supply | Temperature | R and C |
 |---|---|---|---|---|
@@ -18,33 +19,56 @@ use, and the 4/0.5 amplifier pair).
 
 ## Block benches
 
+`make crossings`, the block benches of crossings/poise_rf.toml at the five
+crossings with no mismatch (`--samples 0`), 2026-12-23:
+
 | Figure | Limit | ss_cold_rc_low | ff_hot_low_supply | fs_hot | sf_cold | ff_cold_rc_high |
 |---|---|---|---|---|---|---|
-| delay line D0 (ns) | | 1.47 | 0.89 | 1.10 | 1.19 | 0.56 |
-| mean step (ns) | | 0.176 | 0.104 | 0.120 | 0.161 | 0.066 |
-| DNL (LSB) | 0.5 or less | 0.068 | 0.083 | 0.129 | 0.117 | 0.149 |
+| delay line D0 (ns) | | 0.718 | 0.477 | 0.575 | 0.599 | 0.315 |
+| mean step (ns) | | 0.163 | 0.112 | 0.134 | 0.142 | 0.076 |
+| DNL (LSB) | 0.5 or less | 0.216 | 0.214 | 0.207 | 0.289 | 0.275 |
 | monotonic | yes | yes | yes | yes | yes | yes |
-| step over the 80 mV time | 1 or more | 2.63 | 2.53 | 1.75 | 3.95 | 2.94 |
-| bias current (uA) | 30 or less | 8.3 | 8.8 | 7.5 | 9.2 | 23.0 |
-| bias settling after the ramp (ns) | 350 or less | 221 | 219 | 263 | 190 | 97 |
-| amplifier offset, no mismatch (mV) | | -0.50 | -0.50 | -0.09 | -0.21 | 0.09 |
+| step over the 80 mV time | 1 or more | 2.95 | 3.10 | 2.25 | 4.05 | 3.81 |
+| bias current (uA) | 30 or less | 5.6 | 5.9 | 5.0 | 6.2 | 15.4 |
+| bias settling after the ramp (ns) | 350 or less | 59 | 71 | 82 | 49 | 29 |
+| amplifier offset, no mismatch (mV) | | -0.62 | -0.15 | -0.15 | -0.21 | +0.21 |
+| regeneration tau (ns) | 0.1 or less | 0.081 | 0.047 | 0.070 | 0.074 | 0.034 |
+| output latch hold errors | 0 | 0 | 0 | 0 | 0 | 0 |
 | cells written, of 16 | 16 | 16 | 16 | 16 | 16 | 16 |
 | slowest write (ns) | | 0.22 | 0.13 | 0.15 | 0.19 | 0.08 |
-| mean read split at SAE, code 5 (mV) | | 427 | 173 | 158 | 493 | 220 |
-| weakest of 1,024 stacks, code 5 (mV) | 89 or more | 390 | 134 | 145 | 409 | 199 |
-| read wordline fall after SAE (ns) | | 0.39 | 0.27 | 0.33 | 0.35 | 0.20 |
+| mean read split at SAE, code 3 (mV) | | 194 | 230 | 182 | 258 | 290 |
+| weakest of 1,024 stacks, code 3 (mV) | 89 or more | 165 | 210 | 177 | 238 | 273 |
+| read wordline fall after SAE (ns) | | 0.44 | 0.32 | 0.38 | 0.39 | 0.22 |
 
-No block stopped working and no row was missed. The weak_cell figures are
-at code 5, the code that training applies at ss_cold, and without mismatch,
-so their sigma is that of the data pattern and the position along the line
-only. The least split is at ff_hot_low_supply and fs_hot, where the read
-stack is slowest against the line, and it is still 1.5 times the 89 mV that
-the row asks at ss_cold. The bias current is the bias cell's own, from the delay_line bench.
+No block stopped working and no row was missed. The bias current is the
+bias cell's own, from the delay_line bench.
 
-## Macro at the worst crossing
+The first run of these benches failed sense_regen at ff_hot_low_supply: the
+run at 0.1 mV above the balance point decided the wrong way, because the
+bench's 50 ps largest step moved the balance by more than that. The bench
+now holds the step to 5 ps near the decision
+(doc/notes/sense_amplifier_regeneration.md), and the table is from the
+rerun. The weak_cell figures are at code 3, the code that training applies
+at ss_cold, without mismatch, so their sigma is that of the data pattern
+and the position along the line only; the first run of this table had
+weak_cell still at code 5, and was rerun.
 
-ss_cold_rc_low gave the longest delays, so the macro bench ran there once
-with the same sources: training completes at T = 4 (code 5 applied), the
-pattern reads with no bit error, the first user write lands at the 14th
-edge, the least split at SAE is 409 mV, and the access time is 2.86 ns at
-1.62 V, within the 3.0 ns limit.
+## Macro at the crossings
+
+`make crossings-macro`, the macro bench at ss_cold_rc_low (slowest) and
+ff_hot_low_supply (where T0 is least), 2026-12-23, with the same sources:
+
+| Figure | ss_cold_rc_low | ff_hot_low_supply |
+|---|---|---|
+| training completes | yes | yes |
+| T found | 2 | 2 |
+| bit errors | 0 | 0 |
+| first user write edge | 14 | 14 |
+| split at T (mV) | 10.1 | 58.2 |
+| split at the applied code (mV), limit 120 | 341 | 411 |
+| access (ns) | 1.751 | 1.258 |
+
+ss_cold_rc_low gives the same figures as ss_cold to the last digit: the
+corner's res and cap move only the kit's resistor and capacitor devices,
+which the macro's extracted wiring does not use (the pending row
+wire_capacitance_corners).

@@ -25,6 +25,23 @@ against the natural log of the split, and resolve_ns the same time at 100 mV.
 The bench tightens the simulator's tolerances after each reset, because at the
 project's options the balance point wanders by about 0.1 mV.
 
+## The bench's time step
+
+The first `make crossings` of the new amplifier (2026-12-23) failed
+sense_regen at ff_hot_low_supply: the run at 0.1 mV above the balance point
+decided the other way, so its resolve time was never measured. The bisection
+had run with a largest time step of 50 ps, and near the balance point the
+decision then follows where the time points fall on the SAE edge more than
+it follows a split of 0.1 mV. With a largest step of 5 ps in the bisection
+and resolve runs (the step that the 100 mV run keeps at 50 ps) the same
+corner gives a balance point of -0.042 mV and resolve times of 0.436, 0.567
+and 0.651 ns at 10, 1 and 0.1 mV, tau 0.047 ns (one-off run of
+crossings/poise_rf.toml at ff_hot_low_supply, 2026-12-23). At 50 ps the
+1 mV time there was 0.664 ns, so the coarse step also made the slope too
+steep. The bench takes about 80 s a corner at the 5 ps step. The
+figures in the tables below were taken at the 50 ps step; the CI run's
+figures at the 5 ps step are in the README.
+
 ## Cause of the stall
 
 With standard devices the latch has no point at ss_cold where both its
