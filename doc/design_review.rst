@@ -24,22 +24,25 @@ and the other cells as schematics with estimated wire loads.
      - serious
      - The line is launched from the clock pin, each sense amplifier tail has
        a local inverter, and the read final gates are clocked through a fixed
-       delay of the line's own stages (rf_wl_delay), six since the line
-       was redrawn.
+       delay of the line's own stages (rf_wl_delay), since the read timing
+       was redesigned one stage and a copy of the line's code-0 path.
      - code_range in the macro bench at every corner. The delay_line bench
-       prints D0 and the mean step: T = 4 at all five corners, D0 from 0.56 ns
-       (ff_cold) to 1.47 ns (ss_cold), mean step from 66 to 176 ps (CI run
-       at commit 9c5c3ac).
+       prints D0 and the mean step: T = 2 at all five corners, D0 from
+       0.315 ns (ff_cold) to 0.718 ns (ss_cold), mean step from 76 to 163 ps
+       (CI run at commit 2f20ab4).
    * - 2
      - One guard step gives less than 80 mV when T ends a few millivolts above
        zero split and the step at T + 1 is short.
      - serious
      - Shortest step at least 1.2 t80 at every corner, mean step near 1.5 t80,
-       DNL within 0.2 LSB.
+       DNL within 0.2 LSB, as planned. The line now steps 2.56 to 3.81 t80,
+       because the guard covers the bitline from the wordline's first tenth
+       (doc/notes/read_timing.md).
      - bitline_split at every corner, delay_dnl, and the step from T to T + 1
-       printed by the macro bench: split at least 523 mV (sf_hot), DNL at most 0.072 LSB (fs_cold), the mean
-       step 2.5 to 3.6 times the bitline's 80 mV time (own row step_over_t80),
-       and the step from T to T + 1 128 ps at tt.
+       printed by the macro bench: split at least 307 mV (fs_cold), DNL at
+       most 0.275 LSB (ff_cold), the mean step 2.56 to 3.81 times the
+       bitline's 80 mV time (own row step_over_t80), and the step from T to
+       T + 1 105 ps at tt (CI run at commit 2f20ab4).
    * - 3
      - A trial that is too late is scored as too early: with a high phase
        shorter than the trial's access time the output latch still holds the
@@ -50,7 +53,7 @@ and the other cells as schematics with estimated wire loads.
        too long and moves the code down.
      - The controller test (make cosim-test) has cases where the flags stay
        clear above a code. A whole-circuit training run with the high phase
-       just above the access time at the applied code, on the schematics: with a 1.6 ns high phase (1.52 ns at the clk pin) at tt, against 1.49 ns
+       just above the access time at the applied code, on the schematics of the earlier read timing (not rerun since its redesign): with a 1.6 ns high phase (1.52 ns at the clk pin) at tt, against 1.49 ns
        access at the applied code, training still ends at T = 4 with zero bit
        errors (make late-trial, outside CI). The flag marks SAE, not the data,
        so a trial whose SAE comes before the falling edge and its data after
@@ -64,8 +67,8 @@ and the other cells as schematics with estimated wire loads.
      - SAE is the selected tap ANDed with clk, and the sense nodes precharge
        only while SAE is low.
      - power, and the time SAE stays high after clk falls, printed by the
-       macro bench: SAE falls 0.21 ns (ff_cold) to 0.46 ns (ss_cold) after clk.
-       Power is 1.57 mW at tt against 1.6 (CI run at commit 9c5c3ac).
+       macro bench: SAE falls 0.24 ns (ff_cold) to 0.51 ns (ss_cold) after clk.
+       Power is 1.495 mW at tt against 1.6 (CI run at commit 2f20ab4).
    * - 5
      - The write wordline ignored the write enable, so a cycle with wen low
        and waddr on a word wrote floating bitlines into it.
@@ -119,7 +122,7 @@ and the other cells as schematics with estimated wire loads.
      - moderate
      - Budget raised to 7,000 with the bench cells.
      - The macro bench prints the transistor count from ngspice's expanded
-       netlist: 6,842 with the bench cells.
+       netlist: 7,002 with the bench cells (CI run at commit 2f20ab4).
    * - 11
      - Droop growth at ss_cold is about 20%, not 12%, because logic edges
        slow more than the replica-tracked steps.
@@ -164,9 +167,9 @@ A second reading of the plan, with no simulation, raised two cases that held.
        benches/controller_paths.sp, as output delays.
      - route_violations and the four slack rows (flow bench, sky130hd,
        ss_n40C_1v60 and ff_n40C_1v95 with a 5% derate): setup slack
-       0.071 ns at ss and 1.859 ns at ff, hold slack 0.640 and 0.183 ns,
-       no violation. The least training phases are 4.41 ns high and 4.93 ns
-       low (doc/notes/controller_half_cycle.md, CI run at commit dca5590).
+       0.265 ns at ss and 1.858 ns at ff, hold slack 0.654 and 0.187 ns,
+       no violation. The least training phases are 3.48 ns high and 4.74 ns
+       low (doc/notes/controller_half_cycle.md, CI run at commit 2f20ab4).
    * - 13
      - A user who waits the plan's 11 cycles after training writes while the
        training mux still selects the controller, and the write is lost.
@@ -239,8 +242,8 @@ are from the CI run of 2026-12-23 at commit 9c5c3ac unless another run is named.
        saved, and was taken out (doc/notes/read_wordline_end.md). rclk
        falls faster. The power limit is met by the lines stopping after
        the taps in use (doc/notes/line_stop.md).
-     - power at tt: 1.57 mW against 1.6 (1.74 mW with the first drawing,
-       CI run at commit 5813894).
+     - power at tt: 1.495 mW against 1.6 (CI run at commit 2f20ab4; 1.74 mW
+       with the first drawing, CI run at commit 5813894).
    * - 18
      - No run showed the weakest read stack, because training reads only
        words 14 and 15.
@@ -262,6 +265,93 @@ are from the CI run of 2026-12-23 at commit 9c5c3ac unless another run is named.
 The corners that CI leaves out were run once with `make crossings`
 (doc/notes/crossings.md): every block works at each, and the macro trains
 and reads with no error at ss_cold_rc_low.
+
+Review of the drawn core, the model and the controller's flow
+-------------------------------------------------------------
+
+The drawn core, the model and the controller's flow were reviewed from the
+CI run at commit dca5590, block runs and whole-circuit runs with fixed-seed
+mismatch. This review numbers its findings from 18 again, so 18 and 19 here
+are not the rows of the same numbers above. The rows below are the findings
+on the read timing. Findings 22, 24, 25 and 26 (the power count, the
+confirming trial, the model's pass map and the flow's clock terms) have no
+row yet: the controller, the power bench, the model and the flow's
+constraints that they concern are not changed yet. Figures are from the CI run of 2026-12-23 at commit 2f20ab4 unless another run is
+named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, and result so far
+   * - 18
+     - Training settled on the edge of the bitline: at the trained code SAE
+       fired within 0.04 ns of the wordline's 50% point with 1 to 7 mV of
+       split, amplifiers without offset resolved it, and mismatch in the
+       timing path alone left 1.3% of margin on the access row.
+     - serious
+     - Steps that cover the bitline from the wordline's first tenth to the
+       split needed, a decisive amplifier, the guard row split_over_offset
+       (split at the applied code at least the drawn amplifier's worst
+       offset plus 80 mV), and the macro run with fixed-seed mismatch in the
+       whole circuit (doc/notes/read_timing.md).
+     - Own rows training_mismatch, pattern_mismatch and access_mismatch, the
+       macro at ss_cold with three fixed-seed mismatch samples: training completes with no bit error in all three, T = 2, 3 and 2, access 1.818, 2.016 and 1.777 ns against the 3.0 ns limit and the 2.4 ns target; why sample 2 trains one code later is in doc/notes/mismatch_training.md.
+       split_over_offset at every corner: 307 mV (fs_cold) to 531 mV (ff_cold) against 120 mV.
+   * - 19
+     - The amplifier hardly regenerated at ss_cold: tau 0.5 to 0.6 ns, both
+       outputs stalled near 0.65 V, and the output latch could take a wrong
+       word when both outputs were low together.
+     - serious
+     - Low-Vt latch pfets 1.5/0.35, so that both latch pairs conduct at the
+       metastable point at every corner, and an output latch whose hold gates
+       keep the word while both outputs are low
+       (doc/notes/sense_amplifier_regeneration.md).
+     - Own rows sense_regen_tau (0.1 ns or less) and latch_hold at every
+       corner, from benches/sense_regen.sp: tau 0.034 ns (ff_cold) to 0.081 ns (ss_cold), and 0.034 to 0.081 ns at the five crossings (doc/notes/crossings.md); no hold error at any corner. The planted fault
+       tests/faults/latch_hold_gate.patch fails latch_hold.
+   * - 20
+     - 70% of the worst access passed before the read wordline rose: D0 was
+       1.47 ns at ss_cold and the access margin 4%.
+     - serious
+     - Tap 0 is clk, two one-hot transmission-gate levels with a buffer
+       between them and decoders inside the line, a NAND onto saeb, and a
+       read clock delay of one stage and a copy of the code-0 path.
+     - D0 from the delay_line bench at every corner: 0.453 ns at tt against the 0.45 ns target, 0.718 ns at ss_cold against 0.9 ns (0.85 and 1.47 ns before). access_time
+       from the droop bench: 1.745 ns at ss_cold, 42% under the 3.0 ns limit (4% before). The crossings, outside CI
+       (doc/notes/crossings.md): the macro trains to T = 2 at
+       ss_cold_rc_low and ff_hot_low_supply with no bit error.
+   * - 21
+     - The step followed the logic, not the bitline: 2.1 to 3.0 t80, and the
+       split jumped from a few mV to 236 to 343 mV in one code.
+     - serious
+     - The falling edge of each stage is starved by two series devices
+       shaped as the read stack, with their gates on vpwr, so that the step
+       follows the read current. The target of 1.2 to 1.6 t80 is not met:
+       no sizing of this line reaches it, and a guard that starts from the
+       wordline's first tenth needs more (doc/notes/read_timing.md).
+     - step_over_t80 at every corner: 2.56 (fs_cold) to 3.81 (ff_cold), against the target of 1.2
+       to 1.6, not met. The split at the applied code: 10 to 93 mV at T and 307 to 531 mV at the applied code, so the guard step still adds several hundred millivolts.
+   * - 23
+     - The input pair was common-centroid in its gates only, about +10 mV of
+       systematic offset that no run saw because Magic writes no sa/sb.
+     - serious
+     - One continuous diffusion of eight gates, dummy, in, inb, inb, in,
+       dummy, with the dummies on it.
+     - Own rows of signoff/timing_core.toml, benches/core_sense_stress.sp,
+       the drawn amplifier with sa/sb set from the drawing: +0.50 to +1.49 mV over the five corners against the schematic's +0.1 mV and the 2 mV row; over 30 fixed seeds at tt the drawn mean is -2.89 mV and the sigma 8.16 mV.
+   * - 27
+     - Wire capacitance does not follow the corners.
+     - moderate
+     - signoff moves only the kit's capacitor devices with a corner's cap,
+       so the row wire_capacitance_corners stays in signoff/pending with a
+       reason that starts with 'tool:'.
+     - `make wire-cap`, the macro at ss_cold with every capacitor in the
+       macro 15% higher, outside CI: T = 2, no bit error, 356 mV at the applied code and an access of 1.830 ns against 1.751 ns as extracted, +4.5% (run of 2026-12-23 with the sources of commit 2f20ab4).
 
 Changes after the review
 ------------------------
@@ -293,3 +383,14 @@ note under doc/notes.
   capacitance on the read bitlines (doc/notes/sense_amplifier_kickback.md).
 - Stage 8 of each line has an enable from the code's top bit, so the line
   stops at tap 7 for codes below 8 (doc/notes/line_stop.md).
+- The read timing was redesigned for margin (doc/notes/read_timing.md): tap
+  0 of each line is clk, the tree is two one-hot transmission-gate levels
+  with a buffer between them and decoders inside the line, each stage's
+  falling edge is starved by two series devices shaped as the read stack,
+  the bias keeps only vbp, stage 4 is gated as stage 8 is, so the line
+  stops at tap 3 for codes below 4, and rf_wl_delay is one stage and a copy
+  of the code-0 path. The lines and the bias were redrawn
+  (doc/notes/drawn_line_redraw.md).
+- The sense amplifier's latch pfets are low-Vt, its output latch has hold
+  gates, and its input pair is one diffusion with its dummies
+  (doc/notes/sense_amplifier_regeneration.md).

@@ -39,95 +39,163 @@ below is simulated with its capacitance-only extraction. The other cells are
 still schematics with estimated wire loads, and the model's figures come from
 the model (model/poise_rf.sv) with its parameters from block runs at the same
 corner. The figures are those of the clean-clone CI run of 2026-12-23 at
-commit dca5590 (`.ci/run`, both configurations), one run for each bench,
+commit 2f20ab4 (`.ci/run`, both configurations), one run for each bench,
 corner and sample, with the droop and model benches at 1.62 V at every
-corner. Both configurations ended in SIGNOFF PASS, and the CI run at commit
-5025c67, which only runs the model's offset samples side by side, gave the
-same figures. `make test` repeats every run.
+corner. Both configurations ended in SIGNOFF PASS. `make test` repeats every
+run.
 
 | Row | Limit | Worst value | At | Status | Run |
 |---|---|---|---|---|---|
 | function_tt | 0 bit errors at tt | 0 | tt | met | macro, tt |
 | training | completes at every corner | completes | all five | met | macro, five corners |
 | pattern | 0 bit errors | 0 | all five | met | macro, five corners |
-| code_range | T from 2 to 13 | 4 | all five | met | macro, five corners |
+| code_range | T from 2 to 13 | 2 | all five | met | macro, five corners |
 | first_write_edge (own row) | 14 or less | 14 | all five | met | macro, five corners |
-| access_time | 3.0 ns or less at 1.62 V | 2.88 ns | ss_cold | met | droop, five corners |
-| access_typical (stretch) | 1.5 ns or less | 1.67 ns | tt | not met | macro, tt |
-| bitline_split | 80 mV or more | 236 mV | ff_cold | met | macro, five corners |
+| access_time | 3.0 ns or less at 1.62 V | 1.745 ns | ss_cold | met | droop, five corners |
+| access_typical (stretch) | 1.5 ns or less | 1.147 ns | tt | met | macro, tt |
+| bitline_split | 80 mV or more | 307 mV | fs_cold | met | macro, five corners |
+| split_over_offset (own row) | 120 mV or more (drawn worst offset 39.6 mV plus 80) | 307 mV | fs_cold | met | macro, five corners |
+| training_mismatch (own row) | completes in every sample | completes | ss_cold, 3 samples | met | macro, ss_cold, 3 seeds |
+| pattern_mismatch (own row) | 0 bit errors in every sample | 0 | ss_cold, 3 samples | met | macro, ss_cold, 3 seeds |
+| access_mismatch (own row) | 3.0 ns or less in every sample | 2.016 ns | ss_cold, sample 2 | met | macro, ss_cold, 3 seeds |
 | droop_errors | 0 at 1.62 V | 0 | all five | met | droop, five corners |
-| droop_growth | 25% or less at 1.62 V | 18.1% | ss_cold | met | droop, five corners |
-| sense_offset | sigma 12 mV or less, 30 samples | 6.5 mV | tt | met | sense_offset, tt, 30 seeds |
-| sense_offset_mean (own row) | within 5 mV of zero, same samples | +0.9 mV | tt | met | sense_offset, tt, 30 seeds |
+| droop_growth | 25% or less at 1.62 V | 18.2% | ss_cold | met | droop, five corners |
+| sense_offset | sigma 12 mV or less, 30 samples | 7.29 mV | tt | met | sense_offset, tt, 30 seeds |
+| sense_offset_mean (own row) | within 5 mV of zero, same samples | +0.35 mV | tt | met | sense_offset, tt, 30 seeds |
+| sense_regen_tau (own row) | 0.1 ns or less | 0.081 ns | ss_cold | met | sense_regen, five corners |
+| latch_hold (own row) | 0 hold errors | 0 | all five | met | sense_regen, five corners |
 | delay_monotonic | monotonic | monotonic | all five | met | delay_line, five corners |
-| delay_dnl | 0.5 LSB or less | 0.103 LSB | sf_hot | met | delay_line, five corners |
-| delay_monotonic_mismatch, delay_dnl_mismatch (own rows) | monotonic, 0.5 LSB or less | monotonic, 0.20 LSB | tt | met | delay_line, tt, 10 seeds |
-| step_over_t80 (own row) | 1 or more | 2.09 | fs_cold | met | delay_line, five corners |
-| bias_current_mismatch (own row) | 30 uA or less | 23.9 uA | ff_cold | met | bias_start, ff_cold, 30 seeds |
-| bias_settle (own row) | 350 ns or less | 241 ns | sf_hot | met | bias_start, five corners |
+| delay_dnl | 0.5 LSB or less | 0.275 LSB | ff_cold | met | delay_line, five corners |
+| delay_monotonic_mismatch, delay_dnl_mismatch (own rows) | monotonic, 0.5 LSB or less | monotonic, 0.374 LSB | tt | met | delay_line, tt, 10 seeds |
+| step_over_t80 (own row) | 1 or more | 2.56 | fs_cold | met | delay_line, five corners |
+| bias_current_mismatch (own row) | 30 uA or less | 15.7 uA | ff_cold | met | bias_start, ff_cold, 30 seeds |
+| bias_settle (own row) | 350 ns or less | 76 ns | sf_hot | met | bias_start, five corners |
 | write_mismatch (own row) | 16 of 16 cells written | 16 | fs_cold, -40 and 125 C | met | write_margin, 10 seeds at each temperature |
-| weak_cell_split (own row) | 89 mV or more | 202 mV | ss_cold | met | weak_cell, ss_cold, 2 seeds |
-| power | 1.6 mW or less at tt | 1.57 mW | tt | met | power, tt |
-| model_access (stretch) | 3.0 ns or less at 1.62 V | 2.77 ns | ss_cold | met | model, five corners (model) |
-| model_access_error_pct (goal) | 10% or less | 3.8% | ss_cold | met | model and droop |
+| weak_cell_split (own row) | 89 mV or more | 164 mV | ss_cold | met | weak_cell, ss_cold, 2 seeds, code 3 |
+| power | 1.6 mW or less at tt | 1.495 mW | tt | met | power, tt |
+| model_access (stretch) | 3.0 ns or less at 1.62 V | 1.875 ns | ss_cold | met | model, five corners (model) |
+| model_access_error_pct (goal) | 10% or less | 7.5% | ss_cold | met | model and droop |
 | model_pattern (own row) | 0 bit errors | 0 | all five | met | model, five corners (model) |
-| model_split (own row) | 80 mV or more | 155 mV | fs_cold | met | model, five corners (model) |
-| logic_bench | 0 failures | 0 of 55 cases | | met | logic (Icarus, model) |
+| model_split (own row) | 80 mV or more | 324 mV | fs_cold | met | model, five corners (model) |
+| logic_bench | 0 failures | 0 | | met | logic (Icarus, model) |
 | logic_reset | 0 unknown outputs | 0 | | met | reset (Icarus) |
 | route_violations | 0 | 0 | | met | flow |
-| setup_slack_slow, hold_slack_slow | 0 ns or more | 0.071 ns, 0.640 ns | ss_n40C_1v60 | met | flow |
-| setup_slack_fast, hold_slack_fast | 0 ns or more | 1.859 ns, 0.183 ns | ff_n40C_1v95 | met | flow |
+| setup_slack_slow, hold_slack_slow | 0 ns or more | 0.265 ns, 0.654 ns | ss_n40C_1v60 | met | flow |
+| setup_slack_fast, hold_slack_fast | 0 ns or more | 1.858 ns, 0.187 ns | ff_n40C_1v95 | met | flow |
 
 The drawn cells alone (signoff/timing_core.toml, same run):
 
 | Row | Limit | Worst value | At | Status |
 |---|---|---|---|---|
 | delay_monotonic | monotonic | monotonic | all five | met |
-| delay_dnl | 0.5 LSB or less | 0.181 LSB | tt | met |
-| sense_offset | sigma 12 mV or less, 30 samples | 8.8 mV | tt | met |
+| delay_dnl | 0.5 LSB or less | 0.242 LSB | tt | met |
+| sense_offset | sigma 12 mV or less, 30 samples | 8.16 mV | tt | met |
+| sense_offset_mean (own row) | within 5 mV of zero, same samples | -2.89 mV | tt | met |
+| sense_stress_offset (own row) | within 2 mV of zero without mismatch, sa and sb from the drawing | +1.49 mV | ff_cold | met |
 | DRC (KLayout deck and Magic), LVS | clean, match | clean, match | five cells | met |
 
 | Cell | Area (um2) |
 |---|---|
-| rf_delay_line | 2,805 |
-| rf_wl_delay | 1,236 |
-| rf_sense_amp | 110 |
+| rf_delay_line | 2,312 |
+| rf_wl_delay | 742 |
+| rf_sense_amp | 119 |
 | rf_precharge | 26 |
-| rf_bias | 39 |
+| rf_bias | 34 |
 
-With the first drawing of the core the access time, the droop errors at
-ss_cold and the power missed their limits (3.63 ns, 96 late bits and
-1.74 mW, CI run at commit 5813894). The line was then redrawn with wider
-switching devices and tree, the read clock delay lost one stage, the
-amplifier's input pair became 4/0.5, and the lines stop after the taps in
-use (doc/notes/drawn_timing_core.md, sense_amplifier_kickback.md,
-line_stop.md). The droop errors had been late reads, not wrong ones,
-because the benches sample 4.5 ns after the clock source's edge, which
-reaches clk up to 0.71 ns later. On the schematics at commit d8772a3 the
-same rows gave 2.43 ns, no droop errors and 1.45 mW.
+### Targets of the read timing
 
-Other figures of the same runs (the model's reasons for reading one code
-later at three corners are in the datasheet):
+The read timing was redesigned for margin (doc/notes/read_timing.md,
+sense_amplifier_regeneration.md, drawn_line_redraw.md). Its targets, with
+the runs that show them (the CI run above unless marked):
+
+| Target | Aim | Figure | Run | Status |
+|---|---|---|---|---|
+| access at 1.62 V at the worst corner, with mismatch, 2.4 ns or less | 2.0 ns | 2.016 ns (ss_cold, sample 2); 1.745 ns without mismatch | macro at ss_cold, 3 seeds; droop, five corners | met; aim missed by 16 ps |
+| typical access 1.2 ns or less | 1.0 ns | 1.147 ns | macro, tt | met; aim not met |
+| split at the applied code at least the drawn amplifier's worst offset plus 80 mV (120 mV) at every corner | | 307 mV (fs_cold) | macro, five corners | met |
+| weak_cell_split still met | | 164 mV against 89 | weak_cell, ss_cold, 2 seeds | met |
+| D0, clk to SAE at code 0, 0.45 ns or less at tt and 0.9 ns at ss_cold | | 0.453 ns at tt, 0.718 ns at ss_cold (0.85 and 1.47 before) | delay_line, five corners | ss_cold met; tt missed by 3 ps |
+| T0 two codes above 0 at the fastest corner, two spare codes at each end | | T = 2 at all five corners and at both crossing runs of the macro; 2, 3 and 2 in the mismatch samples | macro | met |
+| step 1.2 to 1.6 times the bitline's 80 mV time at every corner | | 2.56 to 3.81 (2.25 to 4.05 at the crossings) | delay_line | not met; below |
+| regeneration time constant 0.1 ns or less at ss_cold | | 0.081 ns (0.034 to 0.081 ns over the corners) | sense_regen | met |
+| a defined word when both amplifier outputs are low together | | 0 hold errors | sense_regen | met |
+| input pair in one diffusion: offset without mismatch with the drawn sa and sb within 2 mV of the schematic's | | +0.50 to +1.49 mV against +0.1 mV | sense_stress (timing_core), five corners | met |
+
+The step stays above its target because the guard must cover the bitline
+from the wordline's first tenth, where training now settles, to the split
+the amplifier's offset needs, not from the wordline's half point as t80
+does. Two inverters a step with no starving at all already step 1.36 to
+2.62 t80 over the corners, because t80 follows the read current while the
+step follows the logic (doc/notes/read_timing.md). D0 at
+tt splits as 85 ps in the tap buffer, 58 ps in the first transmission-gate
+level, 63 ps in the buffer after it, 40 ps in the second level, 149 ps in
+the NAND onto saeb, which carries the 17 local SAE inverters, and 58 ps in
+the local inverter (a one-off copy of the CI's delay_line deck at tt with
+these nodes probed, 2026-12-23; doc/notes/read_timing.md). The NAND is
+where the 3 ps would come from, and it has not been redrawn.
+
+Other figures of the same runs:
 
 | Figure | tt | fs_cold | ss_cold | ff_cold | sf_hot |
 |---|---|---|---|---|---|
-| T found by training | 4 | 4 | 4 | 4 | 4 |
-| step from T to T + 1 (ns) | 0.097 | 0.127 | 0.171 | 0.065 | 0.118 |
-| SAE high after clk falls (ns) | 0.29 | 0.37 | 0.46 | 0.21 | 0.34 |
-| access at the corner's supply (ns) | 1.67 | 2.24 | 2.87 | 1.11 | 2.02 |
-| access at 1.62 V (ns) | 2.20 | 2.25 | 2.88 | 1.87 | 2.03 |
-| model: T at 1.62 V | 5 | 4 | 4 | 5 | 5 |
-| model: access at 1.62 V (ns) | 2.26 | 2.16 | 2.77 | 1.93 | 2.12 |
-| model against transistors | +2.9% | -4.1% | -3.8% | +3.1% | +4.6% |
-| delay at code 0, D0 (ns) | 0.85 | 1.15 | 1.47 | 0.56 | 1.01 |
-| mean delay-line step (ns) | 0.100 | 0.131 | 0.176 | 0.066 | 0.122 |
-| mean step over the bitline's 80 mV time | 2.6 | 2.1 | 2.6 | 2.9 | 3.0 |
-| shared bias current (uA) | 12.4 | 10.1 | 8.3 | 23.0 | 7.6 |
-| bias settling after a supply ramp (ns) | 166 | 194 | 221 | 97 | 241 |
+| T found by training | 2 | 2 | 2 | 2 | 2 |
+| split at SAE at T (mV) | 67.0 | 20.4 | 10.1 | 93.4 | 83.4 |
+| split at SAE at the applied code (mV) | 455 | 307 | 341 | 531 | 478 |
+| step from T to T + 1 (ns) | 0.105 | 0.128 | 0.161 | 0.074 | 0.124 |
+| SAE high after clk falls (ns) | 0.33 | 0.41 | 0.51 | 0.24 | 0.38 |
+| access at the corner's supply (ns) | 1.147 | 1.454 | 1.751 | 0.795 | 1.404 |
+| access at 1.62 V (ns) | 1.439 | 1.453 | 1.745 | 1.216 | 1.397 |
+| access under the droop (ns) | 1.623 | 1.655 | 2.063 | 1.391 | 1.546 |
+| model: T at 1.62 V | 3 | 3 | 3 | 3 | 3 |
+| model: access at 1.62 V (ns) | 1.544 | 1.527 | 1.875 | 1.306 | 1.523 |
+| model against transistors | +7.3% | +5.1% | +7.5% | +7.4% | +9.0% |
+| delay at code 0, D0 (ns) | 0.453 | 0.575 | 0.718 | 0.315 | 0.547 |
+| mean delay-line step (ns) | 0.106 | 0.129 | 0.163 | 0.076 | 0.130 |
+| bitline's 80 mV time, t80 (ns) | 0.034 | 0.051 | 0.055 | 0.020 | 0.037 |
+| mean step over t80 | 3.14 | 2.56 | 2.95 | 3.81 | 3.52 |
+| amplifier regeneration tau (ns) | 0.052 | 0.059 | 0.081 | 0.034 | 0.073 |
+| amplifier resolve at 100 mV (ns) | 0.218 | 0.233 | 0.245 | 0.147 | 0.289 |
+| shared bias current (uA) | 8.3 | 6.8 | 5.6 | 15.4 | 5.1 |
+| bias settling after a supply ramp (ns) | 51 | 53 | 59 | 29 | 76 |
 
-The macro has 6,842 transistors with its bench cells (the macro bench counts
+The model trains one code later than the transistors at every corner, and
+its access is 5 to 9% slower. It decides each amplifier on the split at SAE
+against an offset drawn from the corner's mean and sigma. At code 2 its
+read path block run gives 0.3 to 1.4 mV at SAE (1.62 V), so the model fails
+code 2 at every corner, while the transistors pass it: without mismatch with
+10 to 93 mV at SAE, and with mismatch in two of the three samples below.
+
+### The macro with mismatch
+
+The macro bench at ss_cold with fixed-seed mismatch in the whole circuit
+(the own rows training_mismatch, pattern_mismatch and access_mismatch),
+against the same bench without mismatch:
+
+| Run | T | Applied code | Split at T (mV) | Split at the applied code (mV) | Access (ns) | Bit errors |
+|---|---|---|---|---|---|---|
+| no mismatch | 2 | 3 | 10.1 | 341 | 1.751 | 0 |
+| sample 1 | 2 | 3 | 0.02 | 172 | 1.818 | 0 |
+| sample 2 | 3 | 4 | 165 | 597 | 2.016 | 0 |
+| sample 3 | 2 | 3 | 0.22 | 210 | 1.777 | 0 |
+
+Sample 2 trains one code later; doc/notes/mismatch_training.md says why.
+
+### Wire capacitance at the slow corner
+
+signoff moves only the kit's capacitor devices with a corner's cap, so the
+extracted and estimated wiring is the same at every corner (the pending row
+wire_capacitance_corners). `make wire-cap` stands in: the macro at ss_cold
+with every capacitor inside the macro 15% higher (1,574 capacitors,
+scripts/wire_cap.tcl), run once outside CI on 2026-12-23 with the macro sources of
+commit 2f20ab4. It trained to T = 2 with no bit error, the split at the
+applied code was 356 mV and the access 1.830 ns, against 341 mV and
+1.751 ns as extracted (+4.5%).
+
+The macro has 7,002 transistors with its bench cells (the macro bench counts
 them from ngspice's expanded netlist). The corners that CI leaves out were
-run once with `make crossings` (doc/notes/crossings.md).
+run once with `make crossings` (doc/notes/crossings.md): every block row is
+met at each, and the macro trains to T = 2 with no bit error at
+ss_cold_rc_low and ff_hot_low_supply.
 
 Open items are listed in signoff/pending, which `make test` prints.
 
@@ -163,12 +231,12 @@ that ends each training read, and chooses the next code in the low phase that
 follows. Routed on sky130hd and timed with a 5% derate, with the macro's
 access at code 15 as the input delay and the macro's own setup needs as
 output delays (flow/rf_cal.sdc), it needs while training (flow bench, CI run
-at commit dca5590):
+at commit 2f20ab4):
 
 | Phase | Least value | Set at |
 |---|---|---|
-| high | 4.41 ns | ss_cold |
-| low | 4.93 ns | ss_cold |
+| high | 3.48 ns | ss_cold |
+| low | 4.74 ns | ss_cold |
 
 So training holds at 100 MHz with equal phases at every corner
 (doc/notes/controller_half_cycle.md). The low phase must also exceed the
@@ -186,8 +254,8 @@ only needs the access time at the applied code.
 | verif/ | the controller's self-checking bench on the model and its Icarus reset test |
 | flow/ | the controller's stock OpenROAD flow script and its constraints |
 | benches/ | plain ngspice testbenches |
-| layout/ | one Magic Tcl script for each drawn cell of the timing core |
-| scripts/ | Tcl: the bench power-up state, the power bench's random vectors, the transistor count, the layout pictures, the datasheet's plots |
+| layout/ | one Magic Tcl script for each drawn cell of the timing core, and line_cells.tcl, the drawing procedures and tap cell that the two lines share |
+| scripts/ | Tcl: the bench power-up state, the power bench's random vectors, the transistor count, the layout pictures, the datasheet's plots, the wire capacitance scaling of `make wire-cap` |
 | signoff/ | the two sign-off configurations (poise_rf for the macro, timing_core for the drawn cells alone), the locked limits and the pending list |
 | crossings/ | the configuration of the corners that CI leaves out, run by `make crossings` |
 | tests/ | the controller's cosimulation test, the script tests, their cases and the planted faults |
@@ -209,19 +277,19 @@ make plots      # doc/datasheet_*.png from the last signoff run, with scripts/da
 make crossings  # the short benches at the corners CI leaves out, then the macro at the slowest and fastest
 ```
 
-`make macro` runs the macro bench at tt and prints its figures, and `make
-model` the model bench (MODEL_CORNER, tt by default). The datasheet is
+`make macro` runs the macro bench at tt and prints its figures, `make
+model` the model bench (MODEL_CORNER, tt by default), `make wire-cap` the
+macro at ss_cold with the capacitors inside it raised by WIRE_CAP (1.15), and
+`make crossings-macro` the macro alone at the two crossings. The datasheet is
 doc/datasheet.md. CI runs
 `.ci/run`, which installs what the build needs and calls `make test`.
 
 ## Run costs
 
-Each whole-circuit bench needs about 5.2 GB, so four run at once
-(doc/notes/run_costs.md). CI runs eleven of them, with the short benches of
-both configurations on the remaining cores. A clean clone took 40 min 55 s
-at commit 9c5c3ac and 64 min 7 s at commit dca5590, which added the model
-bench and the flow, over the 60 minutes allowed for this stage, because the
-planted fault on the model reruns the model bench at five corners one after
-another. With the model's offset samples run four at a time (commit
-5025c67), the same CI took 59 min 14 s, with both configurations in SIGNOFF
-PASS and the same figures.
+Each whole-circuit bench needs about 5.5 GB, so three run at once
+(doc/notes/run_costs.md). CI runs fourteen of them, with the short benches
+of poise_rf on the same three cores and the drawn core's configuration on
+two more. The clean-clone CI at commit 2f20ab4 took 84 min 8 s, over the 75
+minutes allowed, with a peak of 17,851 MiB (18.7 GB) used, under the 19 GB
+allowed, and both configurations in SIGNOFF PASS. The earlier run at commit
+5025c67, with eleven whole-circuit runs four at once, took 59 min 14 s.

@@ -83,7 +83,7 @@ found to read.
 | first rising edge that the user owns, counted from the first that sees train low | 14 |
 | words overwritten by training | 14 and 15 |
 | train high after the supply is up, for the bias to settle | 0.5 us |
-| T found at the five corners (transistors, CI run at commit dca5590) | 4 |
+| T found at the five corners (transistors, CI run at commit 2f20ab4) | 2 |
 
 The first usable edge holds for the synchroniser's slowest case, train
 falling just after a falling edge. There is no busy pin, so the user counts
@@ -94,14 +94,14 @@ edges.
 While training, the controller samples the read words at the falling edge
 that ends each read, and chooses the next code in the low phase that
 follows. The phases below come from the controller routed on sky130hd with a
-5% derate (flow bench, CI run at commit dca5590), with the macro's access at
+5% derate (flow bench, CI run at commit 2f20ab4), with the macro's access at
 code 15 as the input delay and the macro's own setup needs as output delays
 (doc/notes/controller_half_cycle.md).
 
 | Phase | Least value | Set by |
 |---|---|---|
-| high, while training | 4.41 ns | ss_cold: access at code 15 (4.61 ns) to the controller's capture flip-flops |
-| low, while training | 4.93 ns | ss_cold: the compare and code choice, and the code's lead of 0.66 ns at the macro |
+| high, while training | 3.48 ns | ss_cold: access at code 15 (3.68 ns) to the controller's capture flip-flops |
+| low, while training | 4.74 ns | ss_cold: the compare and code choice, and the code's lead of 0.18 ns at the macro |
 | high, after training | access time at the applied code | |
 
 Training holds at 100 MHz with equal phases at every corner.
@@ -114,8 +114,8 @@ so the setup figures are upper bounds.
 
 | Input | Setup (ns), ss_cold | Setup (ns), ff_cold | Hold (ns), ss_cold | Hold (ns), ff_cold |
 |---|---|---|---|---|
-| raddr_a, raddr_b | 0.86 | 0.37 | 0.71 | 0.29 |
-| waddr, wdata, wen | -0.26 | -0.07 | 0.71 | 0.29 |
+| raddr_a, raddr_b | 1.02 | 0.47 | 0.64 | 0.29 |
+| waddr, wdata, wen | -0.18 | -0.07 | 0.64 | 0.29 |
 
 The hold figures are the delay from clk to the internal clock that closes
 the latches and flip-flops, which the inputs must outlast.
@@ -123,47 +123,53 @@ the latches and flip-flops, which the inputs must outlast.
 ## Results
 
 Figures at 1.62 V unless marked, from the clean-clone CI run of 2026-12-23
-at commit dca5590. Transistor figures come from the whole circuit with the
+at commit 2f20ab4. Transistor figures come from the whole circuit with the
 drawn timing core extracted and the other cells as schematics with
 estimated wire loads. Model figures come from the model bench at the same
-corners.
+corners. D0 is at the corner's own supply (1.8 V at tt, 1.98 V at ff_cold).
 
 | Figure | Limit | tt | fs_cold | ss_cold | ff_cold | sf_hot | Source |
 |---|---|---|---|---|---|---|---|
-| access time (ns) | 3.0 or less | 2.20 | 2.25 | 2.88 | 1.87 | 2.03 | transistors, extracted core (droop) |
-| access time (ns) | | 2.26 | 2.16 | 2.77 | 1.93 | 2.12 | model |
-| model against transistors | 10% or less | +2.9% | -4.1% | -3.8% | +3.1% | +4.6% | model and droop |
-| T after training | 2 to 13 | 4 | 4 | 4 | 4 | 4 | transistors |
-| T after training | | 5 | 4 | 4 | 5 | 5 | model |
-| access growth under a 100 mV droop | 25% or less | 13.9% | 15.9% | 18.1% | 14.8% | 11.3% | transistors (droop) |
+| access time (ns) | 3.0 or less | 1.44 | 1.45 | 1.74 | 1.22 | 1.40 | transistors, extracted core (droop) |
+| access time (ns) | | 1.54 | 1.53 | 1.88 | 1.31 | 1.52 | model |
+| model against transistors | 10% or less | +7.3% | +5.1% | +7.5% | +7.4% | +9.0% | model and droop |
+| T after training | 2 to 13 | 2 | 2 | 2 | 2 | 2 | transistors |
+| T after training | | 3 | 3 | 3 | 3 | 3 | model |
+| access growth under a 100 mV droop | 25% or less | 12.8% | 13.9% | 18.2% | 14.4% | 10.6% | transistors (droop) |
 | read errors under the droop | 0 | 0 | 0 | 0 | 0 | 0 | transistors (droop) |
-| access at the corner's supply (ns) | | 1.67 | 2.24 | 2.87 | 1.11 | 2.02 | transistors (macro) |
-| bitline split at the sense enable, corner's supply (mV) | 80 or more | 259 | 280 | 379 | 236 | 239 | transistors (macro) |
-| delay at code 0, D0 (ns) | | 1.11 | 1.15 | 1.47 | 0.94 | 1.02 | model bench |
-| mean delay step (ns) | | 0.130 | 0.131 | 0.175 | 0.112 | 0.122 | model bench |
+| access at the corner's supply (ns) | | 1.15 | 1.45 | 1.75 | 0.80 | 1.40 | transistors (macro) |
+| bitline split at the sense enable, corner's supply (mV) | 80 or more | 455 | 307 | 341 | 531 | 478 | transistors (macro) |
+| delay at code 0, D0, corner's supply (ns) | | 0.45 | 0.57 | 0.72 | 0.32 | 0.55 | transistors (delay_line) |
+| mean delay step, corner's supply (ns) | | 0.106 | 0.129 | 0.163 | 0.076 | 0.130 | transistors (delay_line) |
+
+With fixed-seed mismatch in the whole macro at ss_cold, three samples
+trained to T = 2, 3 and 2 and read with no bit error, with access times of
+1.82, 2.02 and 1.78 ns (doc/notes/mismatch_training.md).
 
 The access time limit of the specification applies at 1.62 V, which the
 droop bench runs at every corner. The access time at tt and 1.8 V is
-1.67 ns, above the stretch goal of 1.5 ns.
+1.15 ns, within the stretch goal of 1.5 ns.
 
 ![Access time against corner](datasheet_access.png)
 
-The model reads one code later than the transistors at tt, ff_cold and
-sf_hot. There the read wordline reaches 50% 4 to 29 ps after the sense
-enable at code 4, so the bitlines have barely moved: the transistor
-amplifiers, which have no mismatch in these runs, resolve the few millivolts
-the right way, while the model's drawn offsets do not. The guard step then
-carries the transistors to code 5, where the macro bench measures splits of
-236 to 379 mV at the corners' own supplies.
+The model trains one code later than the transistors at every corner. It
+decides each amplifier on the split at the sense enable against an offset
+drawn from the corner's mean and sigma. At code 2 the sense enable fires as
+the read wordline starts to rise, and the model bench's read path gives
+0.3 to 1.4 mV there, so the model fails code 2, while the transistors pass
+it (10 to 93 mV at the sense enable without mismatch, and in two of the
+three mismatch samples). The guard step then carries the transistors to
+code 3, where the macro bench measures splits of 307 to 531 mV at the
+corners' own supplies.
 
 ## Delay line
 
 ![Delay against code](datasheet_delay.png)
 
-The line is monotonic at every corner with a DNL of 0.10 LSB or less on the
-drawn and extracted cells in the macro's bench, 0.18 LSB or less in the drawn
-core's own bench, and under fixed-seed mismatch at tt its DNL is 0.20 LSB or
-less (CI run at commit dca5590).
+The line is monotonic at every corner with a DNL of 0.28 LSB or less on the
+drawn and extracted cells in the macro's bench, 0.24 LSB or less in the drawn
+core's own bench, and under fixed-seed mismatch at tt its DNL is 0.37 LSB or
+less (CI run at commit 2f20ab4).
 
 ## Pass map
 
@@ -175,36 +181,39 @@ the code that training applies.
 
 ## One read
 
-The read of word 1 at code 5, tt and 1.62 V, from the model bench's block
-run of the read path (CI run at commit dca5590). The wordline reaches 50% just after the sense enable
-would have fired at code 4, the split reaches 80 mV 64 ps later, and the
-wordline ends soon after the sense enable. The kickback of the amplifier
-pulls the high bitline down by about 0.5 V once it has decided.
+The read of word 1 at code 3, tt and 1.62 V, from the model bench's block
+run of the read path (CI run at commit 2f20ab4). The sense enable at code 2
+would fire 37 ps before the wordline reaches 50%, the split reaches 80 mV
+50 ps after that point, and at code 3 the sense enable fires 88 ps after it,
+with 179 mV on the bitlines. In the 0.3 ns after the sense enable the low
+bitline falls to 0.30 V and the high one by about 0.5 V, and the wordline
+ends about 0.4 ns after the sense enable.
 
 ![One read](datasheet_read.png)
 
 ## Power
 
-1.57 mW at tt, 1.8 V and 100 MHz, with two reads and one write a cycle on
-random data (limit 1.6 mW, CI run at commit dca5590). The controller is
+1.495 mW at tt, 1.8 V and 100 MHz, with two reads and one write a cycle on
+random data (limit 1.6 mW, CI run at commit 2f20ab4). The controller is
 logic outside this figure.
 
 ## Area
 
-The drawn cells' areas are those of their layouts at commit dca5590, and the
-controller's is the die of the flow bench in the CI run at that commit.
+The drawn cells' areas are the bounding boxes of their layouts at commit
+2f20ab4, and the controller's is the die of the flow bench in the CI run at
+that commit.
 
 | Block | Area (um2) |
 |---|---|
-| rf_delay_line, drawn (two in the macro) | 2,805 |
-| rf_wl_delay, drawn (two) | 1,236 |
-| rf_sense_amp, drawn (32) | 110 |
+| rf_delay_line, drawn (two in the macro) | 2,312 |
+| rf_wl_delay, drawn (two) | 742 |
+| rf_sense_amp, drawn (32) | 119 |
 | rf_precharge, drawn (32) | 26 |
-| rf_bias, drawn (one) | 39 |
+| rf_bias, drawn (one) | 34 |
 | rf_cal, routed on sky130hd (die) | 9,978 |
 
 The rest of the macro is still schematic, so no macro outline is given. The
-macro has 6,842 transistors with its bench cells.
+macro has 7,002 transistors with its bench cells.
 
 ![Delay line layout](layout_rf_delay_line.png)
 
@@ -223,12 +232,12 @@ The parameters that the model bench measured in the same CI run, at 1.62 V:
 
 | Parameter | tt | fs_cold | ss_cold | ff_cold | sf_hot |
 |---|---|---|---|---|---|
-| wordline at 50% (ns) | 1.62 | 1.64 | 2.13 | 1.38 | 1.52 |
-| bitline slew (mV/ns) | 1,278 | 1,015 | 922 | 1,636 | 1,732 |
-| sense to output (ns) | 0.38 | 0.36 | 0.43 | 0.32 | 0.38 |
-| SAE flag after the sense enable (ns) | 0.11 | 0.11 | 0.14 | 0.09 | 0.10 |
-| offset mean (mV), 10 seeds | +2.7 | +2.3 | +2.5 | +2.7 | +3.0 |
-| offset sigma (mV), 10 seeds | 8.7 | 8.1 | 8.5 | 8.7 | 10.0 |
+| wordline at 50% (ns) | 0.84 | 0.85 | 1.07 | 0.72 | 0.81 |
+| bitline slew (mV/ns) | 1,606 | 1,324 | 1,227 | 2,111 | 1,946 |
+| sense to output (ns) | 0.45 | 0.43 | 0.51 | 0.38 | 0.46 |
+| SAE flag after the sense enable (ns) | 0.10 | 0.10 | 0.12 | 0.08 | 0.09 |
+| offset mean (mV), 10 seeds | -0.4 | -0.5 | -0.4 | -0.4 | +0.1 |
+| offset sigma (mV), 10 seeds | 5.3 | 4.6 | 4.8 | 4.9 | 6.2 |
 
 The delays at the 16 codes are in the corner files. The slew is 80 mV over
 the time from the wordline's 50% point to an 80 mV split, so it takes in the

@@ -125,3 +125,8 @@ deck). Taps 1 to 15 carry 1.61 to 1.66 fF each and the tap inverter outputs
 rf_wl_delay's second-level output trails the line's sel at code 0 by 100 ps
 extracted and 86 ps in the schematic at tt, about one step in each (same
 probe). The read wordline therefore keeps its place relative to the steps.
+
+The two scripts share their drawing procedures and the tap cell through
+layout/line_cells.tcl. Moving them there left both GDS files the same,
+record for record apart from the time stamps (a one-off comparison of the
+builds before and after, 2026-12-23).

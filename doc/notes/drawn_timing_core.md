@@ -26,8 +26,8 @@ starved source 2.9 fF, which the starved edges feel in full. The tree, sel
   and tree wiring. In the first drawing its tree output led D0 by the same
   margin as in the schematics, within 0.03 ns at tt and ff_cold and 0.07 ns
   at ss_cold. It now has one stage fewer (below).
-  layout/rf_wl_delay.tcl holds a copy of the line's tap drawing and drawing
-  procedures, so an edit to the tap in one script must be made in the other.
+  Both scripts now take the tap drawing and the drawing procedures from
+  layout/line_cells.tcl, so the two taps cannot drift apart.
 - At ss_cold codes 14 and 15 fire about 4.95 and 5.2 ns after clk, past the
   5 ns high phase of a 100 MHz clock. Training never reaches them there,
   because T is at most 13 (code_range), and a trial whose SAE misses the
@@ -102,3 +102,8 @@ The wider devices add switching charge. The line and its replica took 2.45
 pJ a cycle at ss_cold against 2.21 pJ before, and the power at tt rose to
 1.80 mW (one-off run). The amplifier's input pair (sense_amplifier_kickback.md)
 and a line that stops after the taps in use (line_stop.md) take it back.
+
+The line, the read clock delay and the bias were later redrawn again for
+the short code-0 path and the read-stack starvers (read_timing.md,
+drawn_line_redraw.md). The figures above are those of the drawings of
+2026-12-22, and the README has the current ones.

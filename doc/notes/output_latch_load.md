@@ -25,3 +25,8 @@ The mean is an own row (sense_offset_mean, within 5 mV of zero on the same 30
 samples as the sigma row). With the drawn amplifier and precharge the 30
 samples gave a mean of +1.6 mV and a sigma of 5.9 mV (sense_offset at tt, CI
 run at commit 5813894).
+
+The latch later gained two hold gates, gn and gnb (1.5/0.15), which keep the
+word while both amplifier outputs are low together (latch_hold, 12 devices;
+sense_amplifier_regeneration.md). The current offset figures are in the
+README.

@@ -81,3 +81,22 @@ The macro at tt, ss_cold and ff_cold then trained to T = 2 with 8, 0.005
 and 21 mV at T and gave 260, 122 and 351 mV at the applied code (schematic,
 one-off runs of 2026-12-23). The step is therefore 2.4 to 4.0 times t80,
 which is the price of a guard that starts from the wordline's first tenth.
+
+## D0 at tt
+
+The CI run at commit 2f20ab4 gave D0 = 0.453 ns at tt (target 0.45 ns) and
+0.718 ns at ss_cold (target 0.9 ns). A copy of that run's delay_line deck at
+tt with the code-0 path's nodes probed (one-off, 2026-12-23) split it as:
+
+| Segment | ps |
+|---|---|
+| clk to tb0, the tap buffer | 85 |
+| tb0 to u0, the first transmission-gate level | 58 |
+| u0 to v0, the buffer between the levels | 63 |
+| v0 to sel, the second level | 40 |
+| sel to saeb, the 2/2 NAND with the 17 local SAE inverters on saeb | 149 |
+| saeb to sae, the local inverter | 58 |
+
+The NAND onto saeb is the longest segment. A wider NAND, or a NAND and an
+inverter pair tapered to saeb's load, would take the missing 3 ps and more,
+at the cost of a redraw of the line's second row; it has not been made.

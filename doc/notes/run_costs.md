@@ -79,3 +79,38 @@ than a minute. The spec runs took 3 minutes longer than at dca5590 because a
 weak_cell sample ran last and alone. Running the fault's corners side by
 side, or a shorter read path deck, would give more room, and neither has
 been tried.
+
+## With the new read timing and the mismatch runs
+
+The clean-clone CI at commit 2f20ab4 (2026-12-23, idle 8-core machine,
+`.ci/run` with an empty HOME, nothing else running) took 84 min 8 s, over
+the 75 minutes allowed for this stage. Both configurations ended in SIGNOFF
+PASS. Its peak memory was 17,851 MiB (18.7 GB) of used memory, read from
+`free -m` every 5 s over the whole run, under the 19 GB allowed. poise_rf
+ran with -j 3 and timing_core with -j 2 beside it.
+
+- poise_rf's spec runs took 69.5 minutes (4,167 s) and its planted faults
+  14.4 minutes (866 s). timing_core was done by 22:32, under 3 minutes
+  after the start.
+- The fourteen whole-circuit runs (the macro at five corners, the droop
+  bench at five, the power bench and the three mismatch samples) took 9.2
+  to 12.1 minutes each, three at once, from 22:30 to 23:30. The signoff
+  queue started the power bench at 23:05 and the three mismatch samples at
+  23:16, after short benches, and the last short benches, among them sense_regen
+  at five corners and weak_cell's two samples, ran from 23:30 to 23:39.
+- The faults run side by side, but each fault reruns its bench's corners one
+  after another. The model fault (tests/faults/read_stack_length.patch) took
+  14.4 minutes for the model bench at five corners, and the new latch_hold
+  fault 8.3 minutes for sense_regen at five, whose bisection now runs at a
+  5 ps step (sense_amplifier_regeneration.md).
+
+Three whole-circuit runs at once is the most that the 19 GB allows, so the
+fourteen runs, 152 core-minutes in this run, need at least 51 minutes, and
+the short benches of poise_rf take most of the other 56 core-minutes of the
+spec runs' 208 on the same three cores.
+What would bring CI under 75 minutes, none of it tried yet: a shorter read
+path deck in the model bench (2 of its 2.7 minutes a corner), which the
+model fault runs five times in series; a coarse first half of the
+sense_regen bisection; and the short benches of the drawn amplifier moved
+to the timing_core configuration, whose two cores are idle after its first
+3 minutes.
