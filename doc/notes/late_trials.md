@@ -14,3 +14,7 @@ amplifier's resolution plus the output latch and pin driver, about 0.3 ns at
 tt. A flag set by the sense amplifier's completion would close most of it.
 The plan's rule that the high phase exceed the access time at code 15 keeps
 normal operation out of the window.
+
+That run was made before the read timing was redesigned and has not been
+repeated since; the access at the applied code at tt is now 1.147 ns (CI run
+at commit 2f20ab4).
