@@ -67,9 +67,10 @@ The least high phase for training is 4.41 ns and the least low phase
 holds at 100 MHz with equal phases at every corner, with 71 ps to spare in
 the low phase at ss_cold.
 
-With the redesigned read timing (read_timing.md) the code feeds decoders
-inside the line and its lead falls to 0.18 ns at ss_cold and 0.12 ns at
-ff_cold, and the access at code 15, the controller's input delay, to
+With the redesigned read timing (read_timing.md), where the code drives
+decoders inside the line, benches/controller_paths.sp gives a lead of
+0.18 ns at ss_cold and 0.12 ns at ff_cold (one-off schematic runs of
+2026-12-23), and the access at code 15, the controller's input delay, is
 3.68 ns at ss_cold, 1.62 V, and 1.72 ns at ff_cold, 1.98 V (model bench
 block runs of 2026-12-23). The flow bench then gives (CI run at commit
 2f20ab4):
