@@ -1,6 +1,6 @@
 poise_rf delay line bench: delay at all 16 codes, DNL, bias current and tracking of the bitline
 
-.param period=12n
+.param period=10n
 
 * SUPPLY
 vsource vpwr 0 {vdd}
@@ -8,8 +8,11 @@ vbias_supply vbias 0 {vdd}
 vbench vbench 0 {vdd}
 
 * CLOCK
-* A 12 ns period, so that the longest codes fire inside the high phase at
-* the slow corners and the whole curve is measured.
+* The macro's 10 ns period: code 15 fires 3.16 ns after clk at ss_cold (CI
+* run at commit 2f20ab4), inside the 5 ns high phase, so the whole curve is
+* measured. At 9 ns the shorter low phase moved the DNL at ss_cold from 0.216
+* to 0.235 LSB (one-off run, 2026-12-24), so the line is not run faster than
+* the macro's clock.
 vclock clock_in 0 pulse(0 {vdd} {period/2} 100p 100p {period/2-100p} {period})
 xbuf_clk clock_in 0 0 vbench vbench clk sky130_fd_sc_hd__buf_2
 

@@ -43,17 +43,6 @@ proc read_log {name} {
     return $text
 }
 
-proc run_deck {name lines} {
-    global dir
-    set deck [write_deck $name $lines]
-    set log [file join $dir $name.log]
-    if {[catch {exec ngspice -b $deck < /dev/null >& $log} message]} {
-        puts stderr "model_bench: ngspice failed on $name ($message), see $log"
-        exit 1
-    }
-    return [read_log $name]
-}
-
 set common [list ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)" ".include $cells"]
 set spiceinit [open [file join $dir .spiceinit] w]
 puts $spiceinit "set num_threads=1"
@@ -61,11 +50,9 @@ close $spiceinit
 cd $dir
 
 # READ PATH
-set text [run_deck read_path [concat $common [list [body [file join $root model read_path.sp]]]]]
-if {[catch {read_path_parameters [figures $text]} path]} {
-    puts stderr "model_bench: $path"
-    exit 1
-}
+# Written here and run with the offset samples below, because neither needs
+# the other's figures.
+set read_path_deck [write_deck read_path [concat $common [list [body [file join $root model read_path.sp]]]]]
 
 # AMPLIFIER OFFSET
 # Fixed seeds, one process each, because a run keeps its mismatch draw. The
@@ -81,8 +68,9 @@ if {![regsub {MC_MM_SWITCH=0} $header {MC_MM_SWITCH=1} header]
     exit 1
 }
 
-# The samples run four at a time, each in its own process on one thread.
-set decks {}
+# The samples run three at a time beside the read path deck, each in its own
+# process on one thread.
+set decks [list $read_path_deck]
 for {set seed 1} {$seed <= $samples} {incr seed} {
     set sample_header [file join $dir header_$seed.spice]
     set file [open $sample_header w]
@@ -94,7 +82,11 @@ for {set seed 1} {$seed <= $samples} {incr seed} {
 }
 if {[catch {exec xargs -P 4 -n 1 sh -c {ngspice -b "$0" < /dev/null > "${0%.sp}.log" 2>&1} \
         << [join $decks \n]} message]} {
-    puts stderr "model_bench: ngspice failed on an offset sample ($message)"
+    puts stderr "model_bench: ngspice failed on the read path or an offset sample ($message)"
+    exit 1
+}
+if {[catch {read_path_parameters [figures [read_log read_path]]} path]} {
+    puts stderr "model_bench: $path"
     exit 1
 }
 set offsets {}

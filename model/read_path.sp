@@ -1,6 +1,6 @@
 poise_rf read path: one read port from clk to rdata at all 16 codes
 
-.param period=12n
+.param period=10n
 
 * SUPPLY
 vsource vpwr 0 {vdd}
@@ -8,6 +8,9 @@ vbias_supply vbias 0 {vdd}
 vbench vbench 0 {vdd}
 
 * CLOCK
+* The macro's 10 ns period: at ss_cold, 1.62 V, code 15 fires 3.17 ns after
+* clk and its data follows 0.51 ns later (model bench, CI run at commit
+* 2f20ab4), inside the 5 ns high phase.
 vclock clock_in 0 pulse(0 {vdd} {period/2} 100p 100p {period/2-100p} {period})
 xbuf_clk clock_in 0 0 vbench vbench clk sky130_fd_sc_hd__buf_2
 

@@ -13,7 +13,7 @@ set corners {tt fs_cold ss_cold ff_cold sf_hot}
 set colours {tt #4477aa fs_cold #ee6677 ss_cold #228833 ff_cold #aa3377 sf_hot #ddaa33}
 set vdd 1.62
 set limit_ns 3.0
-set period_ns 12.0
+set period_ns 10.0
 set read_code 3
 set read_window {-0.5 3.0} ;# ns from the clk rise
 
