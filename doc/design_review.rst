@@ -29,7 +29,7 @@ and the other cells as schematics with estimated wire loads.
      - code_range in the macro bench at every corner. The delay_line bench
        prints D0 and the mean step: T = 2 at all five corners, D0 from
        0.315 ns (ff_cold) to 0.718 ns (ss_cold), mean step from 76 to 163 ps
-       (CI run at commit 2f20ab4).
+       (CI run at commit 5a22486).
    * - 2
      - One guard step gives less than 80 mV when T ends a few millivolts above
        zero split and the step at T + 1 is short.
@@ -40,9 +40,9 @@ and the other cells as schematics with estimated wire loads.
        (doc/notes/read_timing.md).
      - bitline_split at every corner, delay_dnl, and the step from T to T + 1
        printed by the macro bench: split at least 307 mV (fs_cold), DNL at
-       most 0.275 LSB (ff_cold), the mean step 2.56 to 3.81 times the
+       most 0.281 LSB (ff_cold), the mean step 2.56 to 3.81 times the
        bitline's 80 mV time (own row step_over_t80), and the step from T to
-       T + 1 105 ps at tt (CI run at commit 2f20ab4).
+       T + 1 104 ps at tt (CI run at commit 5a22486).
    * - 3
      - A trial that is too late is scored as too early: with a high phase
        shorter than the trial's access time the output latch still holds the
@@ -68,7 +68,7 @@ and the other cells as schematics with estimated wire loads.
        only while SAE is low.
      - power, and the time SAE stays high after clk falls, printed by the
        macro bench: SAE falls 0.24 ns (ff_cold) to 0.51 ns (ss_cold) after clk.
-       Power is 1.495 mW at tt against 1.6 (CI run at commit 2f20ab4).
+       Power is 1.495 mW at tt against 1.6 (CI run at commit 5a22486).
    * - 5
      - The write wordline ignored the write enable, so a cycle with wen low
        and waddr on a word wrote floating bitlines into it.
@@ -122,7 +122,7 @@ and the other cells as schematics with estimated wire loads.
      - moderate
      - Budget raised to 7,000 with the bench cells.
      - The macro bench prints the transistor count from ngspice's expanded
-       netlist: 7,002 with the bench cells (CI run at commit 2f20ab4).
+       netlist: 7,002 with the bench cells (CI run at commit 5a22486).
    * - 11
      - Droop growth at ss_cold is about 20%, not 12%, because logic edges
        slow more than the replica-tracked steps.
@@ -169,7 +169,7 @@ A second reading of the plan, with no simulation, raised two cases that held.
        ss_n40C_1v60 and ff_n40C_1v95 with a 5% derate): setup slack
        0.265 ns at ss and 1.858 ns at ff, hold slack 0.654 and 0.187 ns,
        no violation. The least training phases are 3.48 ns high and 4.74 ns
-       low (doc/notes/controller_half_cycle.md, CI run at commit 2f20ab4).
+       low (doc/notes/controller_half_cycle.md, CI run at commit 5a22486).
    * - 13
      - A user who waits the plan's 11 cycles after training writes while the
        training mux still selects the controller, and the write is lost.
@@ -242,7 +242,7 @@ are from the CI run of 2026-12-23 at commit 9c5c3ac unless another run is named.
        saved, and was taken out (doc/notes/read_wordline_end.md). rclk
        falls faster. The power limit is met by the lines stopping after
        the taps in use (doc/notes/line_stop.md).
-     - power at tt: 1.495 mW against 1.6 (CI run at commit 2f20ab4; 1.74 mW
+     - power at tt: 1.495 mW against 1.6 (CI run at commit 5a22486; 1.74 mW
        with the first drawing, CI run at commit 5813894).
    * - 18
      - No run showed the weakest read stack, because training reads only
@@ -276,7 +276,7 @@ are not the rows of the same numbers above. The rows below are the findings
 on the read timing. Findings 22, 24, 25 and 26 (the power count, the
 confirming trial, the model's pass map and the flow's clock terms) have no
 row yet: the controller, the power bench, the model and the flow's
-constraints that they concern are not changed yet. Figures are from the CI run of 2026-12-23 at commit 2f20ab4 unless another run is
+constraints that they concern are not changed yet. Figures are from the CI run of 2026-12-24 at commit 5a22486 unless another run is
 named.
 
 .. list-table::

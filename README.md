@@ -38,8 +38,8 @@ amplifiers, the precharge and the bias) is drawn, and every transistor figure
 below is simulated with its capacitance-only extraction. The other cells are
 still schematics with estimated wire loads, and the model's figures come from
 the model (model/poise_rf.sv) with its parameters from block runs at the same
-corner. The figures are those of the clean-clone CI run of 2026-12-23 at
-commit 2f20ab4 (`.ci/run`, both configurations), one run for each bench,
+corner. The figures are those of the clean-clone CI run of 2026-12-24 at
+commit 5a22486 (`.ci/run`, both configurations), one run for each bench,
 corner and sample, with the droop and model benches at 1.62 V at every
 corner. Both configurations ended in SIGNOFF PASS. `make test` repeats every
 run.
@@ -65,8 +65,8 @@ run.
 | sense_regen_tau (own row) | 0.1 ns or less | 0.081 ns | ss_cold | met | sense_regen, five corners |
 | latch_hold (own row) | 0 hold errors | 0 | all five | met | sense_regen, five corners |
 | delay_monotonic | monotonic | monotonic | all five | met | delay_line, five corners |
-| delay_dnl | 0.5 LSB or less | 0.275 LSB | ff_cold | met | delay_line, five corners |
-| delay_monotonic_mismatch, delay_dnl_mismatch (own rows) | monotonic, 0.5 LSB or less | monotonic, 0.374 LSB | tt | met | delay_line, tt, 10 seeds |
+| delay_dnl | 0.5 LSB or less | 0.281 LSB | ff_cold | met | delay_line, five corners |
+| delay_monotonic_mismatch, delay_dnl_mismatch (own rows) | monotonic, 0.5 LSB or less | monotonic, 0.373 LSB | tt | met | delay_line, tt, 10 seeds |
 | step_over_t80 (own row) | 1 or more | 2.56 | fs_cold | met | delay_line, five corners |
 | bias_current_mismatch (own row) | 30 uA or less | 15.7 uA | ff_cold | met | bias_start, ff_cold, 30 seeds |
 | bias_settle (own row) | 350 ns or less | 76 ns | sf_hot | met | bias_start, five corners |
@@ -76,7 +76,7 @@ run.
 | model_access (stretch) | 3.0 ns or less at 1.62 V | 1.875 ns | ss_cold | met | model, five corners (model) |
 | model_access_error_pct (goal) | 10% or less | 7.5% | ss_cold | met | model and droop |
 | model_pattern (own row) | 0 bit errors | 0 | all five | met | model, five corners (model) |
-| model_split (own row) | 80 mV or more | 324 mV | fs_cold | met | model, five corners (model) |
+| model_split (own row) | 80 mV or more | 326 mV | fs_cold | met | model, five corners (model) |
 | logic_bench | 0 failures | 0 | | met | logic (Icarus, model) |
 | logic_reset | 0 unknown outputs | 0 | | met | reset (Icarus) |
 | route_violations | 0 | 0 | | met | flow |
@@ -141,18 +141,18 @@ Other figures of the same runs:
 | T found by training | 2 | 2 | 2 | 2 | 2 |
 | split at SAE at T (mV) | 67.0 | 20.4 | 10.1 | 93.4 | 83.4 |
 | split at SAE at the applied code (mV) | 455 | 307 | 341 | 531 | 478 |
-| step from T to T + 1 (ns) | 0.105 | 0.128 | 0.161 | 0.074 | 0.124 |
+| step from T to T + 1 (ns) | 0.104 | 0.128 | 0.161 | 0.074 | 0.123 |
 | SAE high after clk falls (ns) | 0.33 | 0.41 | 0.51 | 0.24 | 0.38 |
 | access at the corner's supply (ns) | 1.147 | 1.454 | 1.751 | 0.795 | 1.404 |
-| access at 1.62 V (ns) | 1.439 | 1.453 | 1.745 | 1.216 | 1.397 |
+| access at 1.62 V (ns) | 1.439 | 1.452 | 1.745 | 1.216 | 1.397 |
 | access under the droop (ns) | 1.623 | 1.655 | 2.063 | 1.391 | 1.546 |
 | model: T at 1.62 V | 3 | 3 | 3 | 3 | 3 |
-| model: access at 1.62 V (ns) | 1.544 | 1.527 | 1.875 | 1.306 | 1.523 |
-| model against transistors | +7.3% | +5.1% | +7.5% | +7.4% | +9.0% |
+| model: access at 1.62 V (ns) | 1.543 | 1.527 | 1.875 | 1.306 | 1.522 |
+| model against transistors | +7.2% | +5.1% | +7.5% | +7.4% | +8.9% |
 | delay at code 0, D0 (ns) | 0.453 | 0.575 | 0.718 | 0.315 | 0.547 |
 | mean delay-line step (ns) | 0.106 | 0.129 | 0.163 | 0.076 | 0.130 |
 | bitline's 80 mV time, t80 (ns) | 0.034 | 0.051 | 0.055 | 0.020 | 0.037 |
-| mean step over t80 | 3.14 | 2.56 | 2.95 | 3.81 | 3.52 |
+| mean step over t80 | 3.14 | 2.56 | 2.97 | 3.81 | 3.53 |
 | amplifier regeneration tau (ns) | 0.052 | 0.059 | 0.081 | 0.034 | 0.073 |
 | amplifier resolve at 100 mV (ns) | 0.218 | 0.233 | 0.245 | 0.147 | 0.289 |
 | shared bias current (uA) | 8.3 | 6.8 | 5.6 | 15.4 | 5.1 |
@@ -161,7 +161,7 @@ Other figures of the same runs:
 The model trains one code later than the transistors at every corner, and
 its access is 5 to 9% slower. It decides each amplifier on the split at SAE
 against an offset drawn from the corner's mean and sigma. At code 2 its
-read path block run gives 0.3 to 1.4 mV at SAE (1.62 V), so the model fails
+read path block run gives 0.2 to 1.2 mV at SAE (1.62 V), so the model fails
 code 2 at every corner, while the transistors pass it: without mismatch with
 10 to 93 mV at SAE, and with mismatch in two of the three samples below.
 
@@ -231,7 +231,7 @@ that ends each training read, and chooses the next code in the low phase that
 follows. Routed on sky130hd and timed with a 5% derate, with the macro's
 access at code 15 as the input delay and the macro's own setup needs as
 output delays (flow/rf_cal.sdc), it needs while training (flow bench, CI run
-at commit 2f20ab4):
+at commit 5a22486):
 
 | Phase | Least value | Set at |
 |---|---|---|
@@ -289,7 +289,9 @@ doc/datasheet.md. CI runs
 Each whole-circuit bench needs about 5.5 GB, so three run at once
 (doc/notes/run_costs.md). CI runs fourteen of them, with the short benches
 of poise_rf on the same three cores and the drawn core's configuration on
-two more. The clean-clone CI at commit 2f20ab4 took 84 min 8 s, over the 75
-minutes allowed, with a peak of 17,851 MiB (18.7 GB) used, under the 19 GB
-allowed, and both configurations in SIGNOFF PASS. The earlier run at commit
-5025c67, with eleven whole-circuit runs four at once, took 59 min 14 s.
+two more. The clean-clone CI at commit 5a22486 took 81 min 46 s, over the
+75 minutes allowed, with a peak of 17,833 MiB (18.7 GB) used, under the
+19 GB allowed, and both configurations in SIGNOFF PASS (84 min 8 s at
+commit 2f20ab4, before the delay line and read path benches moved to the
+macro's 10 ns clock). The earlier run at commit 5025c67, with eleven
+whole-circuit runs four at once, took 59 min 14 s.

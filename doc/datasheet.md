@@ -83,7 +83,7 @@ found to read.
 | first rising edge that the user owns, counted from the first that sees train low | 14 |
 | words overwritten by training | 14 and 15 |
 | train high after the supply is up, for the bias to settle | 0.5 us |
-| T found at the five corners (transistors, CI run at commit 2f20ab4) | 2 |
+| T found at the five corners (transistors, CI run at commit 5a22486) | 2 |
 
 The first usable edge holds for the synchroniser's slowest case, train
 falling just after a falling edge. There is no busy pin, so the user counts
@@ -94,7 +94,7 @@ edges.
 While training, the controller samples the read words at the falling edge
 that ends each read, and chooses the next code in the low phase that
 follows. The phases below come from the controller routed on sky130hd with a
-5% derate (flow bench, CI run at commit 2f20ab4), with the macro's access at
+5% derate (flow bench, CI run at commit 5a22486), with the macro's access at
 code 15 as the input delay and the macro's own setup needs as output delays
 (doc/notes/controller_half_cycle.md).
 
@@ -122,8 +122,8 @@ the latches and flip-flops, which the inputs must outlast.
 
 ## Results
 
-Figures at 1.62 V unless marked, from the clean-clone CI run of 2026-12-23
-at commit 2f20ab4. Transistor figures come from the whole circuit with the
+Figures at 1.62 V unless marked, from the clean-clone CI run of 2026-12-24
+at commit 5a22486. Transistor figures come from the whole circuit with the
 drawn timing core extracted and the other cells as schematics with
 estimated wire loads. Model figures come from the model bench at the same
 corners. D0 is at the corner's own supply (1.8 V at tt, 1.98 V at ff_cold).
@@ -132,7 +132,7 @@ corners. D0 is at the corner's own supply (1.8 V at tt, 1.98 V at ff_cold).
 |---|---|---|---|---|---|---|---|
 | access time (ns) | 3.0 or less | 1.44 | 1.45 | 1.74 | 1.22 | 1.40 | transistors, extracted core (droop) |
 | access time (ns) | | 1.54 | 1.53 | 1.88 | 1.31 | 1.52 | model |
-| model against transistors | 10% or less | +7.3% | +5.1% | +7.5% | +7.4% | +9.0% | model and droop |
+| model against transistors | 10% or less | +7.2% | +5.1% | +7.5% | +7.4% | +8.9% | model and droop |
 | T after training | 2 to 13 | 2 | 2 | 2 | 2 | 2 | transistors |
 | T after training | | 3 | 3 | 3 | 3 | 3 | model |
 | access growth under a 100 mV droop | 25% or less | 12.8% | 13.9% | 18.2% | 14.4% | 10.6% | transistors (droop) |
@@ -156,7 +156,7 @@ The model trains one code later than the transistors at every corner. It
 decides each amplifier on the split at the sense enable against an offset
 drawn from the corner's mean and sigma. At code 2 the sense enable fires as
 the read wordline starts to rise, and the model bench's read path gives
-0.3 to 1.4 mV there, so the model fails code 2, while the transistors pass
+0.2 to 1.2 mV there, so the model fails code 2, while the transistors pass
 it (10 to 93 mV at the sense enable without mismatch, and in two of the
 three mismatch samples). The guard step then carries the transistors to
 code 3, where the macro bench measures splits of 307 to 531 mV at the
@@ -166,10 +166,10 @@ corners' own supplies.
 
 ![Delay against code](datasheet_delay.png)
 
-The line is monotonic at every corner with a DNL of 0.28 LSB or less on the
+The line is monotonic at every corner with a DNL of 0.29 LSB or less on the
 drawn and extracted cells in the macro's bench, 0.24 LSB or less in the drawn
 core's own bench, and under fixed-seed mismatch at tt its DNL is 0.37 LSB or
-less (CI run at commit 2f20ab4).
+less (CI run at commit 5a22486).
 
 ## Pass map
 
@@ -182,10 +182,10 @@ the code that training applies.
 ## One read
 
 The read of word 1 at code 3, tt and 1.62 V, from the model bench's block
-run of the read path (CI run at commit 2f20ab4). The sense enable at code 2
+run of the read path (CI run at commit 5a22486). The sense enable at code 2
 would fire 37 ps before the wordline reaches 50%, the split reaches 80 mV
-50 ps after that point, and at code 3 the sense enable fires 88 ps after it,
-with 179 mV on the bitlines. In the 0.3 ns after the sense enable the low
+50 ps after that point, and at code 3 the sense enable fires 90 ps after it,
+with 176 mV on the bitlines. In the 0.3 ns after the sense enable the low
 bitline falls to 0.30 V and the high one by about 0.5 V, and the wordline
 ends about 0.4 ns after the sense enable.
 
@@ -194,7 +194,7 @@ ends about 0.4 ns after the sense enable.
 ## Power
 
 1.495 mW at tt, 1.8 V and 100 MHz, with two reads and one write a cycle on
-random data (limit 1.6 mW, CI run at commit 2f20ab4). The controller is
+random data (limit 1.6 mW, CI run at commit 5a22486). The controller is
 logic outside this figure.
 
 ## Area
@@ -233,7 +233,7 @@ The parameters that the model bench measured in the same CI run, at 1.62 V:
 | Parameter | tt | fs_cold | ss_cold | ff_cold | sf_hot |
 |---|---|---|---|---|---|
 | wordline at 50% (ns) | 0.84 | 0.85 | 1.07 | 0.72 | 0.81 |
-| bitline slew (mV/ns) | 1,606 | 1,324 | 1,227 | 2,111 | 1,946 |
+| bitline slew (mV/ns) | 1,613 | 1,329 | 1,223 | 2,078 | 1,937 |
 | sense to output (ns) | 0.45 | 0.43 | 0.51 | 0.38 | 0.46 |
 | SAE flag after the sense enable (ns) | 0.10 | 0.10 | 0.12 | 0.08 | 0.09 |
 | offset mean (mV), 10 seeds | -0.4 | -0.5 | -0.4 | -0.4 | +0.1 |

@@ -32,7 +32,10 @@ starved source 2.9 fF, which the starved edges feel in full. The tree, sel
   5 ns high phase of a 100 MHz clock. Training never reaches them there,
   because T is at most 13 (code_range), and a trial whose SAE misses the
   high phase is scored as too late by the SAE flag. The delay-line benches
-  clock at 12 ns so that the whole curve is measured.
+  clocked at 12 ns so that the whole curve was measured. Since the line was
+  redrawn for the short code-0 path, code 15 fires 3.16 ns after clk at
+  ss_cold, and the delay_line bench and the model's read path clock at the
+  macro's 10 ns.
 - The replica stack was shortened from L 3.3 to 2.64, which raises the bias
   by 17% (at most 23.9 uA at ff_cold over 30 mismatch samples in the CI run
   of commit 8000993, within the 30 uA). At ss_cold it shortened the step by

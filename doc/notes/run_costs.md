@@ -114,3 +114,18 @@ model fault runs five times in series; a coarse first half of the
 sense_regen bisection; and the short benches of the drawn amplifier moved
 to the timing_core configuration, whose two cores are idle after its first
 3 minutes.
+
+Attempt to shorten it (commit 5a22486): the delay_line bench and the
+model's read path deck clock at the macro's 10 ns in place of 12 ns, and the
+model bench runs its read path beside its offset samples. The clean-clone
+CI at that commit (2026-12-24, idle 8-core machine, empty HOME) took
+81 min 46 s, peak 17,833 MiB used. The planted faults took 12.1 minutes in
+place of 14.4, but the spec runs took 4,164 s against 4,167 s: the fourteen
+whole-circuit runs set that phase, and the shorter short benches did not
+shorten it. The figures are the same as at
+2f20ab4 but for the delay line's DNL (0.281 LSB at ff_cold, the worst,
+against 0.275) and the model's read-path figures, which moved by 2% or
+less. A faster sense_regen bisection was tried and dropped
+(sense_amplifier_regeneration.md). CI stays over its 75 minutes; the
+fourteen whole-circuit runs at three at once, about 51 minutes, and the
+faults' serial corners are what remain to cut.

@@ -38,7 +38,12 @@ corner gives a balance point of -0.042 mV and resolve times of 0.436, 0.567
 and 0.651 ns at 10, 1 and 0.1 mV, tau 0.047 ns (one-off run of
 crossings/poise_rf.toml at ff_hot_low_supply, 2026-12-23). At 50 ps the
 1 mV time there was 0.664 ns, so the coarse step also made the slope too
-steep. The bench takes about 80 s a corner at the 5 ps step. The
+steep. The bench takes about 80 s a corner at the 5 ps step. A
+faster bisection, seven trials at 50 ps and nine at 5 ps in a bracket
+widened by 0.5 mV, took 85 s in place of 99 s a corner beside other runs,
+but at ff_hot_low_supply it settled on +0.052 mV and the 0.1 mV run again
+resolved the other way (one-off runs, 2026-12-24), so the bench keeps its
+17 trials at 5 ps. The
 figures in the tables below were taken at the 50 ps step; the CI run's
 figures at the 5 ps step are in the README.
 
