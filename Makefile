@@ -153,16 +153,17 @@ clean:
 
 # CROSSINGS
 # Corners that the ranges allow and CI leaves out, run once outside CI: the
-# short benches at every crossing, then the macro at the worst of them.
+# short benches at every crossing, then the macro at the slowest and the
+# fastest of them.
 CROSSINGS := ss_cold_rc_low,ff_hot_low_supply,fs_hot,sf_cold,ff_cold_rc_high
 CROSSING_BENCHES := delay_line sense_offset sense_regen bias_start write_margin weak_cell
-# The macro at the slowest crossing (access) and the fastest (T0 above 0).
-WORST_CROSSING ?= ss_cold_rc_low,ff_hot_low_supply
+# The slowest crossing sets the access, the fastest the least T0.
+MACRO_CROSSINGS ?= ss_cold_rc_low,ff_hot_low_supply
 .PHONY: crossings crossings-macro
 crossings: all
 	signoff sim crossings/poise_rf.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 4 \
 	  --out $(BUILD)/crossings/blocks
 	$(MAKE) crossings-macro
 crossings-macro: all
-	signoff sim crossings/poise_rf.toml macro --corner $(WORST_CROSSING) --samples 0 -j 2 \
+	signoff sim crossings/poise_rf.toml macro --corner $(MACRO_CROSSINGS) --samples 0 -j 2 \
 	  --out $(BUILD)/crossings/macro

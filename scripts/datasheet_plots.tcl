@@ -13,7 +13,6 @@ set corners {tt fs_cold ss_cold ff_cold sf_hot}
 set colours {tt #4477aa fs_cold #ee6677 ss_cold #228833 ff_cold #aa3377 sf_hot #ddaa33}
 set vdd 1.62
 set limit_ns 3.0
-set period_ns 10.0
 set read_code 3
 set read_window {-0.5 3.0} ;# ns from the clk rise
 
@@ -544,6 +543,12 @@ foreach corner $corners {
 }
 set wave_path [file join [corner_folder model tt] read_wave.txt]
 set wave [read_wave $wave_path]
+# The clock period of the deck that made the wave, so that the read is found
+# in the cycle that read_code names.
+set deck_path [file join [corner_folder model tt] read_path.sp]
+if {![regexp -line {^\.param period=([0-9.]+)n\s*$} [read_text $deck_path] -> period_ns]} {
+    fail "no .param period in $deck_path"
+}
 set start [expr {($read_code + 0.5) * $period_ns - 1.0}]
 set edge [rise_time [dict get $wave time] [dict get $wave clk] [expr {$vdd / 2.0}] $start]
 if {$edge eq ""} {
