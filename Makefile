@@ -3,13 +3,13 @@
 BUILD := build
 RTL_SO := $(BUILD)/rtl/rf_cal_cosim.so
 
-.PHONY: all rtl cells benches layout pictures plots test test-scripts macro model late-trial wire-cap clean
+.PHONY: all rtl cells benches layout pictures plots test test-scripts macro model late-trial wire-cap power-blocks clean
 
 all: rtl cells benches layout
 
 rtl: $(RTL_SO)
 
-RTL_SOURCES := rtl/rf_cal.sv rtl/rf_cal_cosim.sv
+RTL_SOURCES := rtl/rf_cal_core.sv rtl/rf_cal_cosim.sv
 NGSPICE_SHIM := $(dir $(shell command -v ngspice))../share/ngspice/scripts/src
 
 # The stock shim shifts a plain int when it packs port bits, so any vector
@@ -29,7 +29,7 @@ $(RTL_SO): $(RTL_SOURCES)
 
 CELLS := rf_cell rf_precharge rf_sense_amp rf_out_latch rf_write_driver \
 	rf_predecode rf_wordline rf_latch rf_dff rf_mux2 rf_sae_flag rf_write_ctl \
-	rf_clock rf_buf rf_code_buf rf_delay_line rf_bias rf_wl_delay
+	rf_clock rf_buf rf_code_buf rf_delay_line rf_bias rf_wl_delay rf_done_stack
 
 cells: $(CELLS:%=$(BUILD)/cells/%.spice)
 
@@ -43,10 +43,10 @@ $(BUILD)/cells/%.spice: cells/%.sch cells/xschemrc $(wildcard cells/*.sch cells/
 	grep -q '^\.subckt $* ' $@ || { cat $(@D)/$*.log; rm -f $@; exit 1; }
 
 # Each case lists the deck parameters it changes. A tlong of 17 keeps every
-# code inside the cycle.
-COSIM_CASES := t0=0 t0=1 t0=5 t0=13 t0=16 t0=10,tlong=12 \
+# code inside the cycle, and t0=12,tlong=13 leaves the applied code late.
+COSIM_CASES := t0=0 t0=1 t0=5 t0=13 t0=16 t0=10,tlong=12 t0=12,tlong=13 \
 	t0=16,tlong_a=8 t0=16,tlong_b=8 \
-	t0_a=0,t0_b=9,failing_read=1 t0_a=9,t0_b=0,failing_read=2
+	t0_a=0,t0_b=9,failing_read=1 t0_a=9,t0_b=0,failing_read=2 t0=5,restart=1
 
 .PHONY: cosim-test
 cosim-test: $(RTL_SO)
@@ -91,11 +91,17 @@ pictures: layout
 plots:
 	tclsh scripts/datasheet_plots.tcl $(BUILD)/signoff/poise_rf
 
-benches: $(BUILD)/benches/array_ic.inc $(BUILD)/benches/power_vectors.txt
+benches: $(BUILD)/benches/array_ic.inc $(BUILD)/benches/power_array_ic.inc \
+	$(BUILD)/benches/power_vectors.txt
 
 $(BUILD)/benches/array_ic.inc: scripts/array_ic.tcl
 	mkdir -p $(@D)
 	tclsh $< $@
+
+# The power bench's array starts from random words of a fixed seed.
+$(BUILD)/benches/power_array_ic.inc: scripts/array_ic.tcl
+	mkdir -p $(@D)
+	tclsh $< $@ 7411
 
 $(BUILD)/benches/power_vectors.txt: scripts/power_vectors.tcl
 	mkdir -p $(@D)
@@ -130,11 +136,69 @@ wire-cap: all
 	    || { echo "wire-cap: no figures in $$run"; exit 1; }; \
 	done
 
+# The power bench at tt with each block of the macro on its own metered
+# supply, for the power by block. Recorded outside CI.
+power-blocks: all
+	signoff sim signoff/poise_rf.toml power --corner tt --out $(BUILD)/power_blocks/nominal
+	tclsh scripts/power_blocks.tcl $(BUILD)/power_blocks/nominal/spec/power/tt $(BUILD)/power_blocks/split
+	cd $(BUILD)/power_blocks/split && echo 'set num_threads=1' > .spiceinit && ngspice -b run.sp > run.log 2>&1
+	@grep -E '^(block |power_mw|power_idle_mw|power_stopped_uw)' $(BUILD)/power_blocks/split/run.log \
+	  || { echo "power-blocks: no figures in the split run"; exit 1; }
+
+# Benches that CI does not run go through a configuration that adds them to
+# poise_rf's, so that they get the same corner headers and cells. Recorded in
+# doc/datasheet.md and doc/notes/retraining.md.
+.PHONY: pin-capacitance setup-hold retrain power-corners
+comma := ,
+FIVE_CORNERS := tt,fs_cold,ss_cold,ff_cold,sf_hot
+OUTSIDE_CI := $(BUILD)/outside_ci/poise_rf.toml
+$(OUTSIDE_CI): Makefile
+	mkdir -p $(@D)
+	printf '%s\n' 'include = "signoff/poise_rf.toml"' 'name = "poise_rf_outside_ci"' \
+	  '[[bench]]' 'name = "pin_capacitance"' 'deck = "benches/pin_capacitance.sp"' \
+	  '[[bench]]' 'name = "controller_paths"' 'deck = "benches/controller_paths.sp"' \
+	  '[[bench]]' 'name = "read_path"' 'deck = "model/read_path.sp"' \
+	  'may_fail = ["data_cross", "flag_rise"]' > $@
+
+# Input capacitance of every pin, by charge, on the blocks that it drives
+PIN_CORNERS ?= tt,ss_cold,ff_cold
+pin-capacitance: cells layout $(OUTSIDE_CI)
+	signoff sim $(OUTSIDE_CI) pin_capacitance --corner $(PIN_CORNERS) -j 2 --out $(BUILD)/pin_capacitance
+	tclsh scripts/pin_capacitance.tcl \
+	  $(foreach corner,$(subst $(comma), ,$(PIN_CORNERS)),$(BUILD)/pin_capacitance/spec/pin_capacitance/$(corner))
+
+# The controller's paths into the macro at every corner, as the pins' setup and hold
+setup-hold: cells layout $(OUTSIDE_CI)
+	signoff sim $(OUTSIDE_CI) controller_paths --corner $(FIVE_CORNERS) -j 2 --out $(BUILD)/setup_hold
+	tclsh scripts/setup_hold.tcl \
+	  $(foreach corner,$(subst $(comma), ,$(FIVE_CORNERS)),$(BUILD)/setup_hold/spec/controller_paths/$(corner))
+
+# The read path at both ends of the temperature range, at each corner's
+# process and supply, for a code trained at one end and read at the other
+retrain: cells layout $(OUTSIDE_CI)
+	signoff sim $(OUTSIDE_CI) read_path --corner $(FIVE_CORNERS) --at temp=-40,125 -j 2 --out $(BUILD)/retrain
+	tclsh scripts/retrain.tcl $(BUILD)/retrain/spec/read_path $(subst $(comma), ,$(FIVE_CORNERS))
+
+# The power bench at the corners that the power row leaves out. Each run
+# needs 5.5 GB, so they run one at a time.
+POWER_CORNERS ?= fs_cold,ss_cold,ff_cold,sf_hot
+power-corners: all
+	signoff sim signoff/poise_rf.toml power --corner $(POWER_CORNERS) -j 1 --out $(BUILD)/power_corners
+	@for corner in $(subst $(comma), ,$(POWER_CORNERS)); do \
+	  echo "$$corner:"; grep -E '^(train_done|power_[a-z]+) = ' $(BUILD)/power_corners/spec/power/$$corner/run.log \
+	    || { echo "power-corners: no figures at $$corner"; exit 1; }; \
+	done
+
 # TESTS
 test-scripts:
 	tclsh tests/test_count_transistors.tcl
 	tclsh tests/test_model_figures.tcl
 	tclsh tests/test_wire_cap.tcl
+	tclsh tests/test_power_blocks.tcl
+	tclsh tests/test_corner_keys.tcl
+	tclsh tests/test_pin_capacitance.tcl
+	tclsh tests/test_setup_hold.tcl
+	tclsh tests/test_retrain.tcl
 
 # The whole-circuit runs need about 5.5 GB each, so poise_rf runs three at
 # once to keep the peak under 19 GB, and the drawn core's short benches take

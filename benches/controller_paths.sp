@@ -72,7 +72,7 @@ xdec ra0 ra1 ra2 ra3 rab0 rab1 rab2 rab3 rb0 rb1 rb2 rb3 rbb0 rbb1 rbb2 rbb3 wa0
 xtim clk c0 c1 c2 c3 cb0 cb1 cb2 cb3 sae_a0 sae_a1 sae_a2 sae_a3 sae_a4 sae_a5 sae_a6 sae_a7
 + sae_a8 sae_a9 sae_a10 sae_a11 sae_a12 sae_a13 sae_a14 sae_a15 sae_b0 sae_b1 sae_b2 sae_b3
 + sae_b4 sae_b5 sae_b6 sae_b7 sae_b8 sae_b9 sae_b10 sae_b11 sae_b12 sae_b13 sae_b14 sae_b15
-+ rclk_a rclk_b flag_a flag_b vpwr 0 rf_timing
++ rclk_a rclk_b done_a done_b flag_a flag_b vpwr 0 rf_timing
 
 .csparam vhalf={vdd/2}
 .csparam vlow={0.1*vdd}

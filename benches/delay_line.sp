@@ -70,7 +70,24 @@ xsa12 vpwr vpwr sl12 o12 ob12 vpwr 0 rf_sense_amp
 xsa13 vpwr vpwr sl13 o13 ob13 vpwr 0 rf_sense_amp
 xsa14 vpwr vpwr sl14 o14 ob14 vpwr 0 rf_sense_amp
 xsa15 vpwr vpwr sl15 o15 ob15 vpwr 0 rf_sense_amp
-xflag sae clk flag vpwr 0 rf_sae_flag
+xflag sae clk done flag vpwr 0 rf_sae_flag
+xdone0 o0 ob0 done 0 rf_done_stack
+xdone1 o1 ob1 done 0 rf_done_stack
+xdone2 o2 ob2 done 0 rf_done_stack
+xdone3 o3 ob3 done 0 rf_done_stack
+xdone4 o4 ob4 done 0 rf_done_stack
+xdone5 o5 ob5 done 0 rf_done_stack
+xdone6 o6 ob6 done 0 rf_done_stack
+xdone7 o7 ob7 done 0 rf_done_stack
+xdone8 o8 ob8 done 0 rf_done_stack
+xdone9 o9 ob9 done 0 rf_done_stack
+xdone10 o10 ob10 done 0 rf_done_stack
+xdone11 o11 ob11 done 0 rf_done_stack
+xdone12 o12 ob12 done 0 rf_done_stack
+xdone13 o13 ob13 done 0 rf_done_stack
+xdone14 o14 ob14 done 0 rf_done_stack
+xdone15 o15 ob15 done 0 rf_done_stack
+cw_done done 0 9f
 xrclk clk saeb vbp rclk vpwr 0 rf_wl_delay
 cw_rclk rclk 0 15f
 

@@ -4,20 +4,22 @@ poise_rf droop bench: reads after training at 1.62 V, undrooped and during 100 m
 
 .param period=10n
 .param droop=0.1
+.param clock_stop=1
 
 * SUPPLY
 * Four droops of 100 mV with 1 ns edges, each placed differently against a
 * read: whole read low, falling during the access, rising during the access,
 * and reaching the bottom just after the edge.
-vsource source 0 pwl(0 {vdd} 172.5n {vdd} 173.5n {vdd-droop} 182.5n {vdd-droop} 183.5n {vdd}
-+ 195n {vdd} 196n {vdd-droop} 199n {vdd-droop} 200n {vdd}
-+ 211.5n {vdd} 212.5n {vdd-droop} 214.5n {vdd-droop} 215.5n {vdd}
-+ 234.5n {vdd} 235.5n {vdd-droop} 243n {vdd-droop} 244n {vdd})
+vsource source 0 pwl(0 {vdd} 192.5n {vdd} 193.5n {vdd-droop} 202.5n {vdd-droop} 203.5n {vdd}
++ 215n {vdd} 216n {vdd-droop} 219n {vdd-droop} 220n {vdd}
++ 231.5n {vdd} 232.5n {vdd-droop} 234.5n {vdd-droop} 235.5n {vdd}
++ 254.5n {vdd} 255.5n {vdd-droop} 263n {vdd-droop} 264n {vdd})
 
 .model vectors d_source(input_file="$ROOT/tests/cases/droop_vectors.txt")
 .include macro_rig.inc
+.include $ROOT/build/benches/array_ic.inc
 
-.save clk v(vpwr) xdut.cal_done xdut.cal_t0 xdut.cal_t1 xdut.cal_t2 xdut.cal_t3 xdut.cal_t4
+.save clk v(vpwr) ready failed xdut.cal_t0 xdut.cal_t1 xdut.cal_t2 xdut.cal_t3 xdut.cal_t4
 .save rdata_a0 rdata_a1 rdata_a2 rdata_a3 rdata_a4 rdata_a5 rdata_a6 rdata_a7 rdata_a8 rdata_a9 rdata_a10 rdata_a11 rdata_a12 rdata_a13 rdata_a14 rdata_a15
 .save rdata_b0 rdata_b1 rdata_b2 rdata_b3 rdata_b4 rdata_b5 rdata_b6 rdata_b7 rdata_b8 rdata_b9 rdata_b10 rdata_b11 rdata_b12 rdata_b13 rdata_b14 rdata_b15
 
@@ -25,28 +27,28 @@ vsource source 0 pwl(0 {vdd} 172.5n {vdd} 173.5n {vdd-droop} 182.5n {vdd-droop} 
 .csparam vhalf={vdd/2}
 
 .control
-tran 10p 250n 0 500p uic
+tran 10p 260n 0 500p uic
 
 * TRAINING RESULT
-meas tran done_level find v(xdut.cal_done) at=154.5n
-meas tran t_bit0 find v(xdut.cal_t0) at=154.5n
-meas tran t_bit1 find v(xdut.cal_t1) at=154.5n
-meas tran t_bit2 find v(xdut.cal_t2) at=154.5n
-meas tran t_bit3 find v(xdut.cal_t3) at=154.5n
-meas tran t_bit4 find v(xdut.cal_t4) at=154.5n
+meas tran done_level find v(ready) at=184.5n
+meas tran t_bit0 find v(xdut.cal_t0) at=184.5n
+meas tran t_bit1 find v(xdut.cal_t1) at=184.5n
+meas tran t_bit2 find v(xdut.cal_t2) at=184.5n
+meas tran t_bit3 find v(xdut.cal_t3) at=184.5n
+meas tran t_bit4 find v(xdut.cal_t4) at=184.5n
 let train_done = done_level gt vhalf
 let cal_code = (t_bit0 gt vhalf) + 2*(t_bit1 gt vhalf) + 4*(t_bit2 gt vhalf) + 8*(t_bit3 gt vhalf) + 16*(t_bit4 gt vhalf)
 
 * READS
-* Read k happens at the rising edge at 145 + 10k ns. Port A reads word 15
+* Read k happens at the rising edge at 165 + 10k ns. Port A reads word 15
 * (the reference word A53C) on odd k and word 14 on even k, port B the
-* other. Reads 3, 5, 7 and 9 are drooped. Read 1 follows the last trial of
-* training, whose data may be wrong, so it gives no access time. Bits are
-* sampled 4.5 ns after the clock source's rising edge, which reaches clk up
-* to 0.71 ns later (ss_cold).
+* other. Reads 3, 5, 7 and 9 are drooped. Read 1 follows the last read of
+* training, so it gives no access time. Bits are sampled 4.5 ns after the
+* clock source's rising edge, which reaches clk up to 0.71 ns later
+* (ss_cold).
 let reference = 42300
 let complement = 23235
-let drooped = 0*vector(11)
+let drooped = 0*vector(10)
 let drooped[3] = 1
 let drooped[5] = 1
 let drooped[7] = 1
@@ -58,8 +60,8 @@ let access_droop = 0
 let port_index = 0
 foreach port a b
   let k = 1
-  while k le 10
-    let rise = (145 + 10*k)*1e-9
+  while k le 9
+    let rise = (165 + 10*k)*1e-9
     let start = rise - 1e-9
     let sample = rise + 4.5e-9
     meas tran clock_rise when v(clk)=$&vhalf rise=1 td=$&start

@@ -3,14 +3,16 @@ poise_rf macro bench: training, checkerboard on words 0, 7, 8 and 15, access tim
 .include ../spice/poise_rf.sp
 
 .param period=10n
+.param clock_stop=1
 
 * SUPPLY
 vsource source 0 {vdd}
 
 .model vectors d_source(input_file="$ROOT/tests/cases/macro_vectors.txt")
 .include macro_rig.inc
+.include $ROOT/build/benches/array_ic.inc
 
-.save clk train wen v(vpwr) i(vsource) xdut.cal_done xdut.cal_t0 xdut.cal_t1 xdut.cal_t2 xdut.cal_t3 xdut.cal_t4
+.save clk train wen v(vpwr) i(vsource) ready failed xdut.cal_t0 xdut.cal_t1 xdut.cal_t2 xdut.cal_t3 xdut.cal_t4
 .save xdut.flag_a xdut.flag_b xdut.xcore.xtim.sae_a xdut.xcore.xtim.sae_b sae_code0 sae_code1 sae_code2 sae_code3
 .save rdata_a0 rdata_a1 rdata_a2 rdata_a3 rdata_a4 rdata_a5 rdata_a6 rdata_a7 rdata_a8 rdata_a9 rdata_a10 rdata_a11 rdata_a12 rdata_a13 rdata_a14 rdata_a15
 .save rdata_b0 rdata_b1 rdata_b2 rdata_b3 rdata_b4 rdata_b5 rdata_b6 rdata_b7 rdata_b8 rdata_b9 rdata_b10 rdata_b11 rdata_b12 rdata_b13 rdata_b14 rdata_b15
@@ -48,20 +50,22 @@ if $shellstatus gt 0
   echo "Error: the transistor count failed"
 end
 
-tran 10p 252n 0 500p uic
+tran 10p 272n 0 500p uic
 
 * TRAINING RESULT
-meas tran done_level find v(xdut.cal_done) at=249n
-meas tran t_bit0 find v(xdut.cal_t0) at=249n
-meas tran t_bit1 find v(xdut.cal_t1) at=249n
-meas tran t_bit2 find v(xdut.cal_t2) at=249n
-meas tran t_bit3 find v(xdut.cal_t3) at=249n
-meas tran t_bit4 find v(xdut.cal_t4) at=249n
-meas tran code_bit0 find v(sae_code0) at=249n
-meas tran code_bit1 find v(sae_code1) at=249n
-meas tran code_bit2 find v(sae_code2) at=249n
-meas tran code_bit3 find v(sae_code3) at=249n
+meas tran done_level find v(ready) at=269n
+meas tran failed_level find v(failed) at=269n
+meas tran t_bit0 find v(xdut.cal_t0) at=269n
+meas tran t_bit1 find v(xdut.cal_t1) at=269n
+meas tran t_bit2 find v(xdut.cal_t2) at=269n
+meas tran t_bit3 find v(xdut.cal_t3) at=269n
+meas tran t_bit4 find v(xdut.cal_t4) at=269n
+meas tran code_bit0 find v(sae_code0) at=269n
+meas tran code_bit1 find v(sae_code1) at=269n
+meas tran code_bit2 find v(sae_code2) at=269n
+meas tran code_bit3 find v(sae_code3) at=269n
 let train_done = done_level gt vhalf
+let train_failed = failed_level gt vhalf
 let cal_code = (t_bit0 gt vhalf) + 2*(t_bit1 gt vhalf) + 4*(t_bit2 gt vhalf) + 8*(t_bit3 gt vhalf) + 16*(t_bit4 gt vhalf)
 let applied_code = (code_bit0 gt vhalf) + 2*(code_bit1 gt vhalf) + 4*(code_bit2 gt vhalf) + 8*(code_bit3 gt vhalf)
 
@@ -69,13 +73,17 @@ let applied_code = (code_bit0 gt vhalf) + 2*(code_bit1 gt vhalf) + 4*(code_bit2 
 * The least split at SAE over both reads of a trial, every column and both
 * ports, is kept with its code, so that the split at T can be printed.
 * Trial n reads at the rising edges at 55 + 20n and 65 + 20n ns with the
-* code that the controller set half a cycle before. A flag that is clear at
-* the falling edge marks a read whose sense enable came too late.
+* code that the controller set half a cycle before, and trial 5 is the
+* confirming one at the applied code. A flag that is clear at the falling
+* edge marks a read whose data came too late. Every bit of a training read
+* but the first toggles, so each read also gives the flag's lead over the
+* last bit of its port's data.
 let late_reads = 0
-let trial_splits = 0*vector(5)
-let trial_codes = -1 + 0*vector(5)
+let flag_margin = 1
+let trial_splits = 0*vector(6)
+let trial_codes = -1 + 0*vector(6)
 let trial = 1
-while trial le 4
+while trial le 5
   let first_read = (55 + 20*trial)*1e-9
   let during = first_read + 1e-9
   meas tran c0 find v(sae_code0) at=$&during
@@ -94,7 +102,24 @@ while trial le 4
     let late_reads = late_reads + (flag_a_level lt vhalf) + (flag_b_level lt vhalf)
     let trial_rise = first_read + read*10e-9 - 1e-9
     meas tran trial_clock when v(clk)=$&vhalf rise=1 td=$&trial_rise
+    let window_end = trial_clock + clock_period - 0.5e-9
     foreach port a b
+      let flag_rise = 0
+      meas tran flag_rise when v(xdut.flag_$port)=$&vhalf rise=1 td=$&trial_clock
+      let data_last = 0
+      let j = 0
+      while j lt 16
+        let crossing = 0
+        meas tran crossing when v(rdata_$port{$&j})=$&vhalf cross=1 td=$&trial_clock
+        if (crossing gt 0) and (crossing lt window_end)
+          let data_last = data_last + (crossing - data_last)*(crossing gt data_last)
+        end
+        let j = j + 1
+      end
+      if (flag_rise gt 0) and (flag_rise lt window_end) and (data_last gt 0)
+        let lead = flag_rise - data_last
+        let flag_margin = flag_margin - (flag_margin - lead)*(lead lt flag_margin)
+      end
       let j = 0
       while j lt 16
         let sense = 0
@@ -119,7 +144,7 @@ while trial le 4
 end
 
 * EXPECTED WORDS
-* Read k of the pattern happens at the rising edge at 145 + 10k ns.
+* Read k of the pattern happens at the rising edge at 165 + 10k ns.
 let expect_a = 0*vector(11)
 let expect_b = 0*vector(11)
 let expect_a[2] = 21845
@@ -149,6 +174,7 @@ let expect_b[10] = 21845
 let bit_errors = 0
 let wen_low_errors = 0
 let access = 0
+let earliest = 1
 let split = 10
 let sae_late = 0
 let port_index = 0
@@ -156,7 +182,7 @@ foreach port a b
   let first = 2 + port_index
   let k = first
   while k le 10
-    let rise = (145 + 10*k)*1e-9
+    let rise = (165 + 10*k)*1e-9
     let start = rise - 1e-9
     let fall = rise + clock_high
     let fall_start = fall - 0.5e-9
@@ -181,6 +207,7 @@ foreach port a b
         let delay = crossing - clock_rise
         if crossing gt 0
           let access = access + (delay - access)*(delay gt access)
+          let earliest = earliest - (earliest - delay)*(delay lt earliest)
         end
       end
       let sense = 0
@@ -204,7 +231,7 @@ end
 
 * FIRST USER WRITE
 * Edges are counted from the first rising edge that sees train low, as a user
-* without a busy pin must count them. The bench's train falls just after a
+* who does not watch the ready pin must count them. The bench's train falls just after a
 * falling edge, the synchroniser's slowest case, and the word written at the
 * counted edge (word 0) is read back among the pattern reads. The last fall
 * of train is taken, because the input buffers start from the uic state.
@@ -229,18 +256,31 @@ end
 let step = 0
 if (cal_code ge 0) and (cal_code le 14)
   let next = cal_code + 1
-  meas tran tap_t when v(xdut.xcore.xtim.xdla.t{$&cal_code})=$&vhalf rise=1 td=164e-9
-  meas tran tap_next when v(xdut.xcore.xtim.xdla.t{$&next})=$&vhalf rise=1 td=164e-9
+  meas tran tap_t when v(xdut.xcore.xtim.xdla.t{$&cal_code})=$&vhalf rise=1 td=184e-9
+  meas tran tap_next when v(xdut.xcore.xtim.xdla.t{$&next})=$&vhalf rise=1 td=184e-9
   let step = tap_next - tap_t
 end
 
+* POWER
+* Training runs from the first rising edge that sees train low to the end of
+* the confirming reads. The pattern window holds the writes and reads.
+let macro_power = -v(vpwr)*i(vsource)
+meas tran training_power avg macro_power from=25n to=175n
+meas tran pattern_power avg macro_power from=175n to=265n
+
 * FIGURES
 let access_ns = access*1e9
+let rdata_min_ns = earliest*1e9
+let flag_after_data_ns = flag_margin*1e9
+let confirm_split_mv = trial_splits[5]*1e3
+let power_training_mw = training_power*1e3
+let power_pattern_mw = pattern_power*1e3
 let split_mv = split*1e3
 let split_t_mv = split_t*1e3
 let step_ns = step*1e9
 let sae_after_fall_ns = sae_late*1e9
 echo "train_done = $&train_done"
+echo "train_failed = $&train_failed"
 echo "cal_code = $&cal_code"
 echo "applied_code = $&applied_code"
 echo "bit_errors = $&bit_errors"
@@ -252,4 +292,9 @@ echo "step_ns = $&step_ns"
 echo "sae_after_fall_ns = $&sae_after_fall_ns"
 echo "late_reads = $&late_reads"
 echo "first_write_edge = $&first_write_edge"
+echo "rdata_min_ns = $&rdata_min_ns"
+echo "flag_after_data_ns = $&flag_after_data_ns"
+echo "confirm_split_mv = $&confirm_split_mv"
+echo "power_training_mw = $&power_training_mw"
+echo "power_pattern_mw = $&power_pattern_mw"
 .endc

@@ -1,7 +1,8 @@
 * Shared by the whole-circuit benches. The bench gives the supply source
-* (vsource into node source), the clock period, and the d_source model
-* vectors with its input file. The high phase can be narrowed for the
-* late-trial run.
+* (vsource into node source), the clock period, the time the clock stops
+* (clock_stop), the d_source model vectors with its input file and the
+* array's starting state. The high phase can be narrowed for the late-trial
+* run.
 
 .param high={period/2}
 
@@ -10,7 +11,8 @@ vbench vbench 0 {vdd}
 
 * INPUTS
 vclock clock_in 0 pulse(0 {vdd} {period/2} 100p 100p {high-100p} {period})
-xbuf_clk clock_in 0 0 vbench vbench clk sky130_fd_sc_hd__buf_2
+vrun clock_run 0 pwl(0 {vdd} {clock_stop} {vdd} {clock_stop+100p} 0)
+xbuf_clk clock_in clock_run 0 0 vbench vbench clk sky130_fd_sc_hd__and2_2
 
 a_vectors [train_d wen_d waddr3_d waddr2_d waddr1_d waddr0_d
 + wdata15_d wdata14_d wdata13_d wdata12_d wdata11_d wdata10_d wdata9_d wdata8_d
@@ -36,7 +38,7 @@ xdut clk raddr_a0 raddr_a1 raddr_a2 raddr_a3 raddr_b0 raddr_b1 raddr_b2 raddr_b3
 + rdata_a8 rdata_a9 rdata_a10 rdata_a11 rdata_a12 rdata_a13 rdata_a14 rdata_a15
 + rdata_b0 rdata_b1 rdata_b2 rdata_b3 rdata_b4 rdata_b5 rdata_b6 rdata_b7
 + rdata_b8 rdata_b9 rdata_b10 rdata_b11 rdata_b12 rdata_b13 rdata_b14 rdata_b15
-+ sae_code0 sae_code1 sae_code2 sae_code3 vpwr 0 poise_rf
++ sae_code0 sae_code1 sae_code2 sae_code3 ready failed vpwr 0 poise_rf
 
 .include outputs.inc
 
@@ -44,4 +46,3 @@ xdut clk raddr_a0 raddr_a1 raddr_a2 raddr_a3 raddr_b0 raddr_b1 raddr_b2 raddr_b3
 * The run starts from these values (uic). From them the bias settles before the
 * first training read at 75 ns. Its start-up from zero is the bias_start bench's.
 .ic v(vpwr)={vdd} v(xdut.xcore.xtim.vbp)={vdd-1.1}
-.include $ROOT/build/benches/array_ic.inc

@@ -72,3 +72,7 @@ xload_sae_code2 sae_code2 0 0 vbench vbench sae_code2_load sky130_fd_sc_hd__inv_
 cwire_sae_code2 sae_code2 0 10f
 xload_sae_code3 sae_code3 0 0 vbench vbench sae_code3_load sky130_fd_sc_hd__inv_1
 cwire_sae_code3 sae_code3 0 10f
+xload_ready ready 0 0 vbench vbench ready_load sky130_fd_sc_hd__inv_1
+cwire_ready ready 0 10f
+xload_failed failed 0 0 vbench vbench failed_load sky130_fd_sc_hd__inv_1
+cwire_failed failed 0 10f

@@ -59,6 +59,8 @@ xn y a vgnd vgnd sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.
 * AMPLIFIER, LATCH AND PIN
 xsense rbl rblb sae outp outn vpwr_amp 0 rf_sense_amp
 xlatch outp outn rdata vpwr_amp 0 rf_out_latch
+xdone outp outn done 0 rf_done_stack
+cw_done done 0 9f
 xload rdata 0 0 vbench vbench rdata_load sky130_fd_sc_hd__inv_1
 cw_rdata rdata 0 10f
 

@@ -30,7 +30,8 @@ xbias vbp vpwr 0 rf_bias
 xdl clk c0 cb0 c1 cb1 c2 cb2 c3 cb3 vbp sae saeb
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 vpwr 0 rf_delay_line
 xrclk clk saeb vbp rclk vpwr 0 rf_wl_delay
-xflag sae clk flag vpwr 0 rf_sae_flag
+xflag sae clk done flag vpwr 0 rf_sae_flag
+cw_done done 0 9f
 cw_rclk rclk 0 15f
 
 * WORDLINES
@@ -104,6 +105,7 @@ xcell0_14 0 vpwr vpwr wl14 rbl0 rblb0 0 vpwr vpwr vpwr 0 rf_cell
 xcell0_15 0 vpwr vpwr wl15 rbl0 rblb0 0 vpwr vpwr vpwr 0 rf_cell
 xprecharge0 pcb rbl0 rblb0 vpwr rf_precharge
 xsense0 rbl0 rblb0 sl0 out0 outb0 vpwr 0 rf_sense_amp
+xdone0 out0 outb0 done 0 rf_done_stack
 cw_rbl0 rbl0 0 7.4f
 cw_rblb0 rblb0 0 7.4f
 xcell1_0 0 vpwr vpwr wl0 rbl1 rblb1 0 vpwr vpwr vpwr 0 rf_cell
@@ -124,6 +126,7 @@ xcell1_14 0 vpwr vpwr wl14 rbl1 rblb1 0 vpwr vpwr vpwr 0 rf_cell
 xcell1_15 0 vpwr vpwr wl15 rbl1 rblb1 0 vpwr vpwr vpwr 0 rf_cell
 xprecharge1 pcb rbl1 rblb1 vpwr rf_precharge
 xsense1 rbl1 rblb1 sl1 out1 outb1 vpwr 0 rf_sense_amp
+xdone1 out1 outb1 done 0 rf_done_stack
 cw_rbl1 rbl1 0 7.4f
 cw_rblb1 rblb1 0 7.4f
 xcell2_0 0 vpwr vpwr wl0 rbl2 rblb2 0 vpwr vpwr vpwr 0 rf_cell
@@ -144,6 +147,7 @@ xcell2_14 0 vpwr vpwr wl14 rbl2 rblb2 0 vpwr vpwr vpwr 0 rf_cell
 xcell2_15 0 vpwr vpwr wl15 rbl2 rblb2 0 vpwr vpwr vpwr 0 rf_cell
 xprecharge2 pcb rbl2 rblb2 vpwr rf_precharge
 xsense2 rbl2 rblb2 sl2 out2 outb2 vpwr 0 rf_sense_amp
+xdone2 out2 outb2 done 0 rf_done_stack
 cw_rbl2 rbl2 0 7.4f
 cw_rblb2 rblb2 0 7.4f
 xcell3_0 0 vpwr vpwr wl0 rbl3 rblb3 0 vpwr vpwr vpwr 0 rf_cell
@@ -164,6 +168,7 @@ xcell3_14 0 vpwr vpwr wl14 rbl3 rblb3 0 vpwr vpwr vpwr 0 rf_cell
 xcell3_15 0 vpwr vpwr wl15 rbl3 rblb3 0 vpwr vpwr vpwr 0 rf_cell
 xprecharge3 pcb rbl3 rblb3 vpwr rf_precharge
 xsense3 rbl3 rblb3 sl3 out3 outb3 vpwr 0 rf_sense_amp
+xdone3 out3 outb3 done 0 rf_done_stack
 cw_rbl3 rbl3 0 7.4f
 cw_rblb3 rblb3 0 7.4f
 xcell4_0 0 vpwr vpwr wl0 rbl4 rblb4 0 vpwr vpwr vpwr 0 rf_cell
@@ -184,6 +189,7 @@ xcell4_14 0 vpwr vpwr wl14 rbl4 rblb4 0 vpwr vpwr vpwr 0 rf_cell
 xcell4_15 0 vpwr vpwr wl15 rbl4 rblb4 0 vpwr vpwr vpwr 0 rf_cell
 xprecharge4 pcb rbl4 rblb4 vpwr rf_precharge
 xsense4 rbl4 rblb4 sl4 out4 outb4 vpwr 0 rf_sense_amp
+xdone4 out4 outb4 done 0 rf_done_stack
 cw_rbl4 rbl4 0 7.4f
 cw_rblb4 rblb4 0 7.4f
 xcell5_0 0 vpwr vpwr wl0 rbl5 rblb5 0 vpwr vpwr vpwr 0 rf_cell
@@ -204,6 +210,7 @@ xcell5_14 0 vpwr vpwr wl14 rbl5 rblb5 0 vpwr vpwr vpwr 0 rf_cell
 xcell5_15 0 vpwr vpwr wl15 rbl5 rblb5 0 vpwr vpwr vpwr 0 rf_cell
 xprecharge5 pcb rbl5 rblb5 vpwr rf_precharge
 xsense5 rbl5 rblb5 sl5 out5 outb5 vpwr 0 rf_sense_amp
+xdone5 out5 outb5 done 0 rf_done_stack
 cw_rbl5 rbl5 0 7.4f
 cw_rblb5 rblb5 0 7.4f
 xcell6_0 0 vpwr vpwr wl0 rbl6 rblb6 0 vpwr vpwr vpwr 0 rf_cell
@@ -224,6 +231,7 @@ xcell6_14 0 vpwr vpwr wl14 rbl6 rblb6 0 vpwr vpwr vpwr 0 rf_cell
 xcell6_15 0 vpwr vpwr wl15 rbl6 rblb6 0 vpwr vpwr vpwr 0 rf_cell
 xprecharge6 pcb rbl6 rblb6 vpwr rf_precharge
 xsense6 rbl6 rblb6 sl6 out6 outb6 vpwr 0 rf_sense_amp
+xdone6 out6 outb6 done 0 rf_done_stack
 cw_rbl6 rbl6 0 7.4f
 cw_rblb6 rblb6 0 7.4f
 xcell7_0 0 vpwr vpwr wl0 rbl7 rblb7 0 vpwr vpwr vpwr 0 rf_cell
@@ -244,16 +252,25 @@ xcell7_14 0 vpwr vpwr wl14 rbl7 rblb7 0 vpwr vpwr vpwr 0 rf_cell
 xcell7_15 0 vpwr vpwr wl15 rbl7 rblb7 0 vpwr vpwr vpwr 0 rf_cell
 xprecharge7 pcb rbl7 rblb7 vpwr rf_precharge
 xsense7 rbl7 rblb7 sl7 out7 outb7 vpwr 0 rf_sense_amp
+xdone7 out7 outb7 done 0 rf_done_stack
 cw_rbl7 rbl7 0 7.4f
 cw_rblb7 rblb7 0 7.4f
 xsense8 vpwr vpwr sl8 out8 outb8 vpwr 0 rf_sense_amp
+xdone8 out8 outb8 done 0 rf_done_stack
 xsense9 vpwr vpwr sl9 out9 outb9 vpwr 0 rf_sense_amp
+xdone9 out9 outb9 done 0 rf_done_stack
 xsense10 vpwr vpwr sl10 out10 outb10 vpwr 0 rf_sense_amp
+xdone10 out10 outb10 done 0 rf_done_stack
 xsense11 vpwr vpwr sl11 out11 outb11 vpwr 0 rf_sense_amp
+xdone11 out11 outb11 done 0 rf_done_stack
 xsense12 vpwr vpwr sl12 out12 outb12 vpwr 0 rf_sense_amp
+xdone12 out12 outb12 done 0 rf_done_stack
 xsense13 vpwr vpwr sl13 out13 outb13 vpwr 0 rf_sense_amp
+xdone13 out13 outb13 done 0 rf_done_stack
 xsense14 vpwr vpwr sl14 out14 outb14 vpwr 0 rf_sense_amp
+xdone14 out14 outb14 done 0 rf_done_stack
 xsense15 vpwr vpwr sl15 out15 outb15 vpwr 0 rf_sense_amp
+xdone15 out15 outb15 done 0 rf_done_stack
 
 * DATA
 * Neighbouring cells hold opposite bits, so every column reads both ways.

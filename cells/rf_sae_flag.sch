@@ -9,9 +9,9 @@ long L sets the pulse width} 20 -130 0 0 0.3 0.3 {}
 T {clear pulse
 clrb low for three delays
 after clk rises} 840 -150 0 0 0.3 0.3 {}
-T {set inverter} 20 490 0 0 0.3 0.3 {}
+T {sae inverter} 20 490 0 0 0.3 0.3 {}
 T {set-reset latch
-set by sae, cleared by clrb} 340 470 0 0 0.3 0.3 {}
+set by doneb, cleared by clrb} 340 470 0 0 0.3 0.3 {}
 N 130 -50 130 -30 {lab=vpwr}
 N 130 30 130 70 {lab=c1}
 N 130 70 130 110 {lab=c1}
@@ -70,9 +70,9 @@ N 1210 30 1210 50 {lab=clrb}
 N 1210 0 1280 0 {lab=vpwr}
 N 1130 0 1170 0 {lab=c3}
 N 130 550 130 570 {lab=vpwr}
-N 130 630 130 670 {lab=setb}
-N 130 670 130 710 {lab=setb}
-N 130 670 170 670 {lab=setb}
+N 130 630 130 670 {lab=saeb}
+N 130 670 130 710 {lab=saeb}
+N 130 670 170 670 {lab=saeb}
 N 130 770 130 790 {lab=vgnd}
 N 130 600 200 600 {lab=vpwr}
 N 130 740 200 740 {lab=vgnd}
@@ -92,11 +92,11 @@ N 470 910 470 930 {lab=vgnd}
 N 470 600 540 600 {lab=vpwr}
 N 470 740 540 740 {lab=vgnd}
 N 470 880 540 880 {lab=vgnd}
-N 410 600 430 600 {lab=setb}
-N 410 740 430 740 {lab=setb}
-N 410 600 410 670 {lab=setb}
-N 410 670 410 740 {lab=setb}
-N 390 670 410 670 {lab=setb}
+N 410 600 430 600 {lab=doneb}
+N 410 740 430 740 {lab=doneb}
+N 410 600 410 670 {lab=doneb}
+N 410 670 410 740 {lab=doneb}
+N 390 670 410 670 {lab=doneb}
 N 390 880 430 880 {lab=flagb}
 N 750 550 750 570 {lab=vpwr}
 N 750 630 750 650 {lab=flag}
@@ -160,7 +160,7 @@ C {devices/lab_pin.sym} 1210 50 0 1 {name=l29 sig_type=std_logic lab=clrb}
 C {devices/lab_pin.sym} 1280 0 0 1 {name=l30 sig_type=std_logic lab=vpwr}
 C {devices/lab_pin.sym} 1130 0 0 0 {name=l31 sig_type=std_logic lab=c3}
 C {devices/lab_pin.sym} 130 550 0 1 {name=l32 sig_type=std_logic lab=vpwr}
-C {devices/lab_pin.sym} 170 670 0 1 {name=l33 sig_type=std_logic lab=setb}
+C {devices/lab_pin.sym} 170 670 0 1 {name=l33 sig_type=std_logic lab=saeb}
 C {devices/lab_pin.sym} 130 790 0 1 {name=l34 sig_type=std_logic lab=vgnd}
 C {devices/lab_pin.sym} 200 600 0 1 {name=l35 sig_type=std_logic lab=vpwr}
 C {devices/lab_pin.sym} 200 740 0 1 {name=l36 sig_type=std_logic lab=vgnd}
@@ -172,7 +172,7 @@ C {devices/lab_pin.sym} 470 930 0 1 {name=l41 sig_type=std_logic lab=vgnd}
 C {devices/lab_pin.sym} 540 600 0 1 {name=l42 sig_type=std_logic lab=vpwr}
 C {devices/lab_pin.sym} 540 740 0 1 {name=l43 sig_type=std_logic lab=vgnd}
 C {devices/lab_pin.sym} 540 880 0 1 {name=l44 sig_type=std_logic lab=vgnd}
-C {devices/lab_pin.sym} 390 670 0 0 {name=l45 sig_type=std_logic lab=setb}
+C {devices/lab_pin.sym} 390 670 0 0 {name=l45 sig_type=std_logic lab=doneb}
 C {devices/lab_pin.sym} 390 880 0 0 {name=l46 sig_type=std_logic lab=flagb}
 C {devices/lab_pin.sym} 750 550 0 1 {name=l47 sig_type=std_logic lab=vpwr}
 C {devices/lab_pin.sym} 750 650 0 1 {name=l48 sig_type=std_logic lab=flag}
@@ -471,3 +471,63 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
+T {done pull-up, on while sae is high
+0.55 um, so one open column's stack holds the line
+near 0.5 V and the flag trails the slowest data bit} 20 1000 0 0 0.3 0.3 {}
+T {done inverter, weak NMOS for a threshold above
+mid-rail, so a half-open stack does not set the flag} 340 1000 0 0 0.3 0.3 {}
+C {devices/iopin.sym} -50 200 0 1 {name=p69 lab=done}
+C {sky130_fd_pr/pfet_01v8.sym} 110 1150 0 0 {name=pull
+L=0.15
+W=0.55
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 90 1150 0 0 {name=l101 sig_type=std_logic lab=saeb}
+C {devices/lab_pin.sym} 130 1120 0 1 {name=l102 sig_type=std_logic lab=vpwr}
+C {devices/lab_pin.sym} 130 1150 0 1 {name=l103 sig_type=std_logic lab=vpwr}
+C {devices/lab_pin.sym} 130 1180 0 1 {name=l104 sig_type=std_logic lab=done}
+C {sky130_fd_pr/pfet_01v8.sym} 450 1150 0 0 {name=done_p
+L=0.15
+W=1.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 450 1290 0 0 {name=done_n
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 430 1150 0 0 {name=l105 sig_type=std_logic lab=done}
+C {devices/lab_pin.sym} 470 1120 0 1 {name=l106 sig_type=std_logic lab=vpwr}
+C {devices/lab_pin.sym} 470 1150 0 1 {name=l107 sig_type=std_logic lab=vpwr}
+C {devices/lab_pin.sym} 470 1180 0 1 {name=l108 sig_type=std_logic lab=doneb}
+C {devices/lab_pin.sym} 430 1290 0 0 {name=l109 sig_type=std_logic lab=done}
+C {devices/lab_pin.sym} 470 1260 0 1 {name=l110 sig_type=std_logic lab=doneb}
+C {devices/lab_pin.sym} 470 1290 0 1 {name=l111 sig_type=std_logic lab=vgnd}
+C {devices/lab_pin.sym} 470 1320 0 1 {name=l112 sig_type=std_logic lab=vgnd}

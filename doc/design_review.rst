@@ -24,25 +24,28 @@ and the other cells as schematics with estimated wire loads.
      - serious
      - The line is launched from the clock pin, each sense amplifier tail has
        a local inverter, and the read final gates are clocked through a fixed
-       delay of the line's own stages (rf_wl_delay), since the read timing
-       was redesigned one stage and a copy of the line's code-0 path.
+       delay (rf_wl_delay), which since the redesign of the read timing is
+       one stage and a copy of the line's code-0 path.
      - code_range in the macro bench at every corner. The delay_line bench
-       prints D0 and the mean step: T = 2 at all five corners, D0 from
-       0.315 ns (ff_cold) to 0.718 ns (ss_cold), mean step from 76 to 163 ps
-       (CI run at commit 5a22486).
+       prints D0 and the mean step at the corner's own supply: T = 2 at all
+       five corners, D0 from 0.315 ns (ff_cold, 1.98 V) to 0.718 ns
+       (ss_cold, 1.62 V), mean step from 76 to 163 ps (CI run at commit
+       5a22486).
    * - 2
      - One guard step gives less than 80 mV when T ends a few millivolts above
        zero split and the step at T + 1 is short.
      - serious
-     - Shortest step at least 1.2 t80 at every corner, mean step near 1.5 t80,
-       DNL within 0.2 LSB, as planned. The line now steps 2.56 to 3.81 t80,
-       because the guard covers the bitline from the wordline's first tenth
+     - The plan asked for the shortest step at least 1.2 t80 at every corner,
+       a mean step near 1.5 t80 and a DNL within 0.2 LSB. The line now steps
+       2.56 to 3.81 t80 with a DNL of up to 0.281 LSB, because the guard must
+       cover the bitline from the wordline's first tenth
        (doc/notes/read_timing.md).
      - bitline_split at every corner, delay_dnl, and the step from T to T + 1
-       printed by the macro bench: split at least 307 mV (fs_cold), DNL at
-       most 0.281 LSB (ff_cold), the mean step 2.56 to 3.81 times the
+       printed by the macro bench: split at least 307 mV (fs_cold, 1.62 V),
+       DNL at most 0.281 LSB (ff_cold), the mean step 2.56 to 3.81 times the
        bitline's 80 mV time (own row step_over_t80), and the step from T to
-       T + 1 104 ps at tt (CI run at commit 5a22486).
+       T + 1 74 ps (ff_cold, 1.98 V) to 161 ps (ss_cold, 1.62 V) (CI run at
+       commit 5a22486).
    * - 3
      - A trial that is too late is scored as too early: with a high phase
        shorter than the trial's access time the output latch still holds the
@@ -273,11 +276,11 @@ The drawn core, the model and the controller's flow were reviewed from the
 CI run at commit dca5590, block runs and whole-circuit runs with fixed-seed
 mismatch. This review numbers its findings from 18 again, so 18 and 19 here
 are not the rows of the same numbers above. The rows below are the findings
-on the read timing. Findings 22, 24, 25 and 26 (the power count, the
-confirming trial, the model's pass map and the flow's clock terms) have no
-row yet: the controller, the power bench, the model and the flow's
-constraints that they concern are not changed yet. Figures are from the CI run of 2026-12-24 at commit 5a22486 unless another run is
-named.
+on the read timing, followed by the power count, the confirming trial, the
+model's pass map and the flow's clock terms (22, 24, 25 and 26). Figures
+are from the CI run of 2026-12-24 at commit 5a22486 unless another run is
+named. The fixes of 22, 24, 25 and 26 land after that run, so their last
+column gives the run that covers each and its figures before the fix.
 
 .. list-table::
    :header-rows: 1
@@ -321,7 +324,7 @@ named.
      - Tap 0 is clk, two one-hot transmission-gate levels with a buffer
        between them and decoders inside the line, a NAND onto saeb, and a
        read clock delay of one stage and a copy of the code-0 path.
-     - D0 from the delay_line bench at every corner: 0.453 ns at tt against the 0.45 ns target, 0.718 ns at ss_cold against 0.9 ns (0.85 and 1.47 ns before). access_time
+     - D0 from the delay_line bench at every corner, at the corner's own supply: 0.453 ns at tt (1.8 V) against the 0.45 ns target, 0.718 ns at ss_cold (1.62 V) against 0.9 ns (0.85 and 1.47 ns before). access_time
        from the droop bench: 1.745 ns at ss_cold, 42% under the 3.0 ns limit (4% before). The crossings, outside CI
        (doc/notes/crossings.md): the macro trains to T = 2 at
        ss_cold_rc_low and ff_hot_low_supply with no bit error.
@@ -336,6 +339,28 @@ named.
        wordline's first tenth needs more (doc/notes/read_timing.md).
      - step_over_t80 at every corner: 2.56 (fs_cold) to 3.81 (ff_cold), against the target of 1.2
        to 1.6, not met. The split at the applied code: 10 to 93 mV at T and 307 to 531 mV at the applied code, so the guard step still adds several hundred millivolts.
+   * - 22
+     - The power row left out the controller. Its d_cosim model drew
+       nothing, but routed (62 flip-flops and a clock tree of nine
+       clkbuf_16) it draws 0.71 to 0.81 mW at tt and 100 MHz (OpenSTA on the
+       routed netlist), and it was clocked on every falling edge after
+       training. Counted, the macro drew about 2.3 mW against 1.6. The power
+       bench's reads saw mostly zero words (32% of output bits toggled).
+     - serious
+     - The controller's clock is gated after training by the kit's
+       dlclkp_1, and train reaches the controller through a synchroniser of
+       two dfxtp_1 behind a clkinv_1 on the free clock. These cells and the
+       root buffer of the gated tree are in the macro netlist, so the power
+       bench counts them. The search itself stays in d_cosim, and OpenSTA
+       puts it at 69 uW at tt once its clock is gated
+       (doc/notes/controller_clock_gate.md). The bench starts from random
+       words of a fixed seed and prints the fraction of output bits that
+       toggle.
+     - power at tt from the power bench, with the clock gate and the
+       synchroniser counted, and its training, idle and stopped-clock
+       figures; the macro bench's training power at every corner. Before
+       the fix: 1.495 mW at tt with nothing counted for the controller (CI
+       run at commit 5a22486).
    * - 23
      - The input pair was common-centroid in its gates only, about +10 mV of
        systematic offset that no run saw because Magic writes no sa/sb.
@@ -344,6 +369,69 @@ named.
        dummy, with the dummies on it.
      - Own rows of signoff/timing_core.toml, benches/core_sense_stress.sp,
        the drawn amplifier with sa/sb set from the drawing: +0.50 to +1.49 mV over the five corners against the schematic's +0.1 mV and the 2 mV row; over 30 fixed seeds at tt the drawn mean is -2.89 mV and the sigma 8.16 mV.
+   * - 24
+     - Training could end on a late code with no sign. T + 1 was applied
+       unchecked, so with reads late from code 13 and T0 = 12 the
+       controller applied 13 and port A read stale data, and the logic
+       bench passed it. No late case ended at 15, so "15 marks a failed
+       search" was false. The flag was set 0.09 to 0.14 ns after SAE but the
+       data 0.32 to 0.43 ns, so a trial could be scored on time with late
+       data, and the bench's oracle repeated the search instead of judging
+       its result.
+     - serious
+     - Two confirming reads at the applied code, the status outputs ready
+       and failed, a flag that is set only once the port's output latches
+       hold the word (rf_done_stack on each amplifier,
+       doc/notes/flag_from_data.md), and an oracle that judges whether the
+       applied code reads right in time.
+     - The logic bench's cases with a one-code window, late in each way a
+       corner can make it late, with no working code, with the flag ahead
+       of the data as the first flag cell had it, and on the model's own
+       corner files at the 5 ns high phase and at the least that training
+       allows. The planted fault tests/faults/confirm_straight_only.patch
+       must fail logic_bench. The macro bench prints the flag's least lead
+       over the data (flag_after_data_ns) and ready and failed at every
+       corner. Before the fix the logic bench had none of these cases, and
+       every corner trained with no status pin (CI run at commit 5a22486).
+   * - 25
+     - The model's pass map was wrong at the trained code. It drew the split
+       as a line through the wordline's 50% point and the 80 mV point, which
+       gave -5 to +32 mV at code 4 where the block runs measured 1 to 7 mV,
+       and with zero offset it still trained to T = 5 at three corners, so
+       the datasheet's reason for its later code was not the cause. At the
+       same code as the transistors it was 1.8 to 4.1% fast, and its +2.9 to
+       +4.6% came from reading one code later. The agreement goal compared
+       the worst values, not each corner, and every corner file was at
+       1.62 V, so ff_cold's was 0.8 ns slow for a hold check.
+     - serious
+     - The model takes the split over time from the block run itself (the
+       read path's split at each code's sense enable, at the column's own
+       SAE), agreement is judged per corner at the same code, the model
+       bench writes corner files at each corner's own supply and at 1.62 V,
+       and the model checks setup, hold and write timing.
+     - The model's rows at every corner (model_access, model_split,
+       model_pattern, model_ready and model_failed) and the agreement per
+       corner. Before the fix the model trained to T = 3 against the
+       transistors' 2 at every corner and was 5.1 to 8.9% slower at 1.62 V
+       (CI run at commit 5a22486). At code 2 its sense enable fires 31 to
+       55 ps before the wordline's 50% point, so its straight-line split was
+       negative there, which is the reason the datasheet now gives.
+   * - 26
+     - The controller's setup slack of 71 ps at the slow corner assumed an
+       ideal clock: rf_cal.sdc had no uncertainty or duty-cycle term, and
+       the 4.41 ns least high phase was below the 4.61 ns access at code 15.
+     - moderate
+     - flow/rf_cal.sdc carries 0.15 ns of period jitter on every setup check,
+       0.25 ns of duty-cycle error either way on the half-cycle paths
+       (0.4 ns in all there) and 0.05 ns on hold. Since the read timing's
+       redesign the access at code 15 is 3.68 ns at ss_cold and 1.62 V
+       (model bench, CI run at commit 5a22486), inside the 5 ns high phase
+       at 100 MHz.
+     - The flow's four slack rows (setup and hold at ss_n40C_1v60 and
+       ff_n40C_1v95, 5% derate) with these terms, and the least training
+       phases that the flow prints. Before the terms: setup slack 0.265 and
+       1.858 ns, hold slack 0.654 and 0.187 ns, least phases 3.48 ns high
+       and 4.74 ns low (CI run at commit 5a22486).
    * - 27
      - Wire capacitance does not follow the corners.
      - moderate

@@ -7,6 +7,15 @@ set read_earliest_slow 1.24
 set read_latest_fast 1.72
 set read_earliest_fast 0.58
 
+# The SAE flags rise once the port's output latches have the word, so they
+# come later than the data: delay_line clk to SAE plus SAE to flag (flag_ns)
+# from the model bench's block runs of the working tree of 2026-12-24, at the
+# same corners and supplies.
+set flag_latest_slow 4.12
+set flag_earliest_slow 1.68
+set flag_latest_fast 1.83
+set flag_earliest_fast 0.69
+
 # Least time before the rising edge for each output group, and clk to the
 # latches' ck, from benches/controller_paths.sp at ss_cold and ff_cold
 # (2026-12-23, the code driven by rf_code_buf). The code's figure is the
@@ -38,6 +47,22 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
     set_propagated_clock [all_clocks]
 }
 
+# CLOCK UNCERTAINTY
+# The chip's clock is budgeted 0.15 ns of peak period jitter (1.5% of the
+# period, for a clock from an on-chip PLL), and every setup check carries
+# it. Its duty cycle may be off by 0.25 ns either way (47.5 to 52.5%), 0.1 ns
+# from the source and 0.15 ns from about four clkbuf stages of the chip's
+# tree, because a clkbuf_4 of the kit falls 38 ps later than it rises at
+# ss_n40C_1v60. The half-cycle paths carry both terms, 0.4 ns, and hold
+# checks keep 0.05 ns for noise on the tree.
+set clock_jitter 0.15
+set duty_cycle_error 0.25
+set half_cycle_uncertainty [expr {$clock_jitter + $duty_cycle_error}]
+set_clock_uncertainty -setup $clock_jitter [get_clocks clk]
+set_clock_uncertainty -hold 0.05 [get_clocks clk]
+set_clock_uncertainty -setup -rise_from [get_clocks clk] -fall_to [get_clocks clk] $half_cycle_uncertainty
+set_clock_uncertainty -setup -fall_from [get_clocks clk] -rise_to [get_clocks clk] $half_cycle_uncertainty
+
 # DERATE
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
@@ -54,9 +79,12 @@ set_load 0.011 [get_ports {code[*]}]
 # The controller's clk is the macro's clk pin, from which the macro's figures
 # count, so every budget is taken against the port and the tree's latency is
 # timed as it is.
-set read_ports [get_ports {rdata_a[*] rdata_b[*] flag_a flag_b}]
+set read_ports [get_ports {rdata_a[*] rdata_b[*]}]
 set_input_delay -clock clk -max [at_corner $read_latest_slow $read_latest_fast max] $read_ports
 set_input_delay -clock clk -min [at_corner $read_earliest_slow $read_earliest_fast min] $read_ports
+set flag_ports [get_ports {flag_a flag_b}]
+set_input_delay -clock clk -max [at_corner $flag_latest_slow $flag_latest_fast max] $flag_ports
+set_input_delay -clock clk -min [at_corner $flag_earliest_slow $flag_earliest_fast min] $flag_ports
 
 # train is asynchronous and reaches only the synchroniser's first stage. Its
 # wire is bounded, to keep that stage near the pin, and has no hold check.
@@ -78,7 +106,11 @@ output_budget [get_ports {waddr[*] wdata[*] wen}] $write_slow $write_fast $ck_sl
 output_budget [get_ports busy] $select_slow $select_fast $ck_slow $ck_fast
 output_budget [get_ports {code[*]}] $code_slow $code_fast $read_latest_slow $read_latest_fast
 
-# threshold and done are read by the testbenches only. They are held to the
-# next falling edge, where the controller registers them itself.
-set_output_delay -clock clk -clock_fall -max 0.0 [get_ports {threshold[*] done}]
-set_output_delay -clock clk -clock_fall -min 0.0 [get_ports {threshold[*] done}]
+# threshold is read by the testbenches only. It is held to the next falling
+# edge, where the controller registers it itself.
+set_output_delay -clock clk -clock_fall -max 0.0 [get_ports {threshold[*]}]
+set_output_delay -clock clk -clock_fall -min 0.0 [get_ports {threshold[*]}]
+
+# ready and failed are taken at a rising edge outside the macro, which keeps
+# 1 ns of the low phase for its pin driver and the user's flip-flop.
+output_budget [get_ports {ready failed}] 1.0 1.0 0.0 0.0

@@ -17,6 +17,8 @@ module poise_rf_tb;
   wire  [15:0] rdata_a;
   wire  [15:0] rdata_b;
   wire  [3:0]  sae_code;
+  wire         ready;
+  wire         failed;
 
   poise_rf dut (.*);
 
@@ -56,6 +58,15 @@ module poise_rf_tb;
     @(negedge clk);
   endtask
 
+  // Time of the cycle's last rdata change on both ports, -1 if a port's word did not change
+  function automatic real read_time();
+    real latest;
+    latest = -1.0;
+    if (change_a > rise_time && change_b > rise_time)
+      latest = change_a > change_b ? change_a - rise_time : change_b - rise_time;
+    return latest;
+  endfunction
+
   // Reads are judged at the falling edge that ends them, where the controller samples.
   integer bit_errors = 0;
   real    access = 0.0;
@@ -76,28 +87,42 @@ module poise_rf_tb;
   // SEQUENCE
   integer code;
   integer pass [0:15];
+  real    code_access [0:15];
+  real    straight_time;
+  real    crossed_time;
   integer lowest_pass;
   logic   right;
   integer trained;
+  integer edges = 0;
+  integer ready_edge;
+  real    split_a;
+  real    split_b;
+
+  always @(posedge clk) if (!train) edges += 1;
 
   initial begin
     // Train falls 2 ns after a falling edge, the synchroniser's slowest case,
     // so the rising edge at 25 ns is the first that sees it low.
     #22 train = 1'b0;
 
-    // Edge 14 (155 ns) is the first that training leaves to the user.
-    wait (dut.cal_done === 1'b1);
-    if ($realtime > 155.0) begin
-      $display("FAIL: training still busy at the rising edge at 155 ns");
-      bit_errors += 1;
-    end
+    // TRAINING
+    // Edges count from the first that sees train low, as edge 1.
+    wait (ready === 1'b1 || failed === 1'b1);
+    @(posedge clk);
+    ready_edge = edges;
     @(negedge clk);
     trained = dut.cal_threshold;
+    if (ready !== 1'b1 || failed !== 1'b0) begin
+      $display("FAIL: training ended with ready %b and failed %b", ready, failed);
+      bit_errors += 1;
+    end
 
     // PASS MAP
     // Words 15 and 14 hold the reference and its complement after training.
-    // Each code reads them straight and crossed, so that a late read that
-    // leaves the previous word in place counts as a failure.
+    // Each code reads them straight, crossed and straight again, so that a
+    // late read that leaves the previous word in place counts as a failure.
+    // The access at the code is timed on the last two reads, because the
+    // first may find the word that the code before left.
     for (code = 0; code < 16; code++) begin
       force dut.code = code[3:0];
       right = 1'b1;
@@ -105,7 +130,13 @@ module poise_rf_tb;
       right &= rdata_a === REFERENCE && rdata_b === ~REFERENCE;
       cycle(1'b0, 4'd0, 16'h0, 4'd14, 4'd15);
       right &= rdata_a === ~REFERENCE && rdata_b === REFERENCE;
+      crossed_time = read_time();
+      cycle(1'b0, 4'd0, 16'h0, 4'd15, 4'd14);
+      right &= rdata_a === REFERENCE && rdata_b === ~REFERENCE;
+      straight_time = read_time();
       pass[code] = right;
+      code_access[code] = straight_time < 0.0 || crossed_time < 0.0 ? -1.0
+                          : straight_time > crossed_time ? straight_time : crossed_time;
     end
     release dut.code;
 
@@ -140,16 +171,25 @@ module poise_rf_tb;
     lowest_pass = 16;
     for (code = 15; code >= 0; code--)
       if (pass[code]) lowest_pass = code;
+    split_a = dut.split_at(0, 1'b1, dut.delay_a[sae_code]);
+    if (dut.split_at(0, 1'b0, dut.delay_a[sae_code]) < split_a)
+      split_a = dut.split_at(0, 1'b0, dut.delay_a[sae_code]);
+    split_b = dut.split_at(1, 1'b1, dut.delay_b[sae_code]);
+    if (dut.split_at(1, 1'b0, dut.delay_b[sae_code]) < split_b)
+      split_b = dut.split_at(1, 1'b0, dut.delay_b[sae_code]);
+    $display("train_ready = %0d", ready === 1'b1);
+    $display("train_failed = %0d", failed !== 1'b0);
+    $display("ready_edge = %0d", ready_edge);
     $display("cal_code = %0d", trained);
     $display("applied_code = %0d", sae_code);
     $display("t0_code = %0d", lowest_pass);
     $display("bit_errors = %0d", bit_errors);
     $display("access_ns = %0.4f", access);
-    $display("split_mv = %0.2f", dut.slew * ((dut.delay_a[sae_code] - dut.wordline_a)
-             < (dut.delay_b[sae_code] - dut.wordline_b)
-             ? dut.delay_a[sae_code] - dut.wordline_a : dut.delay_b[sae_code] - dut.wordline_b));
+    $display("split_mv = %0.2f", split_a < split_b ? split_a : split_b);
     for (code = 0; code < 16; code++)
       $display("pass_code_%0d = %0d", code, pass[code]);
+    for (code = 0; code < 16; code++)
+      $display("access_ns_%0d = %0.4f", code, code_access[code]);
     $finish;
   end
 

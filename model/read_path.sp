@@ -8,11 +8,18 @@ vbias_supply vbias 0 {vdd}
 vbench vbench 0 {vdd}
 
 * CLOCK
-* The macro's 10 ns period: at ss_cold, 1.62 V, code 15 fires 3.17 ns after
-* clk and its data follows 0.51 ns later (model bench, CI run at commit
-* 2f20ab4), inside the 5 ns high phase.
+* The macro's 10 ns period: at ss_cold, 1.62 V, code 15 fires the column's
+* sense enable 3.25 ns after clk, its data follows 0.43 ns later and the flag
+* 0.87 ns later (model bench, working tree of 2026-12-24), inside the 5 ns
+* high phase.
 vclock clock_in 0 pulse(0 {vdd} {period/2} 100p 100p {period/2-100p} {period})
 xbuf_clk clock_in 0 0 vbench vbench clk sky130_fd_sc_hd__buf_2
+* The other port's line, read clock delay and flag, as the charge they draw
+* from clk over a rising edge: 28 fF at ss_cold, 34 fF at tt and ff_cold at
+* their own supplies (one-off deck of these cells alone, working tree of
+* 2026-12-24). Without it the reads here came 2 to 5% before the macro's at
+* the same code.
+cw_clk_other clk 0 30f
 
 * CODE
 * Code k is applied 1 ns after the falling edge that precedes rising edge k,
@@ -51,8 +58,7 @@ xdl clk c0 cb0 c1 cb1 c2 cb2 c3 cb3 vbp sae saeb
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 vpwr 0 rf_delay_line
 
 * SAE LOAD
-* the other 15 columns' amplifiers on balanced inputs, the flag and the read clock gate
-xsa1 vpwr vpwr sl1 o1 ob1 vpwr 0 rf_sense_amp
+* the other 14 columns' amplifiers on balanced inputs, the flag and the read clock gate
 xsa2 vpwr vpwr sl2 o2 ob2 vpwr 0 rf_sense_amp
 xsa3 vpwr vpwr sl3 o3 ob3 vpwr 0 rf_sense_amp
 xsa4 vpwr vpwr sl4 o4 ob4 vpwr 0 rf_sense_amp
@@ -67,7 +73,7 @@ xsa12 vpwr vpwr sl12 o12 ob12 vpwr 0 rf_sense_amp
 xsa13 vpwr vpwr sl13 o13 ob13 vpwr 0 rf_sense_amp
 xsa14 vpwr vpwr sl14 o14 ob14 vpwr 0 rf_sense_amp
 xsa15 vpwr vpwr sl15 o15 ob15 vpwr 0 rf_sense_amp
-xflag sae clk flag vpwr 0 rf_sae_flag
+xflag sae clk done flag vpwr 0 rf_sae_flag
 xrclk clk saeb vbp rclk vpwr 0 rf_wl_delay
 cw_rclk rclk 0 15f
 
@@ -88,6 +94,23 @@ xp vpwr c vpwr vpwr sky130_fd_pr__pfet_01v8 w=21 l=0.15 nf=5 ad=3.654 as=3.654 p
 .ends
 .subckt precharge_row pcb vpwr
 xp0 pcb vpwr vpwr vpwr rf_precharge
+xp1 pcb vpwr vpwr vpwr rf_precharge
+xp2 pcb vpwr vpwr vpwr rf_precharge
+xp3 pcb vpwr vpwr vpwr rf_precharge
+xp4 pcb vpwr vpwr vpwr rf_precharge
+xp5 pcb vpwr vpwr vpwr rf_precharge
+xp6 pcb vpwr vpwr vpwr rf_precharge
+xp7 pcb vpwr vpwr vpwr rf_precharge
+xp8 pcb vpwr vpwr vpwr rf_precharge
+xp9 pcb vpwr vpwr vpwr rf_precharge
+xp10 pcb vpwr vpwr vpwr rf_precharge
+xp11 pcb vpwr vpwr vpwr rf_precharge
+xp12 pcb vpwr vpwr vpwr rf_precharge
+xp13 pcb vpwr vpwr vpwr rf_precharge
+xp14 pcb vpwr vpwr vpwr rf_precharge
+.ends
+* port A's other 14 columns
+.subckt other_precharges pcb vpwr
 xp1 pcb vpwr vpwr vpwr rf_precharge
 xp2 pcb vpwr vpwr vpwr rf_precharge
 xp3 pcb vpwr vpwr vpwr rf_precharge
@@ -137,7 +160,7 @@ xrw13 vgnd vgnd en wl13 vpwr vgnd rf_wordline
 xrw14 vgnd vgnd en wl14 vpwr vgnd rf_wordline
 xrw15 vgnd vgnd en wl15 vpwr vgnd rf_wordline
 .ends
-* the row's other 15 cells, their read bitlines held at the precharge level
+* the row's other 14 cells, their read bitlines held at the precharge level
 .subckt row_load wl vpwr vgnd
 xc1 vgnd vpwr vpwr wl vpwr vpwr vgnd vpwr vpwr vpwr vgnd rf_cell
 xc2 vgnd vpwr vpwr wl vpwr vpwr vgnd vpwr vpwr vpwr vgnd rf_cell
@@ -153,12 +176,11 @@ xc11 vgnd vpwr vpwr wl vpwr vpwr vgnd vpwr vpwr vpwr vgnd rf_cell
 xc12 vgnd vpwr vpwr wl vpwr vpwr vgnd vpwr vpwr vpwr vgnd rf_cell
 xc13 vgnd vpwr vpwr wl vpwr vpwr vgnd vpwr vpwr vpwr vgnd rf_cell
 xc14 vgnd vpwr vpwr wl vpwr vpwr vgnd vpwr vpwr vpwr vgnd rf_cell
-xc15 vgnd vpwr vpwr wl vpwr vpwr vgnd vpwr vpwr vpwr vgnd rf_cell
 .ic v(xc1.q)=0 v(xc1.qb)={vdd} v(xc2.q)=0 v(xc2.qb)={vdd} v(xc3.q)=0 v(xc3.qb)={vdd}
 .ic v(xc4.q)=0 v(xc4.qb)={vdd} v(xc5.q)=0 v(xc5.qb)={vdd} v(xc6.q)=0 v(xc6.qb)={vdd}
 .ic v(xc7.q)=0 v(xc7.qb)={vdd} v(xc8.q)=0 v(xc8.qb)={vdd} v(xc9.q)=0 v(xc9.qb)={vdd}
 .ic v(xc10.q)=0 v(xc10.qb)={vdd} v(xc11.q)=0 v(xc11.qb)={vdd} v(xc12.q)=0 v(xc12.qb)={vdd}
-.ic v(xc13.q)=0 v(xc13.qb)={vdd} v(xc14.q)=0 v(xc14.qb)={vdd} v(xc15.q)=0 v(xc15.qb)={vdd}
+.ic v(xc13.q)=0 v(xc13.qb)={vdd} v(xc14.q)=0 v(xc14.qb)={vdd}
 .ends
 
 * COLUMN
@@ -179,13 +201,76 @@ xcell13 0 wbl wblb 0 rbl rblb 0 vpwr vpwr vpwr 0 rf_cell
 xcell14 0 wbl wblb 0 rbl rblb 0 vpwr vpwr vpwr 0 rf_cell
 xcell15 0 wbl wblb 0 rbl rblb 0 vpwr vpwr vpwr 0 rf_cell
 xprecharge pcb rbl rblb vpwr rf_precharge
-xprecharge_a pcb vpwr precharge_row
+xprecharge_a pcb vpwr other_precharges
 xsense rbl rblb sl0 outp outn vpwr 0 rf_sense_amp
 xlatch outp outn rdata vpwr 0 rf_out_latch
+xdone outp outn done 0 rf_done_stack
 cw_rbl rbl 0 7.4f
 cw_rblb rblb 0 7.4f
 cw_wbl wbl 0 8f
 cw_wblb wblb 0 8f
+
+* OPPOSITE COLUMN
+* A second column holds the opposite data on the same words, so that every
+* cycle gives the split of a one and of a zero at the same sense enable. The
+* column's leakage moves the bitlines the same way whatever the data, so the
+* two differ most before the wordline rises.
+xcellz0 0 wblz wblbz word0 rblz rblbz 0 vpwr vpwr vpwr 0 rf_cell
+xcellz1 0 wblz wblbz word1 rblz rblbz 0 vpwr vpwr vpwr 0 rf_cell
+xcellz_idle wblz wblbz rblz rblbz vpwr 0 idle_cells
+xprecharge_z pcb rblz rblbz vpwr rf_precharge
+xsense_z rblz rblbz sl1 outpz outnz vpwr 0 rf_sense_amp
+xlatch_z outpz outnz rdataz vpwr 0 rf_out_latch
+xdone_z outpz outnz done 0 rf_done_stack
+xload_z rdataz 0 0 vbench vbench rdataz_load sky130_fd_sc_hd__inv_1
+cw_rdataz rdataz 0 10f
+cw_rblz rblz 0 7.4f
+cw_rblbz rblbz 0 7.4f
+cw_wblz wblz 0 8f
+cw_wblbz wblbz 0 8f
+.subckt idle_cells wbl wblb rbl rblb vpwr vgnd
+xc2 vgnd wbl wblb vgnd rbl rblb vgnd vpwr vpwr vpwr vgnd rf_cell
+xc3 vgnd wbl wblb vgnd rbl rblb vgnd vpwr vpwr vpwr vgnd rf_cell
+xc4 vgnd wbl wblb vgnd rbl rblb vgnd vpwr vpwr vpwr vgnd rf_cell
+xc5 vgnd wbl wblb vgnd rbl rblb vgnd vpwr vpwr vpwr vgnd rf_cell
+xc6 vgnd wbl wblb vgnd rbl rblb vgnd vpwr vpwr vpwr vgnd rf_cell
+xc7 vgnd wbl wblb vgnd rbl rblb vgnd vpwr vpwr vpwr vgnd rf_cell
+xc8 vgnd wbl wblb vgnd rbl rblb vgnd vpwr vpwr vpwr vgnd rf_cell
+xc9 vgnd wbl wblb vgnd rbl rblb vgnd vpwr vpwr vpwr vgnd rf_cell
+xc10 vgnd wbl wblb vgnd rbl rblb vgnd vpwr vpwr vpwr vgnd rf_cell
+xc11 vgnd wbl wblb vgnd rbl rblb vgnd vpwr vpwr vpwr vgnd rf_cell
+xc12 vgnd wbl wblb vgnd rbl rblb vgnd vpwr vpwr vpwr vgnd rf_cell
+xc13 vgnd wbl wblb vgnd rbl rblb vgnd vpwr vpwr vpwr vgnd rf_cell
+xc14 vgnd wbl wblb vgnd rbl rblb vgnd vpwr vpwr vpwr vgnd rf_cell
+xc15 vgnd wbl wblb vgnd rbl rblb vgnd vpwr vpwr vpwr vgnd rf_cell
+.ic v(xc2.q)=0 v(xc2.qb)={vdd} v(xc3.q)=0 v(xc3.qb)={vdd} v(xc4.q)=0 v(xc4.qb)={vdd}
+.ic v(xc5.q)=0 v(xc5.qb)={vdd} v(xc6.q)=0 v(xc6.qb)={vdd} v(xc7.q)=0 v(xc7.qb)={vdd}
+.ic v(xc8.q)=0 v(xc8.qb)={vdd} v(xc9.q)=0 v(xc9.qb)={vdd} v(xc10.q)=0 v(xc10.qb)={vdd}
+.ic v(xc11.q)=0 v(xc11.qb)={vdd} v(xc12.q)=0 v(xc12.qb)={vdd} v(xc13.q)=0 v(xc13.qb)={vdd}
+.ic v(xc14.q)=0 v(xc14.qb)={vdd} v(xc15.q)=0 v(xc15.qb)={vdd}
+.ends
+
+* DONE LINE
+* The other 14 columns' stacks are held off, because their amplifiers on
+* balanced inputs would never release the line.
+xdone_idle done 0 idle_stacks
+cw_done done 0 9f
+.subckt idle_stacks done vgnd
+xd1 vgnd vgnd done vgnd rf_done_stack
+xd2 vgnd vgnd done vgnd rf_done_stack
+xd3 vgnd vgnd done vgnd rf_done_stack
+xd4 vgnd vgnd done vgnd rf_done_stack
+xd5 vgnd vgnd done vgnd rf_done_stack
+xd6 vgnd vgnd done vgnd rf_done_stack
+xd7 vgnd vgnd done vgnd rf_done_stack
+xd8 vgnd vgnd done vgnd rf_done_stack
+xd9 vgnd vgnd done vgnd rf_done_stack
+xd10 vgnd vgnd done vgnd rf_done_stack
+xd11 vgnd vgnd done vgnd rf_done_stack
+xd12 vgnd vgnd done vgnd rf_done_stack
+xd13 vgnd vgnd done vgnd rf_done_stack
+xd14 vgnd vgnd done vgnd rf_done_stack
+.ends
 
 * OUTPUT LOAD
 xload rdata 0 0 vbench vbench rdata_load sky130_fd_sc_hd__inv_1
@@ -193,8 +278,10 @@ cw_rdata rdata 0 10f
 
 * STORED DATA
 * Word 0 holds a one and word 1 a zero, so a right read toggles rdata every
-* cycle. The idle cells start at zero, as in the macro.
+* cycle, and the opposite column the reverse. The idle cells start at zero,
+* as in the macro.
 .ic v(xcell0.q)={vdd} v(xcell0.qb)=0 v(xcell1.q)=0 v(xcell1.qb)={vdd} v(rdata)=0
+.ic v(xcellz0.q)=0 v(xcellz0.qb)={vdd} v(xcellz1.q)={vdd} v(xcellz1.qb)=0 v(rdataz)={vdd}
 .ic v(xcell2.q)=0 v(xcell2.qb)={vdd} v(xcell3.q)=0 v(xcell3.qb)={vdd} v(xcell4.q)=0 v(xcell4.qb)={vdd}
 .ic v(xcell5.q)=0 v(xcell5.qb)={vdd} v(xcell6.q)=0 v(xcell6.qb)={vdd} v(xcell7.q)=0 v(xcell7.qb)={vdd}
 .ic v(xcell8.q)=0 v(xcell8.qb)={vdd} v(xcell9.q)=0 v(xcell9.qb)={vdd} v(xcell10.q)=0 v(xcell10.qb)={vdd}
@@ -205,7 +292,7 @@ cw_rdata rdata 0 10f
 .csparam vhalf={vdd/2}
 .csparam clock_period={period}
 .csparam stop_time={16.5*period}
-.save clk sae flag rdata rbl rblb word0 word1 i(vbias_supply)
+.save clk sae sl0 done flag rdata rbl rblb rblz rblbz word0 word1 i(vbias_supply)
 
 .control
 tran 10p $&stop_time 0 100p
@@ -214,7 +301,7 @@ tran 10p $&stop_time 0 100p
 * Written for the datasheet's plot of one read, which picks its cycle.
 set wr_singlescale
 set wr_vecnames
-wrdata read_wave.txt v(clk) v(word0) v(word1) v(rbl) v(rblb) v(sae) v(rdata)
+wrdata read_wave.txt v(clk) v(word0) v(word1) v(rbl) v(rblb) v(sae) v(sl0) v(done) v(flag) v(rdata)
 
 * BIAS
 meas tran bias_current avg i(vbias_supply) from=2n to=4n
@@ -225,13 +312,17 @@ let bias_ua = -bias_current*1e6
 * the output can glitch through vhalf and back, so a read counts only by its
 * last crossing in the high phase and its level at the falling edge. The
 * crossing and the flag may be missing, so each is cleared before its measure.
+* The sense enable is the column's own, sl0, which trails the line's sae
+* output by the load of its amplifier tail (about 80 ps at ss_cold), and the
+* split is taken there, where the amplifier sees it.
 let split = v(rbl) - v(rblb)
+let split_other = v(rblz) - v(rblbz)
 let k = 0
 while k lt 16
   let start = (k + 0.5)*clock_period - 1e-9
   meas tran clock_rise when v(clk)=$&vhalf rise=1 td=$&start
   meas tran clock_fall when v(clk)=$&vhalf fall=1 td=$&clock_rise
-  meas tran sense_rise when v(sae)=$&vhalf rise=1 td=$&clock_rise
+  meas tran sense_rise when v(sl0)=$&vhalf rise=1 td=$&clock_rise
   let sae_ns = (sense_rise - clock_rise)*1e9
   let odd = k - 2*floor(k/2)
   let cycle_end = clock_rise + clock_period
@@ -256,12 +347,15 @@ while k lt 16
   end
 
   meas tran split_at find split at=$&sense_rise
+  meas tran split_other_at find split_other at=$&sense_rise
   let split_mv = (1 - 2*odd)*split_at*1e3
+  let split_other_mv = (2*odd - 1)*split_other_at*1e3
 
   echo "sae_ns_{$&k} = $&sae_ns"
   echo "out_ns_{$&k} = $&out_ns"
   echo "flag_ns_{$&k} = $&flag_ns"
   echo "split_mv_{$&k} = $&split_mv"
+  echo "split_other_mv_{$&k} = $&split_other_mv"
   let k = k + 1
 end
 

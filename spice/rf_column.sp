@@ -1,7 +1,7 @@
 .subckt rf_column wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13
 + wwl14 wwl15 rwa0 rwa1 rwa2 rwa3 rwa4 rwa5 rwa6 rwa7 rwa8 rwa9 rwa10 rwa11 rwa12 rwa13 rwa14
 + rwa15 rwb0 rwb1 rwb2 rwb3 rwb4 rwb5 rwb6 rwb7 rwb8 rwb9 rwb10 rwb11 rwb12 rwb13 rwb14 rwb15 d
-+ db we web pcb_a pcb_b sae_a sae_b rdata_a rdata_b vpwr vgnd
++ db we web pcb_a pcb_b sae_a sae_b rdata_a rdata_b done_a done_b vpwr vgnd
 
 * CELLS
 xc0 wwl0 wbl wblb rwa0 rbla rblba rwb0 rblb rblbb vpwr vgnd rf_cell
@@ -31,6 +31,11 @@ xola outpa outna rdata_a vpwr vgnd rf_out_latch
 xpcb pcb_b rblb rblbb vpwr rf_precharge
 xsab rblb rblbb sae_b outpb outnb vpwr vgnd rf_sense_amp
 xolb outpb outnb rdata_b vpwr vgnd rf_out_latch
+
+* DONE LINES
+* Each stack holds its port's line low until the amplifier has resolved.
+xdna outpa outna done_a vgnd rf_done_stack
+xdnb outpb outnb done_b vgnd rf_done_stack
 
 * BITLINE WIRE
 * Read bitlines over 16 cells at 4.2 um, about 67 um of metal 2 at 0.11 fF/um.

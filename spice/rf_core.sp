@@ -31,7 +31,7 @@ xdec ra0 ra1 ra2 ra3 rab0 rab1 rab2 rab3 rb0 rb1 rb2 rb3 rbb0 rbb1 rbb2 rbb3 wa0
 xtim clk c0 c1 c2 c3 cb0 cb1 cb2 cb3 sae_a0 sae_a1 sae_a2 sae_a3 sae_a4 sae_a5 sae_a6 sae_a7
 + sae_a8 sae_a9 sae_a10 sae_a11 sae_a12 sae_a13 sae_a14 sae_a15 sae_b0 sae_b1 sae_b2 sae_b3
 + sae_b4 sae_b5 sae_b6 sae_b7 sae_b8 sae_b9 sae_b10 sae_b11 sae_b12 sae_b13 sae_b14 sae_b15
-+ rclk_a rclk_b flag_a flag_b vpwr vgnd rf_timing
++ rclk_a rclk_b done_a done_b flag_a flag_b vpwr vgnd rf_timing
 xarr wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwa0
 + rwa1 rwa2 rwa3 rwa4 rwa5 rwa6 rwa7 rwa8 rwa9 rwa10 rwa11 rwa12 rwa13 rwa14 rwa15 rwb0 rwb1
 + rwb2 rwb3 rwb4 rwb5 rwb6 rwb7 rwb8 rwb9 rwb10 rwb11 rwb12 rwb13 rwb14 rwb15 d0 d1 d2 d3 d4 d5
@@ -42,5 +42,5 @@ xarr wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 w
 + rdata_a0 rdata_a1 rdata_a2 rdata_a3 rdata_a4 rdata_a5 rdata_a6 rdata_a7 rdata_a8 rdata_a9
 + rdata_a10 rdata_a11 rdata_a12 rdata_a13 rdata_a14 rdata_a15 rdata_b0 rdata_b1 rdata_b2
 + rdata_b3 rdata_b4 rdata_b5 rdata_b6 rdata_b7 rdata_b8 rdata_b9 rdata_b10 rdata_b11 rdata_b12
-+ rdata_b13 rdata_b14 rdata_b15 vpwr vgnd rf_array
++ rdata_b13 rdata_b14 rdata_b15 done_a done_b vpwr vgnd rf_array
 .ends

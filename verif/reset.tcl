@@ -4,8 +4,9 @@ source [file join [file dirname [info script]] run_folder.tcl]
 
 # BUILD
 set bench [file join $dir reset.vvp]
+set sources [lmap name {rf_cal rf_cal_core rf_cal_gate} { file join $root rtl $name.sv }]
 if {[catch {exec iverilog -g2012 -o $bench [file join $root verif reset_tb.sv] \
-        [file join $root rtl rf_cal.sv] 2>@1} message]} {
+        {*}$sources 2>@1} message]} {
     puts stderr "reset: iverilog failed: $message"
     exit 1
 }

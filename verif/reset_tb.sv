@@ -7,6 +7,7 @@ module reset_tb;
   localparam int RESET_EDGES = 2;      // falling edges with train high, as the README asks
   localparam int HELD_EDGES = 4;       // further falling edges with train still high
   localparam int AFTER_EDGES = 5;      // falling edges watched after training ends
+  localparam int RESTART_EDGES = 2;    // falling edges with train high for the second training
   localparam int PASSING_CODE = 6;     // least code at which the stand-in reads right
 
   logic        clk = 1'b0;
@@ -16,6 +17,8 @@ module reset_tb;
   logic        flag_a;
   logic        flag_b;
   wire         busy;
+  wire         ready;
+  wire         failed;
   wire         wen;
   wire  [3:0]  raddr_a;
   wire  [3:0]  raddr_b;
@@ -23,7 +26,6 @@ module reset_tb;
   wire  [15:0] wdata;
   wire  [3:0]  code;
   wire  [4:0]  threshold;
-  wire         done;
 
   rf_cal dut (.*);
 
@@ -79,13 +81,14 @@ module reset_tb;
       memory[write_address] <= write_data;
 
   // UNKNOWN OUTPUTS
-  // Every output bit is looked at 0.1 ns after each edge, once the edge's
-  // updates have settled. The count starts at the third falling edge, where
-  // the state register first sees the synchronised train. Before it, a clean
-  // simulation takes the else branch on an unknown train_sync, which hardware
-  // need not do.
-  logic [39:0] outputs;
-  assign outputs = {busy, wen, raddr_a, raddr_b, waddr, wdata, code, threshold, done};
+  // Every output bit and the clock gate's enable are looked at 0.1 ns after
+  // each edge, once the edge's updates have settled. The count starts at the
+  // third falling edge, where the state register first sees the synchronised
+  // train. Before it, a clean simulation takes the else branch on an unknown
+  // train_sync, which hardware need not do.
+  logic [41:0] outputs;
+  assign outputs = {busy, ready, failed, dut.clock_enable, wen, raddr_a, raddr_b, waddr, wdata,
+                    code, threshold};
 
   int falls = 0;
   bit finished = 1'b0;
@@ -102,31 +105,44 @@ module reset_tb;
       for (int k = 0; k < $bits(outputs); k++)
         unknown += $isunknown(outputs[k]);
       if ($isunknown(outputs))
-        $display("unknown outputs at %0.1f ns: busy %b wen %b raddr_a %b raddr_b %b waddr %b wdata %b code %b threshold %b done %b",
-                 $realtime, busy, wen, raddr_a, raddr_b, waddr, wdata, code, threshold, done);
+        $display("unknown outputs at %0.1f ns: busy %b ready %b failed %b clock_enable %b wen %b raddr_a %b raddr_b %b waddr %b wdata %b code %b threshold %b",
+                 $realtime, busy, ready, failed, dut.clock_enable, wen, raddr_a, raddr_b, waddr,
+                 wdata, code, threshold);
     end
   end
 
   // SEQUENCE
-  initial begin
-    repeat (RESET_EDGES + HELD_EDGES) @(negedge clk);
-    #2 train = 1'b0;
-
+  // Training runs from power-up, then again after train is raised over the
+  // least two falling edges with the gated clock stopped.
+  task automatic await_training(input string which);
     fork : training
       begin
-        wait (done === 1'b1);
+        wait (ready === 1'b0 && failed === 1'b0 && busy === 1'b1);
+        wait (ready === 1'b1 || failed === 1'b1);
         disable training;
       end
       begin
         #(20 * PERIOD);
-        $display("training did not end within 20 cycles of the fall of train");
+        $display("%0s training did not end within 20 cycles of the fall of train", which);
         $fatal(1);
       end
     join
     repeat (AFTER_EDGES) @(negedge clk);
+  endtask
+
+  initial begin
+    repeat (RESET_EDGES + HELD_EDGES) @(negedge clk);
+    #2 train = 1'b0;
+    await_training("first");
+
+    #1 train = 1'b1;
+    repeat (RESTART_EDGES) @(negedge clk);
+    #2 train = 1'b0;
+    await_training("second");
     #1 finished = 1'b1;
 
-    $display("checked %0d edges, training ended with code %0d and T %0d", samples, code, threshold);
+    $display("checked %0d edges, training ended with code %0d, T %0d, ready %b, failed %b",
+             samples, code, threshold, ready, failed);
     $display("unknown_outputs = %0d", unknown);
     $finish;
   end

@@ -9,6 +9,8 @@ poise_rf calibration search in d_cosim against a behavioural array
 .param tlong_a={tlong}
 .param tlong_b={tlong}
 .param failing_read=0
+.param restart=0
+.param shift={restart*22*period}
 
 .csparam vdd={vdd}
 .csparam period={period}
@@ -17,18 +19,38 @@ poise_rf calibration search in d_cosim against a behavioural array
 .csparam tlong_a={tlong_a}
 .csparam tlong_b={tlong_b}
 .csparam failing_read={failing_read}
-.csparam train_seen={6.5*period}
-.csparam stop={20*period}
-.csparam sample={19.5*period}
+.csparam restart={restart}
+.csparam train_seen={6.5*period+shift}
+.csparam stop={24*period+shift}
+.csparam sample={23.5*period+shift}
+.csparam last_search_edge={19*period+shift}
 
 * CLOCK AND TRAIN
 * Train falls inside the fifth high phase. The synchroniser passes it on at
-* the falling edge at 5.5 periods, so the controller first sees it low at 6.5.
+* the falling edge at 5.5 periods, so the search first sees it low at 6.5.
+* A restart raises train again over two falling edges once the gated clock
+* has stopped, and everything after it moves by 22 periods.
 vclk clk 0 pulse(0 {vdd} 0 100p 100p {period/2-100p} {period})
-vtrain train 0 pwl(0 {vdd} {4.2*period} {vdd} {4.2*period+100p} 0)
+vtrain train 0 pwl(0 {vdd} {4.2*period} {vdd} {4.2*period+100p} 0
++ {24.2*period} 0 {24.2*period+100p} {restart*vdd}
++ {26.2*period} {restart*vdd} {26.2*period+100p} 0)
 
-* CONTROLLER
-* d_cosim takes each node list MSB first, so flag_b and done lead.
+* SYNCHRONISER AND CLOCK GATE
+* Stand-ins for the kit cells that surround the search in the macro: two
+* flip-flops on the falling edge, and a latch open while clk is low ANDed
+* with clk.
+ameta d_train ~d_clk null null d_meta null sync_flop
+async d_meta ~d_clk null null d_sync null sync_flop
+agate_latch d_clock_enable ~d_clk null null d_enable_latched null gate_latch
+agate [d_clk d_enable_latched] d_gclk gate_and
+.model sync_flop d_dff(clk_delay=100p set_delay=100p reset_delay=100p ic=1)
+.model gate_latch d_dlatch(data_delay=100p enable_delay=100p set_delay=100p
++ reset_delay=100p ic=1)
+.model gate_and d_and(rise_delay=100p fall_delay=100p)
+agclk_out [d_gclk] [gclk] dac_cal
+
+* SEARCH
+* d_cosim takes each node list MSB first, so flag_b and clock_enable lead.
 aadc_cal [flag_b flag_a rdata_b15 rdata_b14 rdata_b13 rdata_b12 rdata_b11
 + rdata_b10 rdata_b9 rdata_b8 rdata_b7 rdata_b6 rdata_b5 rdata_b4 rdata_b3
 + rdata_b2 rdata_b1 rdata_b0 rdata_a15 rdata_a14 rdata_a13 rdata_a12 rdata_a11
@@ -45,21 +67,21 @@ acal [d_flag_b d_flag_a d_rdata_b15 d_rdata_b14 d_rdata_b13 d_rdata_b12
 + d_rdata_b5 d_rdata_b4 d_rdata_b3 d_rdata_b2 d_rdata_b1 d_rdata_b0
 + d_rdata_a15 d_rdata_a14 d_rdata_a13 d_rdata_a12 d_rdata_a11 d_rdata_a10
 + d_rdata_a9 d_rdata_a8 d_rdata_a7 d_rdata_a6 d_rdata_a5 d_rdata_a4 d_rdata_a3
-+ d_rdata_a2 d_rdata_a1 d_rdata_a0 d_train d_clk]
-+ [d_done d_thr4 d_thr3 d_thr2 d_thr1 d_thr0 d_code3 d_code2 d_code1 d_code0
-+ d_wdata15 d_wdata14 d_wdata13 d_wdata12 d_wdata11 d_wdata10 d_wdata9
-+ d_wdata8 d_wdata7 d_wdata6 d_wdata5 d_wdata4 d_wdata3 d_wdata2 d_wdata1
++ d_rdata_a2 d_rdata_a1 d_rdata_a0 d_sync d_gclk]
++ [d_clock_enable d_failed d_ready d_thr4 d_thr3 d_thr2 d_thr1 d_thr0 d_code3
++ d_code2 d_code1 d_code0 d_wdata15 d_wdata14 d_wdata13 d_wdata12 d_wdata11
++ d_wdata10 d_wdata9 d_wdata8 d_wdata7 d_wdata6 d_wdata5 d_wdata4 d_wdata3 d_wdata2 d_wdata1
 + d_wdata0 d_waddr3 d_waddr2 d_waddr1 d_waddr0 d_raddr_b3 d_raddr_b2
 + d_raddr_b1 d_raddr_b0 d_raddr_a3 d_raddr_a2 d_raddr_a1 d_raddr_a0 d_wen
 + d_busy] rf_cal
-adac_cal [d_done d_thr4 d_thr3 d_thr2 d_thr1 d_thr0 d_code3 d_code2 d_code1
-+ d_code0 d_wdata15 d_wdata14 d_wdata13 d_wdata12 d_wdata11 d_wdata10 d_wdata9
-+ d_wdata8 d_wdata7 d_wdata6 d_wdata5 d_wdata4 d_wdata3 d_wdata2 d_wdata1
+adac_cal [d_clock_enable d_failed d_ready d_thr4 d_thr3 d_thr2 d_thr1 d_thr0
++ d_code3 d_code2 d_code1 d_code0 d_wdata15 d_wdata14 d_wdata13 d_wdata12
++ d_wdata11 d_wdata10 d_wdata9 d_wdata8 d_wdata7 d_wdata6 d_wdata5 d_wdata4 d_wdata3 d_wdata2 d_wdata1
 + d_wdata0 d_waddr3 d_waddr2 d_waddr1 d_waddr0 d_raddr_b3 d_raddr_b2
 + d_raddr_b1 d_raddr_b0 d_raddr_a3 d_raddr_a2 d_raddr_a1 d_raddr_a0 d_wen
 + d_busy]
-+ [done thr4 thr3 thr2 thr1 thr0 code3 code2 code1 code0 wdata15 wdata14
-+ wdata13 wdata12 wdata11 wdata10 wdata9 wdata8 wdata7 wdata6 wdata5 wdata4
++ [clock_enable failed ready thr4 thr3 thr2 thr1 thr0 code3 code2 code1 code0
++ wdata15 wdata14 wdata13 wdata12 wdata11 wdata10 wdata9 wdata8 wdata7 wdata6 wdata5 wdata4
 + wdata3 wdata2 wdata1 wdata0 waddr3 waddr2 waddr1 waddr0 raddr_b3 raddr_b2
 + raddr_b1 raddr_b0 raddr_a3 raddr_a2 raddr_a1 raddr_a0 wen busy] dac_cal
 
@@ -206,6 +228,9 @@ end
 if $?failing_read
   alterparam failing_read = $failing_read
 end
+if $?restart
+  alterparam restart = $restart
+end
 reset
 
 tran 50p $&stop
@@ -214,20 +239,30 @@ tran 50p $&stop
 let half = vdd / 2
 let threshold_level = 0
 let code_level = 0
-let done_level = 0
+let ready_level = 0
+let failed_level = 0
+let enable_level = 0
 let busy_fall = 0
+let gclk_rise = 0
 meas tran threshold_level find v(thr_value) at=$&sample
 meas tran code_level find v(code_value) at=$&sample
-meas tran done_level find v(done) at=$&sample
+meas tran ready_level find v(ready) at=$&sample
+meas tran failed_level find v(failed) at=$&sample
+meas tran enable_level find v(clock_enable) at=$&sample
 meas tran busy_fall when v(busy)=$&half fall=last
+meas tran gclk_rise when v(gclk)=$&half rise=last
 let threshold = floor(threshold_level + 0.5)
 let code = floor(code_level + 0.5)
-let done = done_level gt half
+let ready = ready_level gt half
+let failed = failed_level gt half
+let clock_enable = enable_level gt half
 let training_cycles = floor((busy_fall - train_seen) / period + 0.5)
+let gated_after = floor((gclk_rise - last_search_edge) / period + 0.5)
 
 * EXPECTED RESULT
 * The search must end on the lowest code that reads clean or late, kept
-* within 1 to 16.
+* within 1 to 16. The confirming reads at the applied code then pass if that
+* code reads right on both ports and is not late on either.
 compose clean_from values $&t0_a $&t0_b
 let clean = vecmax(clean_from)
 compose limits values $&clean $&tlong_a $&tlong_b 16
@@ -235,25 +270,34 @@ let lowest = vecmin(limits)
 let expect_threshold = lowest + (lowest lt 1)
 let expect_code = expect_threshold + 1
 let expect_code = expect_code - (expect_code gt 15) * (expect_code - 15)
+compose late_from values $&tlong_a $&tlong_b
+let expect_ready = expect_threshold le 15 and expect_code ge clean
+let expect_ready = expect_ready and expect_code lt vecmin(late_from)
 
 echo "t0_a = $&t0_a"
 echo "t0_b = $&t0_b"
 echo "tlong_a = $&tlong_a"
 echo "tlong_b = $&tlong_b"
 echo "failing_read = $&failing_read"
+echo "restart = $&restart"
 echo "threshold = $&threshold"
 echo "code = $&code"
-echo "done = $&done"
+echo "ready = $&ready"
+echo "failed = $&failed"
+echo "clock_enable = $&clock_enable"
 echo "training_cycles = $&training_cycles"
+echo "gated_after = $&gated_after"
 let search_ok = threshold eq expect_threshold and code eq expect_code
-let timing_ok = done eq 1 and training_cycles eq 10
-if search_ok and timing_ok
+let status_ok = ready eq expect_ready and failed eq (1 - expect_ready)
+let timing_ok = training_cycles eq 12 and clock_enable eq 0 and gated_after eq 0
+if search_ok and status_ok and timing_ok
   echo "PASS cosim_search"
   quit 0
 else
   echo "FAIL cosim_search"
   echo "expect_threshold = $&expect_threshold"
   echo "expect_code = $&expect_code"
+  echo "expect_ready = $&expect_ready"
   quit 1
 end
 .endc

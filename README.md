@@ -208,18 +208,30 @@ Open items are listed in signoff/pending, which `make test` prints.
 | waddr, wdata, wen | in | 4, 16, 1 | write, captured at the rising edge and done in the low phase after it |
 | train | in | 1 | high for at least two clock cycles resets the controller, and training starts when it falls |
 | rdata_a, rdata_b | out | 16 each | read words, held from one sense enable to the next |
-| sae_code | out | 4 | sense-enable code in use; 15 after training marks a failed search |
+| sae_code | out | 4 | sense-enable code in use |
+| ready | out | 1 | training has ended and its confirming reads at the applied code were right and in time |
+| failed | out | 1 | training has ended without a confirmed code; both are low while training runs |
 | vpwr, vgnd | supply | | named so because ngspice confuses a node called vdd with the parameter vdd (doc/notes/supply_pin_names.md) |
 
 ## Training and clock phases
 
-Training starts when train falls. Counting the first rising edge that samples
-train low as edge 1, the controller owns the array up to edge 13, and edge 14
-is the first whose reads and writes are the user's. This holds for the
-synchroniser's slowest case, train falling just after a falling edge. There is
-no busy pin, so the user counts edges. Training overwrites words 14 and 15.
-train must be high over at least two falling edges, and the controller's
-outputs are defined from the third.
+Training starts when train falls. After the four trials of the search the
+controller reads the reference words once more at the applied code T + 1,
+straight and crossed, and raises ready if both reads were right and their
+flags in time, or failed if not (or if no code read). Counting the first
+rising edge that samples train low as edge 1, the controller owns the array
+up to edge 15, and edge 16 is the first whose reads and writes are the
+user's; ready or failed is registered at the falling edge after edge 16.
+This holds for the synchroniser's slowest case, train falling just after a
+falling edge. A user may count edges or wait for ready. Training overwrites
+words 14 and 15. train must be high over at least two falling edges, and the
+controller's outputs are defined from the third. After the verdict the
+controller's clock stops at its kit clock gate (sky130_fd_sc_hd__dlclkp_1)
+until train rises again (doc/notes/controller_clock_gate.md).
+
+The SAE flag that tells the controller a read was on time now rises only
+when every column of the port has resolved and its output latch has the
+word (doc/notes/flag_from_data.md).
 
 At power-up the shared bias has no start-up circuit and settles from the
 supply alone, within 350 ns of the supply entering its range at every corner
@@ -249,13 +261,13 @@ only needs the access time at the applied code.
 |---|---|
 | cells/ | leaf cells as xschem schematics, with the reasons for their sizes beside the devices |
 | spice/ | hand-written levels above the leaves, up to the macro poise_rf |
-| rtl/ | the calibration controller and its d_cosim top |
+| rtl/ | the calibration controller (synchroniser, clock gate and search) and the d_cosim top of its search |
 | model/ | the timed real-number model of the macro, its bench (block runs, training, pass map, pattern) and the read path deck it takes its parameters from |
 | verif/ | the controller's self-checking bench on the model and its Icarus reset test |
-| flow/ | the controller's stock OpenROAD flow script and its constraints |
+| flow/ | the controller's stock OpenROAD flow script, its constraints and the kit clock gate it places |
 | benches/ | plain ngspice testbenches |
 | layout/ | one Magic Tcl script for each drawn cell of the timing core, and line_cells.tcl, the drawing procedures and tap cell that the two lines share |
-| scripts/ | Tcl: the bench power-up state, the power bench's random vectors, the transistor count, the layout pictures, the datasheet's plots, the wire capacitance scaling of `make wire-cap` |
+| scripts/ | Tcl: the bench power-up state (zeros, or random words for the power bench), the power bench's random vectors, the transistor count, the layout pictures, the datasheet's plots, the wire capacitance scaling of `make wire-cap`, the metered copy of `make power-blocks`, and the pin capacitance, setup and hold and retraining figures of the make targets below |
 | signoff/ | the two sign-off configurations (poise_rf for the macro, timing_core for the drawn cells alone), the locked limits and the pending list |
 | crossings/ | the configuration of the corners that CI leaves out, run by `make crossings` |
 | tests/ | the controller's cosimulation test, the script tests, their cases and the planted faults |
@@ -279,8 +291,13 @@ make crossings  # the short benches at the corners CI leaves out, then the macro
 
 `make macro` runs the macro bench at tt and prints its figures, `make
 model` the model bench (MODEL_CORNER, tt by default), `make wire-cap` the
-macro at ss_cold with the capacitors inside it raised by WIRE_CAP (1.15), and
-`make crossings-macro` the macro alone at the two crossings. The datasheet is
+macro at ss_cold with the capacitors inside it raised by WIRE_CAP (1.15),
+`make crossings-macro` the macro alone at the two crossings, `make
+power-blocks` the power bench at tt with each block on its own metered
+supply, `make power-corners` the power bench at the other corners, `make
+pin-capacitance` the input pins' capacitance, `make setup-hold` the input
+setup and hold at every corner and `make retrain` the read path at both
+ends of the temperature range. None of these runs in CI. The datasheet is
 doc/datasheet.md. CI runs
 `.ci/run`, which installs what the build needs and calls `make test`.
 

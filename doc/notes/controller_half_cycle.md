@@ -82,3 +82,48 @@ block runs of 2026-12-23). The flow bench then gives (CI run at commit
 
 The least high phase for training is 3.48 ns and the least low phase
 4.74 ns, both set at ss.
+
+## Gated clock and clock terms
+
+The search now runs on a clock gated by the kit's sky130_fd_sc_hd__dlclkp_1
+(controller_clock_gate.md), and flow/rf_cal.sdc carries the chip clock's
+terms. Every setup check has 0.15 ns of period jitter, and the half-cycle
+paths have a duty-cycle error of 0.25 ns on top, 0.4 ns in all. The SDC
+gives the reasons for both numbers.
+
+The first routed run of the gated controller missed setup at ss by 1.18 ns,
+on the code's low-phase path (flow bench, working tree, 2026-12-24). The
+stock CTS had put two clkbuf_16 levels ahead of the gate for its three
+sinks and two more behind it, so the search's flip-flops saw clk 1.86 ns
+late at ss, against 0.90 ns without the gate. Every low-phase path starts
+at those flip-flops and ends at the macro's pins, which are timed from the
+clk pin, so it lost that time and the 0.4 ns of clock terms as well. Three
+changes closed it:
+
+- Each port's word is compared with the reference and with its complement
+  before the capture flip-flops, which now hold the four results and the
+  flags instead of the 32 bits. The high phase carries the compares, since
+  the late gated clock gives the capture flip-flops the time, and the low
+  phase keeps a few gates and the code mux.
+- Busy, the write and read enables and the word selects are registered from
+  the next state, so each output to the array leaves a flip-flop through
+  its port buffer alone. With the compares moved but the decode still
+  behind the state register, busy missed by 1.12 ns and the read addresses
+  by 0.82 ns.
+- CTS builds the gated net alone (CTS_ARGS with -clk_nets core.clk). clk
+  drives the gate and the synchroniser straight from the pin, which puts
+  the search's flip-flops 1.19 ns after clk at ss.
+
+With these, the flow bench gives (working tree, 2026-12-24):
+
+| Figure | ss_n40C_1v60 | ff_n40C_1v95 |
+|---|---|---|
+| setup slack (ns) | 0.217 | 1.860 |
+| hold slack (ns) | 0.596 | 0.134 |
+
+The half-cycle paths need a high phase of 4.04 ns and a low phase of
+4.38 ns at the clk pin, both set at ss. The clock terms leave at least
+4.60 ns for either phase, and that also covers the macro's access at code
+15 (3.68 ns at ss_cold), so a training high phase of the 5 ns clock keeps
+0.56 ns in hand (the own row training_high_margin). The code's path to the
+macro still sets the low phase, with 0.22 ns to spare at ss.

@@ -20,3 +20,12 @@ The first run of that figure printed 16 at tt. With `uic` the train buffer's
 output starts low and rises in the first picoseconds, so `fall=1` found that
 edge at 2 ps. The bench now takes the last fall of train, and the same run
 then printed 14, as the CI run at commit d8772a3 did at all five corners.
+
+## After the confirming trial
+
+The confirming trial adds two read cycles. Counted as above, the
+controller owns the array up to edge 15 and releases it at the falling
+edge after edge 15, so edge 16 is the first usable edge. ready or failed is
+registered at the falling edge after edge 16, so a user who waits for
+ready starts at edge 17. The logic bench checks busy at every edge from 2
+to 20 and takes the verdict at edge 17.
