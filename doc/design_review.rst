@@ -279,8 +279,9 @@ are not the rows of the same numbers above. The rows below are the findings
 on the read timing, followed by the power count, the confirming trial, the
 model's pass map and the flow's clock terms (22, 24, 25 and 26). Figures
 are from the CI run of 2026-12-24 at commit 5a22486 unless another run is
-named. The fixes of 22, 24, 25 and 26 land after that run, so their last
-column gives the run that covers each and its figures before the fix.
+named. The fixes of 22, 24, 25 and 26 landed at commit 6ed5505, and their
+last column gives the run that covers each, with its figures before the
+fix and from the CI run of 2026-12-24 at commit 6ed5505.
 
 .. list-table::
    :header-rows: 1
@@ -349,9 +350,10 @@ column gives the run that covers each and its figures before the fix.
      - serious
      - The controller's clock is gated after training by the kit's
        dlclkp_1, and train reaches the controller through a synchroniser of
-       two dfxtp_1 behind a clkinv_1 on the free clock. These cells and the
-       root buffer of the gated tree are in the macro netlist, so the power
-       bench counts them. The search itself stays in d_cosim, and OpenSTA
+       two dfxtp_1 on the free clock, whose clock passes an always-open
+       dlclkp_1, a clkbuf_4 and a clkinv_1 so that it keeps the gated
+       clock's insertion delay. These cells and the root buffer of the gated
+       tree are in the macro netlist, so the power bench counts them. The search itself stays in d_cosim, and OpenSTA
        puts it at 69 uW at tt once its clock is gated
        (doc/notes/controller_clock_gate.md). The bench starts from random
        words of a fixed seed and prints the fraction of output bits that
@@ -360,7 +362,13 @@ column gives the run that covers each and its figures before the fix.
        synchroniser counted, and its training, idle and stopped-clock
        figures; the macro bench's training power at every corner. Before
        the fix: 1.495 mW at tt with nothing counted for the controller (CI
-       run at commit 5a22486).
+       run at commit 5a22486). After: 1.577 mW at tt from the power bench, with the clock gate,
+       the synchroniser and the clk pin's load in transistors and 47% of
+       the output bits toggling; 1.585 mW while training, 1.266 mW idle and
+       15.9 uW with the clock stopped. OpenSTA puts the gated controller at
+       69 uW, so the whole macro draws at most 1.646 mW, 46 uW over 1.6 mW
+       (doc/notes/power_count.md). The power by block (make power-blocks)
+       has not been run on this change.
    * - 23
      - The input pair was common-centroid in its gates only, about +10 mV of
        systematic offset that no run saw because Magic writes no sa/sb.
@@ -393,6 +401,12 @@ column gives the run that covers each and its figures before the fix.
        over the data (flag_after_data_ns) and ready and failed at every
        corner. Before the fix the logic bench had none of these cases, and
        every corner trained with no status pin (CI run at commit 5a22486).
+       After: the logic bench has 0 failures and one listed miss, a
+       stale first trial code with the flag ahead of the data, which no
+       controller that trusts such a flag can tell from a wrong read
+       (doc/notes/late_trials.md); both planted logic faults, late_flag_and and confirm_straight_only, fail logic_bench in CI. The macro trains ready at
+       all five corners, with the flag 0.166 ns (ff_cold) to 0.449 ns
+       (sf_hot) behind the last data bit (own row flag_after_data).
    * - 25
      - The model's pass map was wrong at the trained code. It drew the split
        as a line through the wordline's 50% point and the 80 mV point, which
@@ -415,7 +429,17 @@ column gives the run that covers each and its figures before the fix.
        transistors' 2 at every corner and was 5.1 to 8.9% slower at 1.62 V
        (CI run at commit 5a22486). At code 2 its sense enable fires 31 to
        55 ps before the wordline's 50% point, so its straight-line split was
-       negative there, which is the reason the datasheet now gives.
+       negative there, and the block run measured the split at the line's
+       sae output, about 80 ps before the column's own enable
+       (doc/notes/model_split.md). After: the model trains to T = 2 and applies code 3 at every
+       corner, as the transistors do, and at code 3 and 1.62 V its access
+       is 1.7 to 3.5% shorter than the droop bench's (ss_cold the largest),
+       with model_split 313 mV or more; the corner files at both supplies
+       are in model/corners/. The planted fault
+       tests/faults/read_stack_length.patch did not fail model_split in CI:
+       with it the model bench exits at sf_hot, because no two reads of its
+       read path reach 80 mV and it cannot measure the output delay, and
+       signoff counts that run as no value. Open.
    * - 26
      - The controller's setup slack of 71 ps at the slow corner assumed an
        ideal clock: rf_cal.sdc had no uncertainty or duty-cycle term, and
@@ -424,14 +448,18 @@ column gives the run that covers each and its figures before the fix.
      - flow/rf_cal.sdc carries 0.15 ns of period jitter on every setup check,
        0.25 ns of duty-cycle error either way on the half-cycle paths
        (0.4 ns in all there) and 0.05 ns on hold. Since the read timing's
-       redesign the access at code 15 is 3.68 ns at ss_cold and 1.62 V
-       (model bench, CI run at commit 5a22486), inside the 5 ns high phase
-       at 100 MHz.
+       redesign the access at code 15 is 3.68 ns at ss_cold and 1.62 V, and
+       the flag, which now follows the data, comes at 4.12 ns (model bench
+       block runs); the own row training_high_margin holds the 4.6 ns that
+       the clock terms leave above the larger of that and the paths' need.
      - The flow's four slack rows (setup and hold at ss_n40C_1v60 and
        ff_n40C_1v95, 5% derate) with these terms, and the least training
        phases that the flow prints. Before the terms: setup slack 0.265 and
        1.858 ns, hold slack 0.654 and 0.187 ns, least phases 3.48 ns high
-       and 4.74 ns low (CI run at commit 5a22486).
+       and 4.74 ns low (CI run at commit 5a22486). After: setup slack 0.217 and 1.860 ns, hold slack
+       0.596 and 0.134 ns, least phases at the pin without the clock terms
+       4.04 ns high and 4.38 ns low, and training_high_margin 0.48 ns
+       against the flag at code 15 (4.12 ns).
    * - 27
      - Wire capacitance does not follow the corners.
      - moderate

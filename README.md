@@ -39,49 +39,57 @@ below is simulated with its capacitance-only extraction. The other cells are
 still schematics with estimated wire loads, and the model's figures come from
 the model (model/poise_rf.sv) with its parameters from block runs at the same
 corner. The figures are those of the clean-clone CI run of 2026-12-24 at
-commit 5a22486 (`.ci/run`, both configurations), one run for each bench,
+commit 6ed5505 (`.ci/run`, both configurations), one run for each bench,
 corner and sample, with the droop and model benches at 1.62 V at every
-corner. Both configurations ended in SIGNOFF PASS. `make test` repeats every
-run.
+corner. timing_core ended in SIGNOFF PASS. poise_rf met all 40 rows and
+its goal, but ended in SIGNOFF FAIL on one planted fault:
+tests/faults/read_stack_length.patch did not fail model_split, because with
+it the model bench exits at sf_hot (no two reads of its read path reach
+80 mV, so it cannot measure the output delay) and signoff counts that run
+as no value. The other four planted faults failed their rows. `make test`
+repeats every run.
 
 | Row | Limit | Worst value | At | Status | Run |
 |---|---|---|---|---|---|
 | function_tt | 0 bit errors at tt | 0 | tt | met | macro, tt |
-| training | completes at every corner | completes | all five | met | macro, five corners |
+| training | completes (ready) at every corner | ready, failed low | all five | met | macro, five corners |
 | pattern | 0 bit errors | 0 | all five | met | macro, five corners |
 | code_range | T from 2 to 13 | 2 | all five | met | macro, five corners |
-| first_write_edge (own row) | 14 or less | 14 | all five | met | macro, five corners |
-| access_time | 3.0 ns or less at 1.62 V | 1.745 ns | ss_cold | met | droop, five corners |
-| access_typical (stretch) | 1.5 ns or less | 1.147 ns | tt | met | macro, tt |
-| bitline_split | 80 mV or more | 307 mV | fs_cold | met | macro, five corners |
-| split_over_offset (own row) | 120 mV or more (drawn worst offset 39.6 mV plus 80) | 307 mV | fs_cold | met | macro, five corners |
-| training_mismatch (own row) | completes in every sample | completes | ss_cold, 3 samples | met | macro, ss_cold, 3 seeds |
+| first_write_edge (own row) | 16 or less | 16 | all five | met | macro, five corners |
+| flag_after_data (own row) | 0 ns or more | 0.166 ns | ff_cold | met | macro, five corners |
+| access_time | 3.0 ns or less at 1.62 V | 1.802 ns | ss_cold | met | droop, five corners |
+| access_typical (stretch) | 1.5 ns or less | 1.155 ns | tt | met | macro, tt |
+| bitline_split | 80 mV or more | 312 mV | fs_cold | met | macro, five corners |
+| split_over_offset (own row) | 120 mV or more (drawn worst offset 39.6 mV plus 80) | 312 mV | fs_cold | met | macro, five corners |
+| training_mismatch (own row) | completes in every sample | completes, ready | ss_cold, 3 samples | met | macro, ss_cold, 3 seeds |
 | pattern_mismatch (own row) | 0 bit errors in every sample | 0 | ss_cold, 3 samples | met | macro, ss_cold, 3 seeds |
-| access_mismatch (own row) | 3.0 ns or less in every sample | 2.016 ns | ss_cold, sample 2 | met | macro, ss_cold, 3 seeds |
+| access_mismatch (own row) | 3.0 ns or less in every sample | 1.993 ns | ss_cold | met | macro, ss_cold, 3 seeds |
 | droop_errors | 0 at 1.62 V | 0 | all five | met | droop, five corners |
-| droop_growth | 25% or less at 1.62 V | 18.2% | ss_cold | met | droop, five corners |
-| sense_offset | sigma 12 mV or less, 30 samples | 7.29 mV | tt | met | sense_offset, tt, 30 seeds |
-| sense_offset_mean (own row) | within 5 mV of zero, same samples | +0.35 mV | tt | met | sense_offset, tt, 30 seeds |
-| sense_regen_tau (own row) | 0.1 ns or less | 0.081 ns | ss_cold | met | sense_regen, five corners |
+| droop_growth | 25% or less at 1.62 V | 16.2% | ss_cold | met | droop, five corners |
+| sense_offset | sigma 12 mV or less, 30 samples | 7.27 mV | tt | met | sense_offset, tt, 30 seeds |
+| sense_offset_mean (own row) | within 5 mV of zero, same samples | -0.34 mV | tt | met | sense_offset, tt, 30 seeds |
+| sense_regen_tau (own row) | 0.1 ns or less | 0.088 ns | sf_hot | met | sense_regen, five corners |
 | latch_hold (own row) | 0 hold errors | 0 | all five | met | sense_regen, five corners |
 | delay_monotonic | monotonic | monotonic | all five | met | delay_line, five corners |
-| delay_dnl | 0.5 LSB or less | 0.281 LSB | ff_cold | met | delay_line, five corners |
-| delay_monotonic_mismatch, delay_dnl_mismatch (own rows) | monotonic, 0.5 LSB or less | monotonic, 0.373 LSB | tt | met | delay_line, tt, 10 seeds |
+| delay_dnl | 0.5 LSB or less | 0.284 LSB | ff_cold | met | delay_line, five corners |
+| delay_monotonic_mismatch, delay_dnl_mismatch (own rows) | monotonic, 0.5 LSB or less | monotonic, 0.370 LSB | tt | met | delay_line, tt, 10 seeds |
 | step_over_t80 (own row) | 1 or more | 2.56 | fs_cold | met | delay_line, five corners |
 | bias_current_mismatch (own row) | 30 uA or less | 15.7 uA | ff_cold | met | bias_start, ff_cold, 30 seeds |
 | bias_settle (own row) | 350 ns or less | 76 ns | sf_hot | met | bias_start, five corners |
 | write_mismatch (own row) | 16 of 16 cells written | 16 | fs_cold, -40 and 125 C | met | write_margin, 10 seeds at each temperature |
-| weak_cell_split (own row) | 89 mV or more | 164 mV | ss_cold | met | weak_cell, ss_cold, 2 seeds, code 3 |
-| power | 1.6 mW or less at tt | 1.495 mW | tt | met | power, tt |
-| model_access (stretch) | 3.0 ns or less at 1.62 V | 1.875 ns | ss_cold | met | model, five corners (model) |
-| model_access_error_pct (goal) | 10% or less | 7.5% | ss_cold | met | model and droop |
+| weak_cell_split (own row) | 89 mV or more | 154 mV | ss_cold | met | weak_cell, ss_cold, 2 seeds, code 3 |
+| power | 1.6 mW or less at tt | 1.577 mW | tt | met | power, tt, with the clock gate, synchroniser and clk load of the controller |
+| model_access (stretch) | 3.0 ns or less at 1.62 V | 1.739 ns | ss_cold | met | model, five corners (model) |
+| model_access_error_pct (goal) | 10% or less | 3.5% | ss_cold | met | model and droop |
+| model_ready, model_failed (own rows) | ready set, failed clear | ready | all five | met | model, five corners (model) |
 | model_pattern (own row) | 0 bit errors | 0 | all five | met | model, five corners (model) |
-| model_split (own row) | 80 mV or more | 326 mV | fs_cold | met | model, five corners (model) |
-| logic_bench | 0 failures | 0 | | met | logic (Icarus, model) |
+| model_split (own row) | 80 mV or more | 313 mV | fs_cold | met | model, five corners (model) |
+| logic_bench | 0 failures | 0 (1 listed miss) | | met | logic (Icarus, model) |
 | logic_reset | 0 unknown outputs | 0 | | met | reset (Icarus) |
 | route_violations | 0 | 0 | | met | flow |
-| setup_slack_slow, hold_slack_slow | 0 ns or more | 0.265 ns, 0.654 ns | ss_n40C_1v60 | met | flow |
-| setup_slack_fast, hold_slack_fast | 0 ns or more | 1.858 ns, 0.187 ns | ff_n40C_1v95 | met | flow |
+| setup_slack_slow, hold_slack_slow | 0 ns or more | 0.217 ns, 0.596 ns | ss_n40C_1v60 | met | flow |
+| setup_slack_fast, hold_slack_fast | 0 ns or more | 1.860 ns, 0.134 ns | ff_n40C_1v95 | met | flow |
+| training_high_margin (own row) | 0 ns or more | 0.480 ns | ss_n40C_1v60 | met | flow |
 
 The drawn cells alone (signoff/timing_core.toml, same run):
 
@@ -110,14 +118,14 @@ the runs that show them (the CI run above unless marked):
 
 | Target | Aim | Figure | Run | Status |
 |---|---|---|---|---|
-| access at 1.62 V at the worst corner, with mismatch, 2.4 ns or less | 2.0 ns | 2.016 ns (ss_cold, sample 2); 1.745 ns without mismatch | macro at ss_cold, 3 seeds; droop, five corners | met; aim missed by 16 ps |
-| typical access 1.2 ns or less | 1.0 ns | 1.147 ns | macro, tt | met; aim not met |
-| split at the applied code at least the drawn amplifier's worst offset plus 80 mV (120 mV) at every corner | | 307 mV (fs_cold) | macro, five corners | met |
-| weak_cell_split still met | | 164 mV against 89 | weak_cell, ss_cold, 2 seeds | met |
-| D0, clk to SAE at code 0, 0.45 ns or less at tt and 0.9 ns at ss_cold | | 0.453 ns at tt, 0.718 ns at ss_cold (0.85 and 1.47 before) | delay_line, five corners | ss_cold met; tt missed by 3 ps |
-| T0 two codes above 0 at the fastest corner, two spare codes at each end | | T = 2 at all five corners and at both crossing runs of the macro; 2, 3 and 2 in the mismatch samples | macro | met |
-| step 1.2 to 1.6 times the bitline's 80 mV time at every corner | | 2.56 to 3.81 (2.25 to 4.05 at the crossings) | delay_line | not met; below |
-| regeneration time constant 0.1 ns or less at ss_cold | | 0.081 ns (0.034 to 0.081 ns over the corners) | sense_regen | met |
+| access at 1.62 V at the worst corner, with mismatch, 2.4 ns or less | 2.0 ns | 1.993 ns (ss_cold, sample 2); 1.802 ns without mismatch (ss_cold) | macro at ss_cold, 3 seeds; droop, five corners | met, and the aim |
+| typical access 1.2 ns or less | 1.0 ns | 1.155 ns | macro, tt | met; aim not met |
+| split at the applied code at least the drawn amplifier's worst offset plus 80 mV (120 mV) at every corner | | 312 mV (fs_cold) | macro, five corners | met |
+| weak_cell_split still met | | 154 mV against 89 mV | weak_cell, ss_cold, 2 seeds | met |
+| D0, clk to SAE at code 0, 0.45 ns or less at tt and 0.9 ns at ss_cold | | 0.453 ns at tt, 0.718 ns at ss_cold (0.85 and 1.47 before the redesign) | delay_line, five corners | ss_cold met; tt missed by 3 ps |
+| T0 two codes above 0 at the fastest corner, two spare codes at each end | | T = 2 at all five corners; 2, 3 and 2 in the mismatch samples | macro | met |
+| step 1.2 to 1.6 times the bitline's 80 mV time at every corner | | 2.56 to 3.88 | delay_line | not met; below |
+| regeneration time constant 0.1 ns or less at ss_cold | | 0.086 ns (0.036 to 0.088 ns over the corners, sf_hot the largest) | sense_regen | met |
 | a defined word when both amplifier outputs are low together | | 0 hold errors | sense_regen | met |
 | input pair in one diffusion: offset without mismatch with the drawn sa and sb within 2 mV of the schematic's | | +0.50 to +1.49 mV against +0.1 mV | sense_stress (timing_core), five corners | met |
 
@@ -134,36 +142,50 @@ the local inverter (a one-off copy of the CI's delay_line deck at tt with
 these nodes probed, 2026-12-23; doc/notes/read_timing.md). The NAND is
 where the 3 ps would come from, and it has not been redrawn.
 
-Other figures of the same runs:
+Other figures of the same runs (the corner's own supply unless marked):
 
 | Figure | tt | fs_cold | ss_cold | ff_cold | sf_hot |
 |---|---|---|---|---|---|
 | T found by training | 2 | 2 | 2 | 2 | 2 |
-| split at SAE at T (mV) | 67.0 | 20.4 | 10.1 | 93.4 | 83.4 |
-| split at SAE at the applied code (mV) | 455 | 307 | 341 | 531 | 478 |
-| step from T to T + 1 (ns) | 0.104 | 0.128 | 0.161 | 0.074 | 0.123 |
-| SAE high after clk falls (ns) | 0.33 | 0.41 | 0.51 | 0.24 | 0.38 |
-| access at the corner's supply (ns) | 1.147 | 1.454 | 1.751 | 0.795 | 1.404 |
-| access at 1.62 V (ns) | 1.439 | 1.452 | 1.745 | 1.216 | 1.397 |
-| access under the droop (ns) | 1.623 | 1.655 | 2.063 | 1.391 | 1.546 |
-| model: T at 1.62 V | 3 | 3 | 3 | 3 | 3 |
-| model: access at 1.62 V (ns) | 1.543 | 1.527 | 1.875 | 1.306 | 1.522 |
-| model against transistors | +7.2% | +5.1% | +7.5% | +7.4% | +8.9% |
-| delay at code 0, D0 (ns) | 0.453 | 0.575 | 0.718 | 0.315 | 0.547 |
+| split at SAE at T (mV) | 73.0 | 24.4 | 12.1 | 89.8 | 77.8 |
+| split at SAE at the applied code (mV) | 440 | 312 | 336 | 514 | 476 |
+| split at the confirming reads (mV) | 468 | 341 | 351 | 533 | 484 |
+| step from T to T + 1 (ns) | 0.104 | 0.124 | 0.162 | 0.075 | 0.126 |
+| SAE high after clk falls (ns) | 0.34 | 0.43 | 0.53 | 0.25 | 0.40 |
+| flag after the last data bit, least (ns) | 0.241 | 0.228 | 0.364 | 0.166 | 0.449 |
+| access at the corner's supply (ns) | 1.155 | 1.460 | 1.790 | 0.802 | 1.410 |
+| clk to rdata, least, at the corner's supply (ns) | 1.115 | 1.416 | 1.710 | 0.755 | 1.373 |
+| access at 1.62 V (ns) | 1.440 | 1.458 | 1.802 | 1.227 | 1.405 |
+| access under the droop (ns) | 1.642 | 1.665 | 2.094 | 1.398 | 1.556 |
+| power while training (mW) | 1.586 | 1.254 | 1.221 | 1.900 | 1.306 |
+| power reading and writing the pattern (mW) | 1.691 | 1.345 | 1.306 | 2.015 | 1.384 |
+| model: T at 1.62 V | 2 | 2 | 2 | 2 | 2 |
+| model: access at the applied code, 1.62 V (ns) | 1.416 | 1.423 | 1.739 | 1.195 | 1.382 |
+| model against transistors at the same code | -1.7% (code 3) | -2.4% (code 3) | -3.5% (code 3) | -2.6% (code 3) | -1.7% (code 3) |
+| delay at code 0, D0, at the corner's supply (ns) | 0.453 | 0.575 | 0.718 | 0.315 | 0.547 |
 | mean delay-line step (ns) | 0.106 | 0.129 | 0.163 | 0.076 | 0.130 |
 | bitline's 80 mV time, t80 (ns) | 0.034 | 0.051 | 0.055 | 0.020 | 0.037 |
-| mean step over t80 | 3.14 | 2.56 | 2.97 | 3.81 | 3.53 |
-| amplifier regeneration tau (ns) | 0.052 | 0.059 | 0.081 | 0.034 | 0.073 |
-| amplifier resolve at 100 mV (ns) | 0.218 | 0.233 | 0.245 | 0.147 | 0.289 |
+| mean step over t80 | 3.10 | 2.56 | 2.97 | 3.88 | 3.48 |
+| amplifier regeneration tau (ns) | 0.055 | 0.062 | 0.086 | 0.036 | 0.088 |
+| amplifier resolve at 100 mV (ns) | 0.224 | 0.237 | 0.248 | 0.152 | 0.298 |
 | shared bias current (uA) | 8.3 | 6.8 | 5.6 | 15.4 | 5.1 |
 | bias settling after a supply ramp (ns) | 51 | 53 | 59 | 29 | 76 |
 
-The model trains one code later than the transistors at every corner, and
-its access is 5 to 9% slower. It decides each amplifier on the split at SAE
-against an offset drawn from the corner's mean and sigma. At code 2 its
-read path block run gives 0.2 to 1.2 mV at SAE (1.62 V), so the model fails
-code 2 at every corner, while the transistors pass it: without mismatch with
-10 to 93 mV at SAE, and with mismatch in two of the three samples below.
+The model now trains to the same T as the transistors at every corner and
+is compared with the droop bench at the same applied code. It reads each
+bit's split from the read path block run's curve for that bit's data at the
+column's own sense enable, and every amplifier takes the offset without
+mismatch, as in the transistors' corner runs (doc/notes/model_split.md).
+The corner files at the corners' own supplies are in model/corners/ beside
+those at 1.62 V.
+
+The power row's 1.577 mW counts the controller's kit cells on clk (the
+clock gate, the synchroniser and the gated tree's root) in transistors,
+with random words in the array (47% of output bits toggle). The search's
+logic draws nothing in the cosimulation. The flow bench's OpenSTA puts the
+routed controller at 575 uW while training and 69 uW with its clock gated,
+so the macro with its whole controller draws at most 1.646 mW at tt, 46 uW
+over 1.6 mW (doc/notes/power_count.md).
 
 ### The macro with mismatch
 
@@ -171,14 +193,14 @@ The macro bench at ss_cold with fixed-seed mismatch in the whole circuit
 (the own rows training_mismatch, pattern_mismatch and access_mismatch),
 against the same bench without mismatch:
 
-| Run | T | Applied code | Split at T (mV) | Split at the applied code (mV) | Access (ns) | Bit errors |
-|---|---|---|---|---|---|---|
-| no mismatch | 2 | 3 | 10.1 | 341 | 1.751 | 0 |
-| sample 1 | 2 | 3 | 0.02 | 172 | 1.818 | 0 |
-| sample 2 | 3 | 4 | 165 | 597 | 2.016 | 0 |
-| sample 3 | 2 | 3 | 0.22 | 210 | 1.777 | 0 |
+| Run | T | Applied code | Split at T (mV) | Split at the applied code (mV) | Access (ns) | Bit errors | ready |
+|---|---|---|---|---|---|---|---|
+| no mismatch | 2 | 3 | 12.14 | 336 | 1.790 | 0 | 1 |
+| sample 1 | 2 | 3 | 21.96 | 335 | 1.836 | 0 | 1 |
+| sample 2 | 3 | 4 | 185.28 | 527 | 1.993 | 0 | 1 |
+| sample 3 | 2 | 3 | 2.83 | 268 | 1.798 | 0 | 1 |
 
-Sample 2 trains one code later; doc/notes/mismatch_training.md says why.
+Sample 2 trains one code later, as it did before the confirming reads; doc/notes/mismatch_training.md says why.
 
 ### Wire capacitance at the slow corner
 
@@ -191,7 +213,7 @@ commit 2f20ab4. It trained to T = 2 with no bit error, the split at the
 applied code was 356 mV and the access 1.830 ns, against 341 mV and
 1.751 ns as extracted (+4.5%).
 
-The macro has 7,002 transistors with its bench cells (the macro bench counts
+The macro has 7,187 transistors with its bench cells (the macro bench counts
 them from ngspice's expanded netlist). The corners that CI leaves out were
 run once with `make crossings` (doc/notes/crossings.md): every block row is
 met at each, and the macro trains to T = 2 with no bit error at
@@ -238,20 +260,20 @@ supply alone, within 350 ns of the supply entering its range at every corner
 (bias_settle). train must therefore stay high until 0.5 us after the supply
 is up.
 
-The controller registers the read words and SAE flags at the falling edge
-that ends each training read, and chooses the next code in the low phase that
-follows. Routed on sky130hd and timed with a 5% derate, with the macro's
-access at code 15 as the input delay and the macro's own setup needs as
-output delays (flow/rf_cal.sdc), it needs while training (flow bench, CI run
-at commit 5a22486):
+The controller registers its read compares and the SAE flags at the falling
+edge that ends each training read, and chooses the next code in the low
+phase that follows. Routed on sky130hd with a 5% derate, 0.15 ns of clock
+jitter and 0.25 ns of duty-cycle error on the half-cycle paths
+(flow/rf_cal.sdc), it needs while training (flow bench, CI run of 2026-12-24 at commit 6ed5505):
 
-| Phase | Least value | Set at |
+| Phase at the clk pin | Least value without the clock terms | With them |
 |---|---|---|
-| high | 3.48 ns | ss_cold |
-| low | 4.74 ns | ss_cold |
+| high | 4.04 ns (paths), 4.12 ns (flag at code 15, ss_cold) | 4.52 ns |
+| low | 4.38 ns | 4.78 ns |
 
-So training holds at 100 MHz with equal phases at every corner
-(doc/notes/controller_half_cycle.md). The low phase must also exceed the
+So training holds at 100 MHz with a 47.5 to 52.5% duty cycle, with 0.48 ns
+to spare on the high phase (the own row training_high_margin,
+doc/notes/controller_half_cycle.md). The low phase must also exceed the
 delay line's reset time at the code in use. After training, the high phase
 only needs the access time at the applied code.
 
@@ -303,12 +325,12 @@ doc/datasheet.md. CI runs
 
 ## Run costs
 
-Each whole-circuit bench needs about 5.5 GB, so three run at once
+Each whole-circuit bench needs about 5.6 GB, so three run at once
 (doc/notes/run_costs.md). CI runs fourteen of them, with the short benches
 of poise_rf on the same three cores and the drawn core's configuration on
-two more. The clean-clone CI at commit 5a22486 took 81 min 46 s, over the
-75 minutes allowed, with a peak of 17,833 MiB (18.7 GB) used, under the
-19 GB allowed, and both configurations in SIGNOFF PASS (84 min 8 s at
-commit 2f20ab4, before the delay line and read path benches moved to the
-macro's 10 ns clock). The earlier run at commit 5025c67, with eleven
-whole-circuit runs four at once, took 59 min 14 s.
+two more. The clean-clone CI at commit 6ed5505 took 107 min 18 s, over the 75
+minutes allowed, with a peak of 18,225 MiB used (19.1 GB, 17.8 GiB), 0.1 GB
+over the 19 GB allowed as the earlier runs counted it (81 min 46 s and
+17,833 MiB at commit 5a22486, before the confirming reads, the flag's done
+stacks and the model's second supply). The peak came in the first minute,
+with three macro runs of 5.65 GB each and the drawn core's benches.

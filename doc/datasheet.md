@@ -101,27 +101,34 @@ read whose word differs from the one before.
 
 ## Clock
 
-| Phase | While training | After training |
+| Phase at the clk pin, nominal | While training | After training |
 |---|---|---|
-| high | 3.48 ns or more | the access time at the applied code or more |
-| low | 4.74 ns or more | 5 ns, the only low phase run |
+| high | 4.52 ns or more | the access time at the applied code or more |
+| low | 4.78 ns or more | 5 ns, the only low phase run |
+| period | 9.30 ns or more | 10 ns, the only period run |
 
-While training, the controller samples the read words at the falling edge
-that ends each read, and chooses the next code in the low phase that
-follows. Its phases come from the controller routed on sky130hd with a 5%
-derate, the macro's access at code 15 as the input delay and the macro's
-own setup needs as output delays (flow bench, CI run at commit 5a22486; both
-set at ss_cold, doc/notes/controller_half_cycle.md). With equal phases the
-least period while training is therefore 9.48 ns, and training holds at
-100 MHz.
+The chip's clock is budgeted 0.15 ns of period jitter and 0.25 ns of
+duty-cycle error either way (47.5 to 52.5% at 100 MHz), so the half-cycle
+paths carry 0.4 ns (flow/rf_cal.sdc). While training, the controller takes
+the read compares and the SAE flags at the falling edge that ends each
+read, and chooses the next code in the low phase that follows. Routed on
+sky130hd with a 5% derate, its paths need 4.04 ns of high phase and 4.38 ns
+of low phase at the pin without the clock terms, and a trial at code 15 has
+its flag 4.12 ns after clk at ss_cold and 1.62 V, where its data comes at
+3.68 ns (flow bench, CI run of 2026-12-24 at commit 6ed5505; the macro figures from the model bench's
+block runs, working tree of 2026-12-24). The table adds the 0.4 ns to the
+larger need of each phase. At 100 MHz with the budgeted clock the high phase
+is at least 4.60 ns, 0.48 ns more than code 15 needs (the own row
+training_high_margin), and the setup slack is 0.217 ns at
+ss_n40C_1v60 (doc/notes/controller_half_cycle.md, late_trials.md).
 
 After training, the read must resolve and reach the output latches before
 clk falls, because the sense enable is the selected tap ANDed with clk. The
 high phase must therefore cover the access time at the applied code, at most
-1.745 ns at 1.62 V, 2.063 ns under a 100 mV droop and 2.016 ns in the worst
-of three mismatch samples (ss_cold, CI run at commit 5a22486). Every bench
-runs the low phase at 5 ns, and no shorter one has been simulated, so the
-least period after training that has been shown is 10 ns.
+1.802 ns at 1.62 V, 2.094 ns under a 100 mV droop and
+1.993 ns in the worst of three mismatch samples (ss_cold, CI run of 2026-12-24 at commit 6ed5505).
+Every bench runs the low phase at 5 ns, and no shorter one has been
+simulated, so the least period after training that has been shown is 10 ns.
 
 ## Input setup and hold
 
@@ -162,22 +169,23 @@ at least two falling edges.
 
 | Figure (ns) | tt | fs_cold | ss_cold | ff_cold | sf_hot | Run |
 |---|---|---|---|---|---|---|
-| clk to rdata, largest, 1.62 V | 1.439 | 1.452 | 1.745 | 1.216 | 1.397 | droop bench, CI run at commit 5a22486 |
-| clk to rdata, largest, corner's own supply | 1.147 | 1.454 | 1.751 | 0.795 | 1.404 | macro bench, same run |
-| clk to rdata, largest, under a 100 mV droop at 1.62 V | 1.623 | 1.655 | 2.063 | 1.391 | 1.546 | droop bench, same run |
-| clk to rdata, least, applied code, corner's own supply, -40 and 125 C | 1.052 | 1.388 | 1.672 | 0.754 | 1.360 | read path block runs, `make retrain`, working tree of 2026-12-24 |
+| clk to rdata, largest, 1.62 V | 1.440 | 1.458 | 1.802 | 1.227 | 1.405 | droop bench, CI run of 2026-12-24 at commit 6ed5505 |
+| clk to rdata, largest, corner's own supply | 1.155 | 1.460 | 1.790 | 0.802 | 1.410 | macro bench, same run |
+| clk to rdata, largest, under a 100 mV droop at 1.62 V | 1.642 | 1.665 | 2.094 | 1.398 | 1.556 | droop bench, same run |
+| clk to rdata, least, corner's own supply | 1.115 | 1.416 | 1.710 | 0.755 | 1.373 | macro bench, same run |
 
 The corners' own supplies are 1.80 V at tt, 1.98 V at ff_cold and 1.62 V at
 the other three. With fixed-seed mismatch in the whole macro at ss_cold and
-1.62 V, three samples read in 1.818, 2.016 and 1.777 ns (macro bench, CI run
-at commit 5a22486, doc/notes/mismatch_training.md).
+1.62 V, three samples read in 1.836, 1.993 and 1.798 ns (macro bench, same run,
+doc/notes/mismatch_training.md).
 
 rdata holds the previous word until the least figure after the next rising
 edge, so a flip-flop that takes rdata at that edge sees a hold time of at
-least 0.754 ns (ff_cold at -40 C and 1.98 V). The least figures are from one
-column of the read path at code 3, the least code that training applies in
-any run. The macro bench prints the least delay over every bit of both ports
-(rdata_min_ns) from the next CI run on.
+least 0.755 ns (ff_cold, 1.98 V). The least figure is the earliest
+crossing of any bit of either port over the pattern reads whose word
+changes. The read path block runs at -40 and 125 C give 0.754 ns at
+ff_cold for one column at code 3 (`make retrain`, working tree of
+2026-12-24).
 
 sae_code, ready and failed change only at falling edges while the
 controller's clock runs, and are stable from the next rising edge.
@@ -202,17 +210,18 @@ once the verdict is registered, and a new train pulse starts it again.
 
 | Rule | Value |
 |---|---|
-| first rising edge that the user owns, counted from the first that sees train low | 14 (macro bench, CI run at commit 5a22486) |
+| first rising edge that the user owns, counted from the first that sees train low | 16 (macro bench at all five corners, CI run of 2026-12-24 at commit 6ed5505) |
+| verdict on ready and failed | at the falling edge after edge 16 |
 | words overwritten by training | 14 and 15 |
 | train high after the supply is up, for the bias to settle | 0.5 us |
-| T found at the five corners, transistors | 2 (macro bench, CI run at commit 5a22486) |
-| training completes with no bit error in the pattern after it | at all five corners (same run) |
+| T found at the five corners, transistors | 2, applied code 3 (macro bench, same run) |
+| training ends ready, with no bit error in the pattern after it | at all five corners (same run) |
 
 The first usable edge holds for the synchroniser's slowest case, train
 falling just after a falling edge. A user can watch ready or failed instead
 of counting edges. The shared bias has no start-up circuit and settles from
 the supply alone, within 76 ns of the supply ramp at the slowest corner
-(sf_hot, bias_start bench, CI run at commit 5a22486) against the 350 ns that
+(sf_hot, bias_start bench, CI run of 2026-12-24 at commit 6ed5505) against the 350 ns that
 the 0.5 us rule allows for.
 
 ## Retraining
@@ -233,8 +242,8 @@ running) in these cases:
 - after every power-up, with train held high until 0.5 us after the supply
   is up;
 - after the supply's setpoint moves. The droop bench shows that a 100 mV
-  droop after training at 1.62 V costs at most 18.2% of access and no read
-  error (ss_cold, CI run at commit 5a22486), but training at one setpoint
+  droop after training at 1.62 V costs at most 16.2% of access and no read
+  error (ss_cold, CI run of 2026-12-24 at commit 6ed5505), but training at one setpoint
   and reading at another has not been run;
 - whenever failed is high, or when a read error is seen.
 
@@ -245,34 +254,42 @@ array back.
 
 ## Power
 
-Power at 100 MHz, in mW unless marked:
+Power at 100 MHz and the corner's own supply, in mW unless marked:
 
 | Mode | tt | fs_cold | ss_cold | ff_cold | sf_hot | Run |
 |---|---|---|---|---|---|---|
-| reading and writing: two reads and one write a cycle, random data | 1.495 | | | | | power bench, CI run at commit 5a22486 |
-| training | | | | | | macro bench (power_training_mw) |
-| reading and writing the pattern | | | | | | macro bench (power_pattern_mw) |
-| idle: clock running, no read or write | | | | | | power bench (power_idle_mw) |
-| clock stopped: leakage and the bias (uW) | | | | | | power bench (power_stopped_uw) |
-| shared bias current (uA) | 8.3 | 6.8 | 5.6 | 15.4 | 5.1 | delay_line bench, CI run at commit 5a22486 |
+| reading and writing: two reads and one write a cycle, random words | 1.577 | | | | | power bench, CI run of 2026-12-24 at commit 6ed5505 |
+| training | 1.585 | | | | | power bench, same run |
+| idle: clock running, addresses held, no write | 1.266 | | | | | power bench, same run |
+| clock stopped: leakage and the bias (uW) | 15.9 | | | | | power bench, same run |
+| training | 1.586 | 1.254 | 1.221 | 1.900 | 1.306 | macro bench, same run |
+| reading and writing the checkerboard pattern | 1.691 | 1.345 | 1.306 | 2.015 | 1.384 | macro bench, same run |
+| shared bias current (uA) | 8.3 | 6.8 | 5.6 | 15.4 | 5.1 | delay_line bench, same run |
 
-The 1.495 mW of the CI run at commit 5a22486 leaves out the controller,
-whose model drew nothing. The power bench now counts the controller's kit
-cells on clk (the synchroniser and the clock gate) and reads random words
-from a random array. The empty cells are filled by the next CI run, which
-prints power at tt from the power bench and the training and pattern power
-from the macro bench at all five corners. The power bench at the other four
-corners is `make power-corners`, outside CI. The routed controller's own
-logic is not in the transistor figures. OpenSTA at the kit's tt Liberty puts
-it at 575 uW while training and 69 uW once its clock is gated (flow bench,
-working tree of 2026-12-24, doc/notes/controller_clock_gate.md), an estimate
-from propagated activity.
+The power bench starts from random words of a fixed seed, reads random
+addresses and writes random words, and 47% of the output bits toggle
+from read to read. Its figures count the controller's kit cells on clk in
+transistors: the clock gate, the train synchroniser with its own copy of
+the gate's insertion, and the root buffer of the gated tree. The search
+itself runs in d_cosim and draws nothing in these runs. OpenSTA on the
+routed controller at the kit's tt Liberty, with the bench's activity, puts
+the whole controller at 575 uW while training and 69 uW once its clock
+is gated after training (flow bench, same run,
+doc/notes/controller_clock_gate.md). That gated figure includes the cells
+already counted above, so the macro with its whole controller draws at
+most 1.646 mW at tt while reading and writing random words, 46 uW over the
+specification's 1.6 mW. The power row holds the 1.6 mW to the power bench
+(1.577 mW), whose controller is its kit cells on clk; the rest is the
+routed controller's estimate. The idle and
+stopped figures at the other four corners are `make power-corners`, which
+has not been run. doc/notes/power_count.md gives the count, and says that
+the split by block (`make power-blocks`) has not been run on this change.
 
 ## Area and outline
 
 The drawn cells' areas are the bounding boxes of their layouts (layout/,
 unchanged since commit 2f20ab4), and the controller's is the die of the flow
-bench in the CI run at commit 5a22486.
+bench in the CI run of 2026-12-24 at commit 6ed5505.
 
 | Block | Width by height (um) | Area (um2) | In the macro |
 |---|---|---|---|
@@ -281,42 +298,43 @@ bench in the CI run at commit 5a22486.
 | rf_sense_amp, drawn | 8.2 by 14.5 | 119 | 32 |
 | rf_precharge, drawn | 7.6 by 3.4 | 26 | 32 |
 | rf_bias, drawn | 4.5 by 7.5 | 34 | 1 |
-| rf_cal, routed on sky130hd (die) | | 9,978 | 1 |
+| rf_cal, routed on sky130hd with its clock gate (die) | | 9,098 | 1 |
 
 The drawn cells take 10,782 um2 in the macro, and the controller's die
-9,978 um2. The array, the decoders, the control block and the output
+9,098 um2. The array, the decoders, the control block and the output
 latches are still schematics, so no macro outline or pin placement is given
-yet. The macro has 7,002 transistors with its bench cells (macro bench, CI
-run at commit 5a22486).
+yet. The macro has 7187 transistors with its bench cells (macro bench,
+same run).
 
 ![Delay line layout](layout_rf_delay_line.png)
 
 ## Results
 
-Figures from the clean-clone CI run of 2026-12-24 at commit 5a22486, at the
-corner's own supply unless marked. Transistor figures come from the whole
-circuit with the drawn timing core extracted and the other cells as
-schematics with estimated wire loads. Model figures come from the model
-bench at 1.62 V.
+Figures from the clean-clone CI run of 2026-12-24 at commit 6ed5505, at the corner's own supply unless
+marked. Transistor figures come from the whole circuit with the drawn
+timing core extracted and the other cells as schematics with estimated wire
+loads. Model figures come from the model bench at 1.62 V.
 
 | Figure | Limit | tt | fs_cold | ss_cold | ff_cold | sf_hot | Run |
 |---|---|---|---|---|---|---|---|
 | corner's own supply (V) | | 1.80 | 1.62 | 1.62 | 1.98 | 1.62 | |
 | T after training | 2 to 13 | 2 | 2 | 2 | 2 | 2 | macro |
-| bitline split at the sense enable, applied code (mV) | 80 or more, and 120 in the own row | 455 | 307 | 341 | 531 | 478 | macro |
-| bitline split at T (mV) | | 67.0 | 20.4 | 10.1 | 93.4 | 83.4 | macro |
-| first user edge | 14 or less in that run | 14 | 14 | 14 | 14 | 14 | macro |
-| access growth under the droop, 1.62 V | 25% or less | 12.8% | 13.9% | 18.2% | 14.4% | 10.6% | droop |
+| bitline split at the sense enable, applied code (mV) | 80 or more, and 120 in the own row | 440 | 312 | 336 | 514 | 476 | macro |
+| bitline split at T (mV) | | 73.0 | 24.4 | 12.1 | 89.8 | 77.8 | macro |
+| first user edge | 16 or less | 16 | 16 | 16 | 16 | 16 | macro |
+| flag after the last data bit, least (ns) | 0 or more | 0.241 | 0.228 | 0.364 | 0.166 | 0.449 | macro |
+| access growth under the droop, 1.62 V (%) | 25 or less | 14.0 | 14.2 | 16.2 | 13.9 | 10.7 | droop |
 | read errors under the droop, 1.62 V | 0 | 0 | 0 | 0 | 0 | 0 | droop |
-| delay at code 0, D0 (ns) | | 0.453 | 0.575 | 0.718 | 0.315 | 0.547 | delay_line |
+| delay at code 0, D0, corner's own supply (ns) | | 0.453 | 0.575 | 0.718 | 0.315 | 0.547 | delay_line |
 | mean delay step (ns) | | 0.106 | 0.129 | 0.163 | 0.076 | 0.130 | delay_line |
-| model: T after training, 1.62 V | | 3 | 3 | 3 | 3 | 3 | model |
-| model: access, 1.62 V (ns) | | 1.543 | 1.527 | 1.875 | 1.306 | 1.522 | model |
-| model against transistors, 1.62 V | 10% or less | +7.2% | +5.1% | +7.5% | +7.4% | +8.9% | model and droop |
+| model: T after training, 1.62 V | | 2 | 2 | 2 | 2 | 2 | model |
+| model: access at the applied code, 1.62 V (ns) | | 1.416 | 1.423 | 1.739 | 1.195 | 1.382 | model |
+| model against transistors at the same code, 1.62 V | 10% or less (goal, worst values) | -1.7% (code 3) | -2.4% (code 3) | -3.5% (code 3) | -2.6% (code 3) | -1.7% (code 3) | model and droop |
 
-D0 is the delay from clk to SAE at code 0, at the corner's own supply in the
-first row. The sense amplifier's offset sigma is 7.29 mV over 30 fixed seeds
-at tt (limit 12 mV), with a mean of +0.35 mV (sense_offset bench, same run).
+D0 is the delay from clk to SAE at code 0: 0.453 ns at tt and 1.8 V, and
+0.718 ns at ss_cold and 1.62 V. The sense amplifier's offset sigma is
+7.27 mV over 30 fixed seeds at tt (limit 12 mV), with a mean of -0.34 mV
+(sense_offset bench, same run).
 
 ![Access time against corner](datasheet_access.png)
 
@@ -324,10 +342,10 @@ at tt (limit 12 mV), with a mean of +0.35 mV (sense_offset bench, same run).
 
 ![Delay against code](datasheet_delay.png)
 
-The line is monotonic at every corner with a DNL of 0.281 LSB or less on the
+The line is monotonic at every corner with a DNL of 0.284 LSB or less on the
 drawn and extracted cells in the macro's bench, 0.242 LSB or less in the
 drawn core's own bench, and under fixed-seed mismatch at tt its DNL is
-0.373 LSB or less (CI run at commit 5a22486).
+0.370 LSB or less (CI run of 2026-12-24 at commit 6ed5505).
 
 ## Pass map
 
@@ -340,12 +358,11 @@ the code that training applies.
 ## One read
 
 The read of word 1 at code 3, tt and 1.62 V, from the model bench's block
-run of the read path (CI run at commit 5a22486). The sense enable at code 2
-would fire 37 ps before the wordline reaches 50%, the split reaches 80 mV
-50 ps after that point, and at code 3 the sense enable fires 90 ps after it,
-with 176 mV on the bitlines. In the 0.3 ns after the sense enable the low
-bitline falls to 0.30 V and the high one by about 0.5 V, and the wordline
-ends about 0.4 ns after the sense enable.
+run of the read path (CI run of 2026-12-24 at commit 6ed5505). At code 3 the column's own sense enable fires 1.033 ns after clk,
+with 409 mV on the bitlines for a one and 410 mV for a zero. At code 2 it
+would fire 0.127 ns earlier with 32.5 and 29.8 mV, and at code 1 the split
+is under 3 mV, which the pass map fails. The word reaches the output
+0.383 ns after the sense enable and the SAE flag 0.641 ns after it.
 
 ![One read](datasheet_read.png)
 
@@ -354,47 +371,61 @@ ends about 0.4 ns after the sense enable.
 model/poise_rf.sv is a timed real-number model of the macro with the same
 pins, for chip-level simulation. A read at code c fires the sense enable
 D(c) after the rising edge if clk is still high. Each amplifier sees the
-bitline split at that time and resolves against its own offset, drawn once
-from the corner's mean and sigma. The word appears a sense-to-output delay
-later, and the SAE flag a flag delay after the sense enable. Writes, the
-read latches, the training mux and the controller (the RTL itself) behave
-as in the macro.
+split that the read path block run measured at that code for the data it
+reads (a one or a zero), interpolated between codes, and resolves against
+its offset. The word appears a sense-to-output delay later, and the SAE
+flag a flag delay after the sense enable, which is after the word. Writes,
+the read latches, the training mux and the controller (the RTL itself)
+behave as in the macro, and the model checks read address setup and hold
+and write address, data and enable setup and hold, returning or writing an
+unknown word when one is missed.
 
-The parameters that the model bench measured in the CI run at commit
-5a22486, at 1.62 V:
+The model bench writes two corner files at each corner, one at 1.62 V for
+the access row and one at the corner's own supply and temperature
+(model/corners/CORNER.txt and CORNER_own.txt, copied from the CI run named
+below). Every amplifier of a corner file takes the offset of the amplifier
+without mismatch (offset_mv), as the transistors' corner runs have no
+mismatch. The offset mean and sigma of ten fixed-seed samples stay in the
+file for a die with mismatch, and the model draws from them when offset_mv
+is left out. The setup and hold figures come from the controller paths runs
+recorded in model/model_bench.tcl, because that deck takes too long for the
+model bench.
 
-| Parameter | tt | fs_cold | ss_cold | ff_cold | sf_hot |
+The parameters that the model bench measured in the CI run of 2026-12-24
+at commit 6ed5505, at 1.62 V:
+
+| Parameter at 1.62 V | tt | fs_cold | ss_cold | ff_cold | sf_hot |
 |---|---|---|---|---|---|
-| wordline at 50% (ns) | 0.84 | 0.85 | 1.07 | 0.72 | 0.81 |
-| bitline slew (mV/ns) | 1,613 | 1,329 | 1,223 | 2,078 | 1,937 |
-| sense to output (ns) | 0.45 | 0.43 | 0.51 | 0.38 | 0.46 |
-| SAE flag after the sense enable (ns) | 0.10 | 0.10 | 0.12 | 0.08 | 0.09 |
-| offset mean (mV), 10 seeds | -0.4 | -0.5 | -0.4 | -0.4 | +0.1 |
-| offset sigma (mV), 10 seeds | 5.3 | 4.6 | 4.8 | 4.9 | 6.2 |
+| clk to sense enable at code 0, D(0) (ns) | 0.703 | 0.712 | 0.901 | 0.603 | 0.669 |
+| clk to sense enable at code 3 (ns) | 1.033 | 1.050 | 1.304 | 0.872 | 0.994 |
+| mean step (ns) | 0.129 | 0.127 | 0.160 | 0.109 | 0.128 |
+| split at code 2, one and zero (mV) | 32.5, 29.8 | 12.4, 11.5 | 10.3, 9.8 | 17.7, 17.0 | 69.3, 69.0 |
+| split at code 3, one and zero (mV) | 409, 410 | 313, 316 | 375, 378 | 447, 450 | 491, 493 |
+| sense enable to output (ns) | 0.383 | 0.373 | 0.434 | 0.323 | 0.388 |
+| sense enable to flag (ns) | 0.641 | 0.669 | 0.922 | 0.521 | 0.597 |
+| offset without mismatch (mV) | -0.44 | -0.97 | -1.03 | -0.85 | -1.26 |
+| offset sigma, 10 seeds (mV) | 5.4 | 4.8 | 4.9 | 4.9 | 6.3 |
+| read address setup, hold (ns) | 0.770, 0.521 | 0.772, 0.549 | 1.015, 0.686 | 0.668, 0.435 | 0.736, 0.464 |
+| write setup, hold (ns) | -0.132, 0.521 | -0.173, 0.549 | -0.229, 0.686 | -0.104, 0.435 | -0.106, 0.464 |
 
-In that run the model trained one code later than the transistors at every
-corner (T = 3 against 2), for two reasons (doc/notes/model_split.md). Its
-split was a straight line from the wordline's 50% point at the bitline
-slew, and at code 2 the sense enable fires 31 to 55 ps before that point
-(sae_ns_2 against wordline_ns of the same block runs), so the line gave a
-negative split there and the model failed code 2 whatever the amplifier's
-offset. The block run also timed the sense enable at the line's sae output
-instead of the column's own enable, about 80 ps earlier at ss_cold, and
-measured only 0.2 to 1.2 mV at code 2, where the macro sees 10 to 93 mV at
-the corners' own supplies. The model's access was therefore compared at its
-own applied code, one step later than the transistors'. The model now reads
-the split of each code from the block run's curve at the column's enable,
-and the next CI run gives its code and agreement.
+With them the model trains to T = 2 and applies code 3 at every corner, as
+the transistors do, and its access at code 3 is 1.7 to 3.5% shorter than
+the droop bench's (Results above).
 
 Integration:
 
-- Compile model/poise_rf.sv with the controller's RTL (Icarus: `iverilog -g2012`).
+- Compile model/poise_rf.sv with the controller's RTL, rtl/rf_cal.sv,
+  rtl/rf_cal_core.sv and rtl/rf_cal_gate.sv (Icarus: `iverilog -g2012`).
 - Give the corner file with `+poise_rf_corner=FILE` or the parameter
-  CORNER_FILE. The model bench writes one for each corner (corner.txt in its
-  run folder), and model/corners/ holds those of the last CI run.
+  CORNER_FILE. The model bench writes two for each corner (corner.txt and
+  corner_own.txt in its run folder), and model/corners/ holds those of the
+  last CI run.
 - Define USE_POWER_PINS to get vpwr and vgnd. Reads then return an unknown
   word unless vpwr is 1 and vgnd is 0.
 - A read whose address or code is unknown, or whose address changed within
-  setup_ns of the edge, returns an unknown word.
+  setup_ns before or hold_ns after the edge, returns an unknown word. A
+  write whose address, data or enable changed within write_setup_ns before
+  or write_hold_ns after the edge writes an unknown word.
+- ready and failed behave as the macro's pins.
 
 The model has no supply droop, no power and no metastability.

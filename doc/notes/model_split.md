@@ -64,3 +64,17 @@ seeds at ss_cold and four at fs_cold, and to T = 2 with every seed at the
 other corners. The macro's three mismatch samples at ss_cold trained to 2,
 3 and 2 (doc/notes/mismatch_training.md), so the model, which decides on
 the split at the sense enable alone, is the more pessimistic there.
+
+## Planted fault at sf_hot
+
+The planted fault tests/faults/read_stack_length.patch was moved to
+L = 4.5 for the new split curve, and checked at ss_cold alone, where the
+model trained to T = 9 and missed model_split at 44.95 mV. In the CI run
+at commit 6ed5505 the fault's run at sf_hot gave no value: with the slow
+stacks no two reads of the read path reach 80 mV, so the bench cannot take
+the sense-to-output and flag delays (figures.tcl) and exits, and signoff
+failed the fault check because a run gave no value rather than a failed
+row. Either the bench must take those delays from the reads with the
+largest split when fewer than two reach 80 mV, so that the model still runs
+and shows its split, or the fault must be sized so that every corner still
+measures. Neither is done yet, and poise_rf fails CI on this check.

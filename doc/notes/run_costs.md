@@ -129,3 +129,40 @@ less. A faster sense_regen bisection was tried and dropped
 (sense_amplifier_regeneration.md). CI stays over its 75 minutes; the
 fourteen whole-circuit runs at three at once, about 51 minutes, and the
 faults' serial corners are what remain to cut.
+
+## With the confirming trial and the controller's cells
+
+The clean-clone CI at commit 6ed5505 (2026-12-24, idle 8-core machine,
+`.ci/run` with an empty HOME, nothing else running) took 107 min 18 s, over the
+75 minutes allowed. timing_core ended in SIGNOFF PASS and poise_rf in SIGNOFF FAIL, on the
+planted fault read_stack_length (README.md). Its peak was
+18,225 MiB of used memory (19.1 GB, 17.8 GiB), read from `free -m` every
+5 s, 0.1 GB over the 19 GB allowed as the earlier runs counted it. It came
+in the first minute, when three macro runs of 5.65 GB each (5.5 GB before
+the added transistors) started beside the drawn core's benches.
+
+- The macro has 7,187 transistors with its bench cells, 185 more than at
+  commit 5a22486: the done stacks (64), the flag cells' pull-ups and
+  inverters, the controller's kit cells on clk and train, the status pins'
+  buffers and the bench's clock gate.
+- The whole-circuit benches simulate longer: the macro bench 272 ns
+  (252 before), the droop bench 260 ns (250) and the power bench 335 ns
+  (255), for the two confirming reads, the verdict and the power bench's
+  idle and stopped-clock windows.
+- The first three macro runs (tt, fs_cold, ss_cold, three at once) took
+  14 to 20 minutes each, against 9.2 to 12.1 minutes at commit 5a22486.
+  The spec phase of poise_rf took 5,496 s (91.6 minutes) against 4,164 s,
+  and the three mismatch samples started only at about 07:13, an hour
+  after the start, behind the droop and power runs.
+- The model bench now runs its read path and eleven offset decks at two
+  supplies, 24 decks in one four-wide batch, about 3 to 4 minutes a corner
+  where it took 2.4. Its planted fault runs the five corners one after
+  another.
+
+Nothing was tried in this change to shorten CI. The whole-circuit runs at
+three at once set the spec phase, and the model fault's five serial
+corners the faults phase. What would bring CI back toward 75 minutes, and the peak under 19 GB: one
+read path deck at the corner's own supply with the offsets taken from the
+1.62 V samples (ten of the 24 decks), a shorter training window in the
+macro bench by starting train's fall one cycle earlier, and the power
+bench's idle and stopped windows moved to a make target.
