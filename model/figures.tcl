@@ -10,6 +10,18 @@ proc figures {text} {
     return $found
 }
 
+# The figures of a signoff run folder's run.log
+proc run_figures {folder} {
+    set path [file join $folder run.log]
+    if {![file exists $path]} {
+        error "no $path"
+    }
+    set file [open $path]
+    set text [read $file]
+    close $file
+    return [figures $text]
+}
+
 proc last_figure {found name} {
     if {![dict exists $found $name]} {
         error "no figure $name"

@@ -78,17 +78,6 @@ proc pin_capacitance {found} {
     return $result
 }
 
-proc read_run {folder} {
-    set path [file join $folder run.log]
-    if {![file exists $path]} {
-        error "no $path"
-    }
-    set file [open $path]
-    set text [read $file]
-    close $file
-    return [figures $text]
-}
-
 # Markdown table of the groups against the corners, in fF
 proc pin_table {corners results} {
     global pin_groups
@@ -112,7 +101,7 @@ if {[info script] eq $argv0} {
     set results [dict create]
     foreach folder $argv {
         set corner [file tail [file normalize $folder]]
-        if {[catch {pin_capacitance [read_run $folder]} result]} {
+        if {[catch {pin_capacitance [run_figures $folder]} result]} {
             puts stderr "pin_capacitance: $corner: $result"
             exit 1
         }

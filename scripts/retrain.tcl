@@ -80,17 +80,6 @@ proc temperature_run {root corner temperature} {
     return [lindex $found 0]
 }
 
-proc read_run {folder} {
-    set path [file join $folder run.log]
-    if {![file exists $path]} {
-        error "no $path"
-    }
-    set file [open $path]
-    set text [read $file]
-    close $file
-    return [read_path_run [figures $text]]
-}
-
 if {[info script] eq $argv0} {
     if {[llength $argv] < 2} {
         puts stderr "usage: tclsh scripts/retrain.tcl RUN_ROOT CORNER ..."
@@ -102,8 +91,8 @@ if {[info script] eq $argv0} {
         "|---|---|---|---|---|---|---|---|"]
     foreach corner [lrange $argv 1 end] {
         if {[catch {
-            set cold [read_run [temperature_run $root $corner -40]]
-            set hot [read_run [temperature_run $root $corner 125]]
+            set cold [read_path_run [run_figures [temperature_run $root $corner -40]]]
+            set hot [read_path_run [run_figures [temperature_run $root $corner 125]]]
             retrain_cases $cold $hot
         } cases]} {
             puts stderr "retrain: $corner: $cases"

@@ -51,17 +51,6 @@ proc timing_table {corners results} {
     return [join $lines \n]
 }
 
-proc read_run {folder} {
-    set path [file join $folder run.log]
-    if {![file exists $path]} {
-        error "no $path"
-    }
-    set file [open $path]
-    set text [read $file]
-    close $file
-    return [figures $text]
-}
-
 if {[info script] eq $argv0} {
     if {[llength $argv] == 0} {
         puts stderr "usage: tclsh scripts/setup_hold.tcl RUN_FOLDER ..."
@@ -71,7 +60,7 @@ if {[info script] eq $argv0} {
     set results [dict create]
     foreach folder $argv {
         set corner [file tail [file normalize $folder]]
-        if {[catch {pin_timing [read_run $folder]} timing]} {
+        if {[catch {pin_timing [run_figures $folder]} timing]} {
             puts stderr "setup_hold: $corner: $timing"
             exit 1
         }

@@ -74,7 +74,7 @@ expect "garbled figure fails" [catch {run $variant}] 1
 set variant [regsub -line {^swing_v = .*$} $log {}]
 expect "missing swing fails" [catch {run $variant}] 1
 expect "empty log fails" [catch {run ""}] 1
-expect "missing run folder fails" [catch {read_run [file join $root tests cases no_such_run]}] 1
+expect "missing run folder fails" [expr {[catch {run_figures [file join $root tests cases no_such_run]} message] == 1 && [string match "no *" $message]}] 1
 
 if {$failures} {
     puts "test_pin_capacitance: $failures failed"

@@ -56,7 +56,7 @@ set variant [regsub -line {^out_ns_3 = .*$} $hot_log {}]
 expect "missing output delay fails" [catch {read_path_run [figures $variant]}] 1
 expect "no code that reads fails" [catch {earliest_code [lrepeat 16 -1]}] 1
 expect "wrong at code 15 alone fails" [catch {earliest_code [concat [lrepeat 15 1.0] -1]}] 1
-expect "missing run folder fails" [catch {read_run [file join $root tests cases no_such_run]}] 1
+expect "missing run folder fails" [expr {[catch {run_figures [file join $root tests cases no_such_run]} message] == 1 && [string match "no *" $message]}] 1
 expect "missing temperature run fails" [catch {temperature_run [file join $root tests cases] tt -40}] 1
 
 if {$failures} {

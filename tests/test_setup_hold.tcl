@@ -50,7 +50,7 @@ expect "garbled setup fails" [catch {run $variant}] 1
 set variant [changed $log ck_ns -0.635]
 expect "negative clock delay fails" [catch {run $variant}] 1
 expect "empty log fails" [catch {run ""}] 1
-expect "missing run folder fails" [catch {read_run [file join $root tests cases no_such_run]}] 1
+expect "missing run folder fails" [expr {[catch {run_figures [file join $root tests cases no_such_run]} message] == 1 && [string match "no *" $message]}] 1
 
 if {$failures} {
     puts "test_setup_hold: $failures failed"
