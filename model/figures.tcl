@@ -72,8 +72,11 @@ proc mean_sigma {values} {
 # split has reached the specification's 80 mV for both data, as after
 # training, one with rdata rising and one falling, and the slower of the two
 # is kept, because access counts to the last bit and the flag waits for every
-# column. A flag that never rises gives a delay longer than any cycle, so the
-# model counts every trial as late.
+# column. A path too weak for two such reads takes them at the two codes with
+# the largest split instead: the amplifier resolves a smaller split later, so
+# the delays are the path's own at its best reads, and the model's
+# split then falls below 80 mV where it is checked. A flag that never rises
+# gives a delay longer than any cycle, so the model counts every trial as late.
 set flag_never_ns 1000.0
 
 proc read_path_parameters {found} {
@@ -81,8 +84,7 @@ proc read_path_parameters {found} {
     set delays {}
     set ones {}
     set zeros {}
-    set outputs {}
-    set flag_delays {}
+    set reads {}
     for {set code 0} {$code < 16} {incr code} {
         set sense [last_figure $found sae_ns_$code]
         set out [last_figure $found out_ns_$code]
@@ -103,16 +105,32 @@ proc read_path_parameters {found} {
             lappend ones $split
             lappend zeros $other
         }
-        if {min($split, $other) >= 80 && [llength $outputs] < 2} {
-            if {$out <= 0} {
-                error "no output at code $code, with $split mV at the sense enable"
-            }
-            lappend outputs [expr {$out - $sense}]
-            lappend flag_delays [expr {$flag > 0 ? $flag - $sense : $flag_never_ns}]
+        lappend reads [list $code [expr {min($split, $other)}] $sense $out $flag]
+    }
+    set kept {}
+    foreach read $reads {
+        if {[lindex $read 1] >= 80 && [llength $kept] < 2} {
+            lappend kept $read
         }
     }
-    if {[llength $outputs] < 2} {
-        error "fewer than two reads with a split of 80 mV or more"
+    set basis "80 mV"
+    if {[llength $kept] < 2} {
+        # Largest split first; lsort is stable, so of two equal splits the
+        # lower code.
+        set kept [lrange [lsort -real -decreasing -index 1 $reads] 0 1]
+        set basis "largest split"
+    }
+    set outputs {}
+    set flag_delays {}
+    set codes {}
+    foreach read $kept {
+        lassign $read code split sense out flag
+        if {$out <= 0} {
+            error "no output at code $code, with $split mV at the sense enable"
+        }
+        lappend codes $code
+        lappend outputs [expr {$out - $sense}]
+        lappend flag_delays [expr {$flag > 0 ? $flag - $sense : $flag_never_ns}]
     }
     set wordline [last_figure $found wordline_ns]
     set slew [last_figure $found slew_mv_per_ns]
@@ -122,7 +140,8 @@ proc read_path_parameters {found} {
     return [dict create delay_ns $delays split_one_mv $ones split_zero_mv $zeros \
         wordline_ns $wordline slew_mv_per_ns $slew \
         sense_to_output_ns [tcl::mathfunc::max {*}$outputs] \
-        flag_ns [tcl::mathfunc::max {*}$flag_delays]]
+        flag_ns [tcl::mathfunc::max {*}$flag_delays] \
+        output_codes [lsort -integer $codes] output_basis $basis]
 }
 
 # PIN TIMING

@@ -156,6 +156,10 @@ foreach {supply vdd} $supplies {
 
     set comments [list \
         "poise_rf model corner $corner at $vdd V and $env(SIGNOFF_TEMP) C, written by model/model_bench.tcl"]
+    if {[dict get $path output_basis] ne "80 mV"} {
+        lappend comments "Fewer than two reads split 80 mV, so the output and flag delays come from the reads with the largest split, at codes [join [dict get $path output_codes] { and }] (READ PATH in model/figures.tcl)."
+        puts stderr "model_bench: read path at $vdd V: fewer than two reads split 80 mV; output and flag delays from codes [join [dict get $path output_codes] { and }]"
+    }
     if {[catch {pin_record $pin_runs $corner $vdd} timing]} {
         if {[catch {widest_window $pin_runs} timing]} {
             fail $timing

@@ -78,10 +78,32 @@ set log [regsub {out_ns_5 = [0-9.]+} [read_path_log 0] {out_ns_5 = -1}]
 expect "no output at an 80 mV code fails" [catch {read_path_parameters [figures $log]}] 1
 set log [regsub {wordline_ns = [0-9.]+\n} [read_path_log 0] {}]
 expect "missing wordline fails" [catch {read_path_parameters [figures $log]}] 1
-set log [regsub -all {split_mv_([0-9]+) = -?[0-9.]+} [read_path_log 0] {split_mv_\1 = 10}]
-expect "no read with 80 mV fails" [catch {read_path_parameters [figures $log]}] 1
-set log [regsub -all {split_mv_([0-9]|1[0-4]) = -?[0-9.]+} [read_path_log 0] {split_mv_\1 = 10}]
-expect "one read with 80 mV fails" [catch {read_path_parameters [figures $log]}] 1
+# A path too weak for two reads of 80 mV: the two codes with the largest
+# split give the delays, whichever way the split runs with the code. Without
+# rising set the output delay is 0.50 - 0.01 (code - 5) ns.
+proc weak_path_log {splits} {
+    set log [regsub -all {split_mv_([0-9]+) = -?[0-9.]+} [read_path_log 0] {split_mv_\1 = 10}]
+    foreach {code split} $splits {
+        set log [regsub "split_mv_$code = 10\n" $log "split_mv_$code = $split\n"]
+    }
+    return $log
+}
+set path [read_path_parameters [figures [weak_path_log {9 50 11 60 13 70}]]]
+expect "no read with 80 mV, largest at the highest codes" \
+    [list [dict get $path output_codes] [dict get $path output_basis] \
+        [near [dict get $path sense_to_output_ns] 0.44]] {{11 13} {largest split} 1}
+set path [read_path_parameters [figures [weak_path_log {9 70 11 60 13 50}]]]
+expect "no read with 80 mV, largest at the lowest codes" \
+    [list [dict get $path output_codes] [near [dict get $path sense_to_output_ns] 0.46]] {{9 11} 1}
+set path [read_path_parameters [figures [weak_path_log {12 30 15 480.5}]]]
+expect "one read with 80 mV takes the next largest beside it" \
+    [list [dict get $path output_codes] [dict get $path output_basis] \
+        [near [dict get $path sense_to_output_ns] 0.43]] {{12 15} {largest split} 1}
+expect "80 mV reads give their basis" [dict get [read_path_parameters [figures [read_path_log 0]]] output_basis] "80 mV"
+set log [regsub {out_ns_13 = [0-9.]+} [weak_path_log {11 60 13 70}] {out_ns_13 = -1}]
+expect "largest split without an output fails" [catch {read_path_parameters [figures $log]}] 1
+set log [regsub {out_ns_14 = [0-9.]+\n} [read_path_log 0] {}]
+expect "missing output at an unused code fails" [catch {read_path_parameters [figures $log]}] 1
 set log [regsub {sae_ns_0 = [0-9.]+} [read_path_log 0] {sae_ns_0 = -1}]
 expect "sense enable that never fires fails" [catch {read_path_parameters [figures $log]}] 1
 expect "empty log fails" [catch {read_path_parameters [figures ""]}] 1

@@ -74,7 +74,14 @@ at commit 6ed5505 the fault's run at sf_hot gave no value: with the slow
 stacks no two reads of the read path reach 80 mV, so the bench cannot take
 the sense-to-output and flag delays (figures.tcl) and exits, and signoff
 failed the fault check because a run gave no value rather than a failed
-row. Either the bench must take those delays from the reads with the
-largest split when fewer than two reach 80 mV, so that the model still runs
-and shows its split, or the fault must be sized so that every corner still
-measures. Neither is done yet, and poise_rf fails CI on this check.
+row.
+
+Fix: when fewer than two reads reach 80 mV, read_path_parameters takes the
+output and flag delays at the two codes with the largest split (lsort is
+stable, so of equal splits the lower code), and says so in the corner file
+and on the bench's error stream. A smaller split resolves later, so those
+delays are the path's own at its best reads. The model then runs
+and its split falls below 80 mV, which is what model_split checks. The
+fault is left at L = 4.5. tests/test_model_figures.tcl checks the choice
+with the largest splits at the highest codes and at the lowest, with one
+read of 80 mV beside smaller ones, and fails a chosen code without output.

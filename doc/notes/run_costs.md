@@ -166,3 +166,35 @@ read path deck at the corner's own supply with the offsets taken from the
 1.62 V samples (ten of the 24 decks), a shorter training window in the
 macro bench by starting train's fall one cycle earlier, and the power
 bench's idle and stopped windows moved to a make target.
+
+## Attempt to shorten it after commit 6ed5505
+
+Two changes, from the timings of the CI run at 6ed5505:
+
+- Peak memory. After the drawn core's benches ended, under 3 minutes from
+  the start, the highest reading was 17,129 MiB (07:26, three whole-circuit
+  runs and short benches). The 18,225 MiB peak came only while timing_core
+  ran beside the first three macro runs. `make test` now runs timing_core
+  first and alone, with -j 6, and poise_rf after it; that adds the drawn
+  core's run, 2.5 minutes at -j 2 beside poise_rf, to the total.
+- The model bench, tried and dropped. Each corner took 3.0 to 3.8 minutes,
+  and its read path deck alone (16.5 cycles) set that time. The deck was
+  run as two halves side by side: codes 0 to 7 in 8.5 cycles, and codes 8
+  to 15 in 10.5 cycles with two unprinted cycles ahead of them, because
+  without those codes 8 and 9 split 10 to 22 mV less, the column starting
+  there from its operating point. With the two cycles, the figures at tt
+  matched the CI run at 6ed5505 to 0.1 ps at codes 0 to 7, and to 5 ps of
+  access and 3 mV of split (of about 1,600 mV) at codes 8 to 15 (`signoff
+  sim ... model --corner tt --at vdd=1.62`, working tree of 2026-12-24).
+  With the four halves of tt's two supplies at once the corner took
+  2 min 11 s against 3 min 3 s. But one half holds 1,891,084 kB
+  (/usr/bin/time), so four halves hold 7.6 GB, twice the two whole decks of
+  before, and two such corners beside a whole-circuit run would pass the
+  19 GB. With at most two halves at once, the corner took 4 min 2 s. The
+  halves would gain only at the three corners with one supply, about a
+  minute each, so the deck stays whole.
+
+The kept change does not touch the fourteen whole-circuit runs, which
+were 213 core-minutes of the 6ed5505 run's spec phase. Three at once is what
+19 GB allows, so that phase stays near 90 minutes on this machine, and CI stays
+over its 75 minutes.
