@@ -231,8 +231,8 @@ end
 
 * FIRST USER WRITE
 * Edges are counted from the first rising edge that sees train low, as a user
-* who does not watch the ready pin must count them. The bench's train falls just after a
-* falling edge, the synchroniser's slowest case, and the word written at the
+* who does not watch the ready pin must count them. The bench's train falls 2 ns after a
+* falling edge, where training hands the array back latest, and the word written at the
 * counted edge (word 0) is read back among the pattern reads. The last fall
 * of train is taken, because the input buffers start from the uic state.
 meas tran train_fall when v(train)=$&vhalf fall=last

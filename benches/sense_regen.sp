@@ -102,6 +102,8 @@ let hold_errors = 0
 * The step is held to 5 ps: at 50 ps the decision near balance followed the
 * time points by more than 0.1 mV at ff_hot_low_supply, and the 0.1 mV run
 * resolved to the wrong side (doc/notes/sense_amplifier_regeneration.md).
+* Each run ends at 9 ns, about 3.8 ns after SAE: the slowest decision, 0.1 mV
+* from balance, resolves 0.88 ns after SAE (sf_hot, doc/notes/run_costs.md).
 let low = -0.06
 let high = 0.06
 let trial = 0
@@ -110,8 +112,8 @@ while trial lt 17
   alterparam split = $&middle
   reset
   option reltol=1e-5 bypass=0
-  tran 5p 14n 4.5n 5p
-  meas tran decision find difference at=14n
+  tran 5p 9n 4.5n 5p
+  meas tran decision find difference at=9n
   if decision gt 0
     let high = middle
   else
@@ -134,7 +136,7 @@ while index lt 3
   alterparam split = $&applied
   reset
   option reltol=1e-5 bypass=0
-  tran 5p 14n 4.5n 5p
+  tran 5p 9n 4.5n 5p
   meas tran sae_rise when sae_level=0.5 rise=1
   meas tran resolved when difference=0.5 rise=1
   let times[index] = (resolved - sae_rise)*1e9

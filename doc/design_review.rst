@@ -100,7 +100,12 @@ and the other cells as schematics with estimated wire loads.
        about 35%. CI took 60 min 34 s here and 75 min 57 s on the CI machine at
        commit 6185241, 68 min 46 s here at d8772a3, and 45 min 59 s here at
        cf88779, 43 min 57 s at 5813894 and 40 min 55 s at 9c5c3ac with the
-       drawn core (doc/notes/run_costs.md).
+       drawn core (doc/notes/run_costs.md). Since then the macro has grown to
+       7,187 transistors with its bench cells and the benches to 26 to 34
+       cycles, three run at once, and CI took 157 min 20 s at ce8f5fe, over
+       its 120 minutes; ngspice's skywaterpdk setting cuts the reading of the
+       kit's models from 106 s to 42 s a run, and CI took 151 min 29 s at
+       704a002 with it.
    * - 8
      - The search overflows: if every trial fails, T = 16 wraps to 0 in four
        bits.
@@ -434,12 +439,13 @@ fix and from the CI run of 2026-12-24 at commit 6ed5505.
        (doc/notes/model_split.md). After: the model trains to T = 2 and applies code 3 at every
        corner, as the transistors do, and at code 3 and 1.62 V its access
        is 1.7 to 3.5% shorter than the droop bench's (ss_cold the largest),
-       with model_split 313 mV or more; the corner files at both supplies
+       with model_split 313 mV or more (CI run at commit 6ed5505; 1.5 to
+       3.6% and 317 mV at b937ad0); the corner files at both supplies
        are in model/corners/. The planted fault
-       tests/faults/read_stack_length.patch did not fail model_split in CI:
-       with it the model bench exits at sf_hot, because no two reads of its
-       read path reach 80 mV and it cannot measure the output delay, and
-       signoff counts that run as no value. Open.
+       tests/faults/read_stack_length.patch fails model_split: 39.8 mV at
+       tt and under 80 mV at four corners (CI run at commit b937ad0), since
+       the model bench takes the output delays from the reads with the
+       largest split when fewer than two reach 80 mV.
    * - 26
      - The controller's setup slack of 71 ps at the slow corner assumed an
        ideal clock: rf_cal.sdc had no uncertainty or duty-cycle term, and
@@ -468,6 +474,12 @@ fix and from the CI run of 2026-12-24 at commit 6ed5505.
        reason that starts with 'tool:'.
      - `make wire-cap`, the macro at ss_cold with every capacitor in the
        macro 15% higher, outside CI: T = 2, no bit error, 356 mV at the applied code and an access of 1.830 ns against 1.751 ns as extracted, +4.5% (run of 2026-12-23 with the sources of commit 2f20ab4).
+   * - 28
+     - The documents gave edge 15 to training when train falls just after a
+       falling edge; the late-clocked synchroniser then hands it to the user.
+     - moderate
+     - Documents give edge 15 or 16 by train's phase.
+     - No macro bench drops train there.
 
 Changes after the review
 ------------------------

@@ -57,7 +57,20 @@ proc read_log {name} {
     return [read_text [file join $dir $name.log]]
 }
 
-write_text [file join $dir .spiceinit] "set num_threads=1\n"
+# START-UP FILE
+# ngspice reads the .spiceinit of the folder it runs in before the one that
+# sign-off names, so the block runs take a copy of sign-off's own: the same
+# compatibility mode, model check and [spice] init lines as the macro runs.
+# Without it a read path deck was read in 90 s where it takes 8 s, and ran
+# under another compatibility mode than the macro.
+if {![info exists env(SPICE_USERINIT_DIR)]} {
+    fail "SPICE_USERINIT_DIR is not set"
+}
+set startup [file join $env(SPICE_USERINIT_DIR) .spiceinit]
+if {[catch {read_text $startup} startup_text]} {
+    fail "sign-off's start-up file can't be read: $startup_text"
+}
+write_text [file join $dir .spiceinit] "$startup_text\nset num_threads=1\n"
 cd $dir
 
 # SUPPLIES

@@ -38,16 +38,19 @@ amplifiers, the precharge and the bias) is drawn, and every transistor figure
 below is simulated with its capacitance-only extraction. The other cells are
 still schematics with estimated wire loads, and the model's figures come from
 the model (model/poise_rf.sv) with its parameters from block runs at the same
-corner. The figures are those of the clean-clone CI run of 2026-12-24 at
-commit 6ed5505 (`.ci/run`, both configurations), one run for each bench,
-corner and sample, with the droop and model benches at 1.62 V at every
-corner. timing_core ended in SIGNOFF PASS. poise_rf met all 40 rows and
-its goal, but ended in SIGNOFF FAIL on one planted fault:
-tests/faults/read_stack_length.patch did not fail model_split, because with
-it the model bench exits at sf_hot (no two reads of its read path reach
-80 mV, so it cannot measure the output delay) and signoff counts that run
-as no value. The other four planted faults failed their rows. `make test`
-repeats every run.
+corner. The figures are those of the clean-clone CI run of 2026-12-26 at
+commit b937ad0 (`.ci/run` with an empty HOME, both configurations), one run
+for each bench, corner and sample, with the droop and model benches at
+1.62 V at every corner. Both configurations ended in SIGNOFF PASS: poise_rf
+met all 40 rows and its goal, and each of its five planted faults failed
+its row (tests/faults/read_stack_length.patch takes model_split to 39.8 mV
+at tt and below 80 mV at four corners). The lock check was not applicable
+in that run, because the clone had no ../shared beside it. Its transistor
+figures are the same as in the CI run of 2026-12-24 at commit 6ed5505; the model
+bench's have moved a little since it reads sign-off's start-up file
+(doc/notes/run_costs.md), and the datasheet's table of model parameters and
+the corner files in model/corners/ are still those of the run at 6ed5505.
+`make test` repeats every run.
 
 | Row | Limit | Worst value | At | Status | Run |
 |---|---|---|---|---|---|
@@ -79,11 +82,11 @@ repeats every run.
 | write_mismatch (own row) | 16 of 16 cells written | 16 | fs_cold, -40 and 125 C | met | write_margin, 10 seeds at each temperature |
 | weak_cell_split (own row) | 89 mV or more | 154 mV | ss_cold | met | weak_cell, ss_cold, 2 seeds, code 3 |
 | power | 1.6 mW or less at tt | 1.577 mW | tt | met | power, tt, with the clock gate, synchroniser and clk load of the controller |
-| model_access (stretch) | 3.0 ns or less at 1.62 V | 1.739 ns | ss_cold | met | model, five corners (model) |
-| model_access_error_pct (goal) | 10% or less | 3.5% | ss_cold | met | model and droop |
+| model_access (stretch) | 3.0 ns or less at 1.62 V | 1.737 ns | ss_cold | met | model, five corners (model) |
+| model_access_error_pct (goal) | 10% or less | 3.6% | ss_cold | met | model and droop |
 | model_ready, model_failed (own rows) | ready set, failed clear | ready | all five | met | model, five corners (model) |
 | model_pattern (own row) | 0 bit errors | 0 | all five | met | model, five corners (model) |
-| model_split (own row) | 80 mV or more | 313 mV | fs_cold | met | model, five corners (model) |
+| model_split (own row) | 80 mV or more | 317 mV | fs_cold | met | model, five corners (model) |
 | logic_bench | 0 failures | 0 (1 listed miss) | | met | logic (Icarus, model) |
 | logic_reset | 0 unknown outputs | 0 | | met | reset (Icarus) |
 | route_violations | 0 | 0 | | met | flow |
@@ -160,8 +163,8 @@ Other figures of the same runs (the corner's own supply unless marked):
 | power while training (mW) | 1.586 | 1.254 | 1.221 | 1.900 | 1.306 |
 | power reading and writing the pattern (mW) | 1.691 | 1.345 | 1.306 | 2.015 | 1.384 |
 | model: T at 1.62 V | 2 | 2 | 2 | 2 | 2 |
-| model: access at the applied code, 1.62 V (ns) | 1.416 | 1.423 | 1.739 | 1.195 | 1.382 |
-| model against transistors at the same code | -1.7% (code 3) | -2.4% (code 3) | -3.5% (code 3) | -2.6% (code 3) | -1.7% (code 3) |
+| model: access at the applied code, 1.62 V (ns) | 1.417 | 1.418 | 1.737 | 1.192 | 1.384 |
+| model against transistors at the same code | -1.6% (code 3) | -2.7% (code 3) | -3.6% (code 3) | -2.9% (code 3) | -1.5% (code 3) |
 | delay at code 0, D0, at the corner's supply (ns) | 0.453 | 0.575 | 0.718 | 0.315 | 0.547 |
 | mean delay-line step (ns) | 0.106 | 0.129 | 0.163 | 0.076 | 0.130 |
 | bitline's 80 mV time, t80 (ns) | 0.034 | 0.051 | 0.055 | 0.020 | 0.037 |
@@ -241,11 +244,13 @@ Training starts when train falls. After the four trials of the search the
 controller reads the reference words once more at the applied code T + 1,
 straight and crossed, and raises ready if both reads were right and their
 flags in time, or failed if not (or if no code read). Counting the first
-rising edge that samples train low as edge 1, the controller owns the array
-up to edge 15, and edge 16 is the first whose reads and writes are the
-user's; ready or failed is registered at the falling edge after edge 16.
-This holds for the synchroniser's slowest case, train falling just after a
-falling edge. A user may count edges or wait for ready. Training overwrites
+rising edge after train falls as edge 1, edge 16 is always the user's. Edge
+15 is the user's too when train falls in the high phase or just after a
+falling edge, because the synchroniser's flip-flops are clocked through the
+clock gate's cells and take train a little after the falling edge at the
+pin. The user's pins must ask for no unwanted write from edge 15 on. ready
+or failed is registered at the falling edge after the first user edge. A
+user may count edges or wait for ready. Training overwrites
 words 14 and 15. train must be high over at least two falling edges, and the
 controller's outputs are defined from the third. After the verdict the
 controller's clock stops at its kit clock gate (sky130_fd_sc_hd__dlclkp_1)
@@ -326,11 +331,19 @@ doc/datasheet.md. CI runs
 ## Run costs
 
 Each whole-circuit bench needs about 5.6 GB, so three run at once
-(doc/notes/run_costs.md). CI runs fourteen of them, with the short benches
-of poise_rf on the same three cores and the drawn core's configuration on
-two more. The clean-clone CI at commit 6ed5505 took 107 min 18 s, over the 75
-minutes allowed, with a peak of 18,225 MiB used (19.1 GB, 17.8 GiB), 0.1 GB
-over the 19 GB allowed as the earlier runs counted it (81 min 46 s and
-17,833 MiB at commit 5a22486, before the confirming reads, the flag's done
-stacks and the model's second supply). The peak came in the first minute,
-with three macro runs of 5.65 GB each and the drawn core's benches.
+(doc/notes/run_costs.md). CI runs the drawn core's configuration first and
+then poise_rf, whose fourteen whole-circuit runs share three cores with its
+short benches. The clean-clone CI at commit ce8f5fe took 157 min 20 s, over
+the 120 minutes allowed, with a peak of 17,092 MiB used. Reading the kit's
+models took 106 s of the macro bench's run at tt (the CI run's deck, rerun
+with ngspice's rusage); ngspice's skywaterpdk setting, now in both
+configurations, reads them in 42 s with the same figures, and the model
+bench's block runs now take sign-off's start-up file. With both, the
+clean-clone CI at commit 4e96319 took 148 min 44 s, still over the 120
+minutes, with a peak of 17,127 MiB used, and at 704a002, with the same
+circuits and benches, 151 min 29 s (peak 17,159 MiB). In that run the
+fourteen whole-circuit runs alone took 17,455 s, about 97 minutes of the
+three slots. With sense_regen's shorter runs the clean-clone CI at b937ad0
+took 156 min 20 s at about that day's speed, peak
+17,120 MiB used. CI stays over its 120 minutes while the whole-circuit
+runs alone fill about 97 minutes at this speed.

@@ -195,8 +195,10 @@ controller's clock runs, and are stable from the next rising edge.
 Training starts when train falls. train passes two falling-edge flip-flops
 on the free clock, so the controller is in its start state from the third
 falling edge after train rises, and train must be high over at least two
-falling edges. The controller then writes the reference word A53C to word 15
-and its complement to word 14, and makes four trials of two reads each at
+falling edges. These flip-flops are clocked through the clock gate's cells,
+so they take train a little after the falling edge at the clk pin. The
+controller then writes the reference word A53C to word 15 and its
+complement to word 14, and makes four trials of two reads each at
 codes 8, then 4 or 12, then plus or minus 2, then plus or minus 1. Each
 trial reads word 15 on port A with word 14 on port B, then the reverse, so
 that every sense amplifier reads both polarities. A wrong bit moves the code
@@ -210,16 +212,19 @@ once the verdict is registered, and a new train pulse starts it again.
 
 | Rule | Value |
 |---|---|
-| first rising edge that the user owns, counted from the first that sees train low | 16 (macro bench at all five corners, CI run of 2026-12-24 at commit 6ed5505) |
-| verdict on ready and failed | at the falling edge after edge 16 |
+| first rising edge that the user owns, counted from the first that sees train low | 15 or 16, by the phase of train, and 16 at the latest (16 in the macro bench at all five corners, with train falling 2 ns after a falling edge, CI run of 2026-12-24 at commit 6ed5505) |
+| verdict on ready and failed | at the falling edge after the first user edge |
 | words overwritten by training | 14 and 15 |
 | train high after the supply is up, for the bias to settle | 0.5 us |
 | T found at the five corners, transistors | 2, applied code 3 (macro bench, same run) |
 | training ends ready, with no bit error in the pattern after it | at all five corners (same run) |
 
-The first usable edge holds for the synchroniser's slowest case, train
-falling just after a falling edge. A user can watch ready or failed instead
-of counting edges. The shared bias has no start-up circuit and settles from
+Edge 16 is always the user's. Edge 15 is the user's too when train falls in
+the high phase, or so soon after a falling edge that the synchroniser still
+takes it at that edge, so the user's pins must ask for no unwanted write
+from edge 15 on. No bench of the macro drops train in the high phase or
+just after a falling edge. A user can watch ready or failed instead of
+counting edges. The shared bias has no start-up circuit and settles from
 the supply alone, within 76 ns of the supply ramp at the slowest corner
 (sf_hot, bias_start bench, CI run of 2026-12-24 at commit 6ed5505) against the 350 ns that
 the 0.5 us rule allows for.
@@ -321,7 +326,7 @@ loads. Model figures come from the model bench at 1.62 V.
 | T after training | 2 to 13 | 2 | 2 | 2 | 2 | 2 | macro |
 | bitline split at the sense enable, applied code (mV) | 80 or more, and 120 in the own row | 440 | 312 | 336 | 514 | 476 | macro |
 | bitline split at T (mV) | | 73.0 | 24.4 | 12.1 | 89.8 | 77.8 | macro |
-| first user edge | 16 or less | 16 | 16 | 16 | 16 | 16 | macro |
+| first user write edge, train 2 ns after a falling edge | 16 or less | 16 | 16 | 16 | 16 | 16 | macro |
 | flag after the last data bit, least (ns) | 0 or more | 0.241 | 0.228 | 0.364 | 0.166 | 0.449 | macro |
 | access growth under the droop, 1.62 V (%) | 25 or less | 14.0 | 14.2 | 16.2 | 13.9 | 10.7 | droop |
 | read errors under the droop, 1.62 V | 0 | 0 | 0 | 0 | 0 | 0 | droop |
@@ -376,9 +381,11 @@ reads (a one or a zero), interpolated between codes, and resolves against
 its offset. The word appears a sense-to-output delay later, and the SAE
 flag a flag delay after the sense enable, which is after the word. Writes,
 the read latches, the training mux and the controller (the RTL itself)
-behave as in the macro, and the model checks read address setup and hold
-and write address, data and enable setup and hold, returning or writing an
-unknown word when one is missed.
+behave as in the macro, except that its synchroniser takes train at the
+falling edge itself, so when train falls just after a falling edge the
+model hands the array back one edge later than the macro. The model checks
+read address setup and hold and write address, data and enable setup and
+hold, returning or writing an unknown word when one is missed.
 
 The model bench writes two corner files at each corner, one at 1.62 V for
 the access row and one at the corner's own supply and temperature

@@ -198,3 +198,168 @@ The kept change does not touch the fourteen whole-circuit runs, which
 were 213 core-minutes of the 6ed5505 run's spec phase. Three at once is what
 19 GB allows, so that phase stays near 90 minutes on this machine, and CI stays
 over its 75 minutes.
+
+## Reading the models, after commit ce8f5fe
+
+Two clean-clone CI runs on 2026-12-25 (idle 8-core machine, `.ci/run` with
+an empty HOME, nothing else running) took 156 min 7 s at commit a500320 and
+157 min 20 s at ce8f5fe, both SIGNOFF PASS, peaks 17,096 and 17,092 MiB
+used. The two changes since 4484782 touched documents alone. At ce8f5fe the
+spec phase of poise_rf took 8,115 s and its planted faults 1,192 s. The
+fourteen whole-circuit runs took 966 to 1,528 s each, three at once, and the
+spec phase's runs add up to about three times its length, so its three slots
+stay full and only less work shortens it. The faults phase is the model
+bench's five corners in a row (read_stack_length) and sense_regen's
+(latch_hold_gate).
+
+Runs of the macro bench's deck at tt from that CI run, with ngspice's
+`rusage all` after the transient:
+
+- 1,412 s in all: 28,626 iterations over 6,243 time points, 1,538 of them
+  rejected, in 1,306 s of transient analysis, 851 s of it loading the matrix
+  and 272 s factoring it. The accepted points lie about 30 to 40 a
+  nanosecond for 3 ns after each clock edge and 2 a nanosecond between, with
+  no cluster elsewhere.
+- Reading the deck took the other 106 s, most of it (104 s) expanding
+  subcircuits and parameters. The run holds 5.66 GB. The kit's nfet_01v8
+  subcircuit carries 48 binned model cards, which ngspice copies into each
+  instance: a deck of 400 such transistors alone holds 330 MB.
+- With `set skywaterpdk` in the start-up file the same deck was read in 42 s
+  (1,112 s in all, 1,070 s of analysis), and gave the same iterations, time
+  points and printed figures, every one equal, in the same 5.66 GB. The
+  delay_line bench at tt also printed the same 43 figures with it as in the
+  CI run.
+- On the first 60 ns of the deck: an iteration limit of 40 (itl4) left the
+  7,953 iterations unchanged, so the rejected points are the truncation
+  test's; a 200 ps step limit gave 7,853 iterations and 100 ps 8,335,
+  against 7,953 at 500 ps; Gear integration had not ended when those had. Three such runs at
+  once took 398 s of analysis each, two at once 337 s. None of these was
+  kept. The same full deck's analysis took 1,070 s in a later run with the
+  same iterations, so times on this machine are compared by iterations.
+
+The model bench wrote a start-up file of its own with only the thread count,
+which ngspice reads in place of sign-off's, so its block runs went without
+sign-off's model check setting and compatibility mode. Its read path deck at
+tt took 90 s to read (269 s in all) and held 1.89 GB; with sign-off's file
+it takes 8 s (238 s in all) and holds 1.48 GB. The bench now copies
+sign-off's file into its folder. With it, at tt and 1.62 V, model_access
+went from 1.416 to 1.417 ns and model_split from 408.79 to 409.16 mV
+(`signoff sim ... model --corner tt --at vdd=1.62`, working tree of
+2026-12-25).
+
+Both changes shorten reading alone: about 64 s of each whole-circuit run and
+82 s of each model corner's read path, about 8 minutes of the spec phase and
+3 of the faults, at the speed of the runs above. The transient analyses,
+most of the time, are as before, and three whole-circuit runs at once remain
+what 19 GB allows.
+
+The clean-clone CI at commit 4e96319, with both changes (2026-12-25, idle
+8-core machine, `.ci/run` with an empty HOME, nothing else running), took
+148 min 44 s, both configurations SIGNOFF PASS, peak 17,127 MiB used. Its
+spec phase took 7,598 s against 8,115 s and its planted faults 1,199 s
+against 1,192 s: the model fault's five corners took about 4 minutes each,
+as before. CI stays over its 120 minutes on this machine.
+
+## Where the floor is, after commit 704a002
+
+We looked again for a cut that keeps every row, sample and fault. The runs
+below used the macro bench's deck at tt as `signoff sim` writes it (working
+tree at 704a002, 2026-12-25), cut to its first 40 or 60 ns, with ngspice's
+rusage after the transient.
+
+- Memory is held by the kit's transistors. A deck of nothing but
+  nfet_01v8 instances (W = 0.42, L = 0.15) held 21 MB with one, 97 MB with
+  100 and 330 MB with 400, so 0.77 MB an instance, with sign-off's start-up
+  file. The compatibility mode hs gave the same, spice3 mode 418 MB. The
+  macro deck has 7,197 kit transistors: 6,814 in the core, of which 4,832
+  are in the array (3,584 in the bit cells) and 307 in each extracted delay
+  line, and 383 in the controller's cells, the status buffers and the
+  bench's cells. After 40 ns ngspice reported 5,948 MB at most and
+  5,522 MB still in use, so nothing is freed once the deck is read, and
+  three runs at once remain what 19 GB allows.
+- The first 40 ns, alone, took 1,144 time points (291 rejected) and
+  5,161 iterations in 158 s: 107 s loading the matrix and 27 s factoring
+  it, for 39,298 equations. A voltage tolerance of 1e-5 or 1e-4 V (vntol),
+  and a current tolerance of 1e-10 A (abstol) with the first, took 2% fewer
+  iterations and no less time.
+- Looser charge tolerances save time but move the delay line. On the first
+  60 ns, three decks at once, the deck as it is took 7,953 iterations in
+  342 s. With chgtol = 1e-14 and a 100 ps step limit it took 4,345 in 173 s,
+  but tap 15 of line A crossed 141 to 143 ps later (of about 1.5 ns from
+  clk) and the flags 27 ps earlier. With chgtol = 3e-15 and a 200 ps limit
+  it took 6,148 in 244 s, with tap 15 53 to 76 ps later. Neither was kept
+  (simulator_tolerances.md).
+- The short benches at tt, one run each and four at once, took 173 s
+  (sense_regen), 106 s (delay_line), 78 s (weak_cell), 15 s (bias_start),
+  6 s (sense_offset) and 3 s (write_margin).
+
+The fourteen whole-circuit runs are about 3,800 simulated nanoseconds,
+at about 4 to 5 s a nanosecond when three run at once (the whole macro
+decks of the section before). That is 85 to 105 minutes of the spec phase
+on three cores before any short bench or planted fault. The plan's 25 clock
+cycles a bench and eleven runs are exceeded: the macro bench takes 27.2
+cycles, the droop bench 26 and the power bench 33.5, and the mismatch
+samples add three runs. The CI machine ran commit 4484782 in 7,166 s, 34 s
+inside its limit, where the same commit took 100 min 3 s here.
+
+The clean-clone CI at commit 704a002 (2026-12-25, idle 8-core machine,
+`.ci/run` with an empty HOME, nothing else running) took 151 min 29 s, both
+configurations SIGNOFF PASS, peak 17,159 MiB used. Its spec phase took
+7,836 s and its planted faults 1,118 s. The whole-circuit runs took 1,035
+to 1,472 s each, 17,455 s in all, about 97 minutes of the three slots.
+After the last of them ended, the spec phase ran for 16 more minutes on
+the own rows' short benches alone (bias_start, delay_line's mismatch
+samples, sense_regen, write_margin and weak_cell), three at a time, with
+1.2 to 4.8 GB in use.
+
+Not tried yet, beside the shorter training window and the power bench's
+windows listed after commit 6ed5505: the own rows on short benches
+(bias_start, delay_line's mismatch samples, sense_regen, weak_cell and
+write_margin, about 2,700 s of runs) judged in a configuration that runs
+beside poise_rf rather than in its three slots.
+
+## Short benches, after commit 14b6a5c
+
+The macro bench alone at tt took 21 min 26 s on this machine on
+2026-12-25 (`signoff sim ... macro --corner tt --samples 0`, short benches
+beside it for part of the time), against 1,112 s for the same deck
+alone in the section before: the machine is as slow as on the earlier runs
+of that day, or slower.
+
+- sense_regen: its seventeen bisection runs and three resolve runs now end at
+  9 ns in place of 14 ns. At all five corners every printed figure is the
+  same as with the longer runs, and at tt the bench took 125 s against 175 s
+  (working tree of 2026-12-25, the two decks side by side). The slowest
+  decision, 0.1 mV from balance, resolves 0.88 ns after SAE (sf_hot), so
+  3.8 ns after SAE is room enough. Kept. It is run
+  five times in the spec phase and five more by the planted fault
+  latch_hold_gate.
+- A larger time-step limit than their 100 ps was tried on the delay_line
+  bench and the model's read path deck, and not kept. The
+  delay_line bench at tt took 115 s with 250 ps and 124 s with 500 ps,
+  against 130 s with its 100 ps. The model's read path deck at tt took 221 s
+  with 250 ps and 217 s with 500 ps against 231 s, and its figures moved,
+  by up to 7 ps of delay and 3.7 mV (250 ps) or 13.6 mV (500 ps) of split.
+  Neither deck spends its time in quiet stretches.
+- Memory, on a deck of 200 nfet_01v8 instances (W = 0.42, L = 0.15) with
+  sign-off's start-up file: 182 MB with the kit's subcircuit, which carries
+  48 binned model cards into every instance, and 79 MB, as for one instance,
+  with a copy that keeps only the card those sizes use, at the same drain
+  current. So the 0.5 to 0.8 MB a transistor is the binned cards, copied
+  into each instance. Sign-off supplies the kit's models, so this stays.
+
+The weak_cell bench at tt took 254 s and held 2.1 GB, delay_line 131 s and
+786 MB, bias_start 24 s and 589 MB, write_margin 4 s and 320 MB, sense_regen
+170 s and 242 MB, and the model bench 258 s with its read paths at 1.48 GB
+each (`signoff sim` one at a time, beside the macro run above).
+
+The clean-clone CI at commit b937ad0, with the shorter sense_regen runs
+(2026-12-25 to 26, idle 8-core machine, `.ci/run` with an empty HOME,
+nothing else running), took 156 min 20 s, both configurations SIGNOFF PASS,
+peak 17,120 MiB used (read from `free -m` every 5 s). Its spec phase took
+7,926 s and its planted faults 1,334 s, the model fault's five corners in a
+row again the longest. The first three macro runs took 21 minutes each,
+three at once, within the 1,035 to 1,472 s of the whole-circuit runs at
+704a002, so this machine ran at about the speed of that day, and the cut of
+about 250 s of sense_regen runs does not show against the spread of the
+runs.
