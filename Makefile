@@ -201,13 +201,13 @@ test-scripts:
 	tclsh tests/test_retrain.tcl
 
 # The whole-circuit runs need about 5.65 GB each, so poise_rf runs three at
-# once to keep the peak under 19 GB. The drawn core's short benches run
-# first and alone, because beside the first three macro runs they took the
-# peak to 18,225 MiB (CI at commit 6ed5505, doc/notes/run_costs.md).
+# once to keep the peak under 19 GB. timing_core runs beside it on one core,
+# whose runs hold 0.6 GB at most (doc/notes/run_costs.md).
 test: all test-scripts cosim-test
 	mkdir -p $(BUILD)
-	signoff run signoff/timing_core.toml -j 6 > $(BUILD)/timing_core.log 2>&1 || status=1; \
+	signoff run signoff/timing_core.toml -j 1 > $(BUILD)/timing_core.log 2>&1 & core=$$!; \
 	signoff run signoff/poise_rf.toml -j 3 || status=1; \
+	wait $$core || status=1; \
 	cat $(BUILD)/timing_core.log; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $${status:-0}

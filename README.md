@@ -77,8 +77,8 @@ the corner files in model/corners/ are still those of the run at 6ed5505.
 | delay_dnl | 0.5 LSB or less | 0.284 LSB | ff_cold | met | delay_line, five corners |
 | delay_monotonic_mismatch, delay_dnl_mismatch (own rows) | monotonic, 0.5 LSB or less | monotonic, 0.370 LSB | tt | met | delay_line, tt, 10 seeds |
 | step_over_t80 (own row) | 1 or more | 2.56 | fs_cold | met | delay_line, five corners |
-| bias_current_mismatch (own row) | 30 uA or less | 15.7 uA | ff_cold | met | bias_start, ff_cold, 30 seeds |
-| bias_settle (own row) | 350 ns or less | 76 ns | sf_hot | met | bias_start, five corners |
+| bias_current_mismatch (own row) | 30 uA or less | 15.7 uA | ff_cold | met | bias_start (timing_core), ff_cold, 30 seeds |
+| bias_settle (own row) | 350 ns or less | 76 ns | sf_hot | met | bias_start (timing_core), five corners |
 | write_mismatch (own row) | 16 of 16 cells written | 16 | fs_cold, -40 and 125 C | met | write_margin, 10 seeds at each temperature |
 | weak_cell_split (own row) | 89 mV or more | 154 mV | ss_cold | met | weak_cell, ss_cold, 2 seeds, code 3 |
 | power | 1.6 mW or less at tt | 1.577 mW | tt | met | power, tt, with the clock gate, synchroniser and clk load of the controller |
@@ -295,7 +295,7 @@ only needs the access time at the applied code.
 | benches/ | plain ngspice testbenches |
 | layout/ | one Magic Tcl script for each drawn cell of the timing core, and line_cells.tcl, the drawing procedures and tap cell that the two lines share |
 | scripts/ | Tcl: the bench power-up state (zeros, or random words for the power bench), the power bench's random vectors, the transistor count, the layout pictures, the datasheet's plots, the wire capacitance scaling of `make wire-cap`, the metered copy of `make power-blocks`, and the pin capacitance, setup and hold and retraining figures of the make targets below |
-| signoff/ | the two sign-off configurations (poise_rf for the macro, timing_core for the drawn cells alone), the locked limits and the pending list |
+| signoff/ | the two sign-off configurations (poise_rf for the macro, timing_core for the drawn cells alone and the bias start-up on them), the locked limits and the pending list |
 | crossings/ | the configuration of the corners that CI leaves out, run by `make crossings` |
 | tests/ | the controller's cosimulation test, the script tests, their cases and the planted faults |
 | doc/ | the datasheet, the design review table, the design notes and the pictures |
