@@ -102,10 +102,11 @@ and the other cells as schematics with estimated wire loads.
        cf88779, 43 min 57 s at 5813894 and 40 min 55 s at 9c5c3ac with the
        drawn core (doc/notes/run_costs.md). Since then the macro has grown to
        7,187 transistors with its bench cells and the benches to 26 to 34
-       cycles, three run at once, and CI took 157 min 20 s at ce8f5fe, over
-       its 120 minutes; ngspice's skywaterpdk setting cuts the reading of the
-       kit's models from 106 s to 42 s a run, and CI took 151 min 29 s at
-       704a002 with it.
+       cycles, three run at once, and CI took 148 to 157 minutes on
+       2026-12-25, over its 120 minutes. With ngspice's skywaterpdk setting
+       (the kit's models read in 42 s in place of 106 s a run) and the bias
+       start-up judged in timing_core beside poise_rf, CI took 79 min 12 s
+       at 15692ef, on a day when this machine ran 1.5 to 1.7 times faster.
    * - 8
      - The search overflows: if every trial fails, T = 16 wraps to 0 in four
        bits.
@@ -440,10 +441,10 @@ fix and from the CI run of 2026-12-24 at commit 6ed5505.
        corner, as the transistors do, and at code 3 and 1.62 V its access
        is 1.7 to 3.5% shorter than the droop bench's (ss_cold the largest),
        with model_split 313 mV or more (CI run at commit 6ed5505; 1.5 to
-       3.6% and 317 mV at b937ad0); the corner files at both supplies
+       3.6% and 317 mV at 15692ef); the corner files at both supplies
        are in model/corners/. The planted fault
        tests/faults/read_stack_length.patch fails model_split: 39.8 mV at
-       tt and under 80 mV at four corners (CI run at commit b937ad0), since
+       tt and under 80 mV at four corners (CI run at commit 15692ef), since
        the model bench takes the output delays from the reads with the
        largest split when fewer than two reach 80 mV.
    * - 26

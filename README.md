@@ -39,17 +39,18 @@ below is simulated with its capacitance-only extraction. The other cells are
 still schematics with estimated wire loads, and the model's figures come from
 the model (model/poise_rf.sv) with its parameters from block runs at the same
 corner. The figures are those of the clean-clone CI run of 2026-12-26 at
-commit b937ad0 (`.ci/run` with an empty HOME, both configurations), one run
+commit 15692ef (`.ci/run` with an empty HOME, both configurations), one run
 for each bench, corner and sample, with the droop and model benches at
 1.62 V at every corner. Both configurations ended in SIGNOFF PASS: poise_rf
-met all 40 rows and its goal, and each of its five planted faults failed
+met its 38 rows and its goal, and each of its five planted faults failed
 its row (tests/faults/read_stack_length.patch takes model_split to 39.8 mV
-at tt and below 80 mV at four corners). The lock check was not applicable
-in that run, because the clone had no ../shared beside it. Its transistor
-figures are the same as in the CI run of 2026-12-24 at commit 6ed5505; the model
-bench's have moved a little since it reads sign-off's start-up file
-(doc/notes/run_costs.md), and the datasheet's table of model parameters and
-the corner files in model/corners/ are still those of the run at 6ed5505.
+at tt and below 80 mV at four corners); timing_core met its 8 rows, the
+bias start-up's among them, and its planted fault failed LVS. Its
+transistor figures are the same as in the CI run of 2026-12-24 at commit
+6ed5505; the model bench's have moved a little since it reads sign-off's
+start-up file (doc/notes/run_costs.md), and the datasheet's table of model
+parameters and the corner files in model/corners/ are still those of the
+run at 6ed5505.
 `make test` repeats every run.
 
 | Row | Limit | Worst value | At | Status | Run |
@@ -330,20 +331,12 @@ doc/datasheet.md. CI runs
 
 ## Run costs
 
-Each whole-circuit bench needs about 5.6 GB, so three run at once
-(doc/notes/run_costs.md). CI runs the drawn core's configuration first and
-then poise_rf, whose fourteen whole-circuit runs share three cores with its
-short benches. The clean-clone CI at commit ce8f5fe took 157 min 20 s, over
-the 120 minutes allowed, with a peak of 17,092 MiB used. Reading the kit's
-models took 106 s of the macro bench's run at tt (the CI run's deck, rerun
-with ngspice's rusage); ngspice's skywaterpdk setting, now in both
-configurations, reads them in 42 s with the same figures, and the model
-bench's block runs now take sign-off's start-up file. With both, the
-clean-clone CI at commit 4e96319 took 148 min 44 s, still over the 120
-minutes, with a peak of 17,127 MiB used, and at 704a002, with the same
-circuits and benches, 151 min 29 s (peak 17,159 MiB). In that run the
-fourteen whole-circuit runs alone took 17,455 s, about 97 minutes of the
-three slots. With sense_regen's shorter runs the clean-clone CI at b937ad0
-took 156 min 20 s at about that day's speed, peak
-17,120 MiB used. CI stays over its 120 minutes while the whole-circuit
-runs alone fill about 97 minutes at this speed.
+Each whole-circuit bench needs about 5.6 GB, so poise_rf runs three at once
+and its short benches share those three cores (doc/notes/run_costs.md).
+timing_core, with the bias start-up's rows, runs beside it on one core. The
+clean-clone CI at commit 15692ef took 79 min 12 s on an idle 8-core
+machine, with a peak of 17,901 MiB used while timing_core ran beside the
+first three macro runs: poise_rf's spec runs took 4,173 s and its planted
+faults 563 s, and timing_core was done within 10 minutes. This machine's
+speed varies from day to day: the macro bench alone at tt took 764 s that
+day and 1,112 to 1,286 s the day before, when CI took 148 to 157 minutes.

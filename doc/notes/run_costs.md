@@ -199,12 +199,12 @@ were 213 core-minutes of the 6ed5505 run's spec phase. Three at once is what
 19 GB allows, so that phase stays near 90 minutes on this machine, and CI stays
 over its 75 minutes.
 
-## Reading the models, after commit ce8f5fe
+## Reading the models (2026-12-25)
 
 Two clean-clone CI runs on 2026-12-25 (idle 8-core machine, `.ci/run` with
-an empty HOME, nothing else running) took 156 min 7 s at commit a500320 and
-157 min 20 s at ce8f5fe, both SIGNOFF PASS, peaks 17,096 and 17,092 MiB
-used. The two changes since 4484782 touched documents alone. At ce8f5fe the
+an empty HOME, nothing else running), on the circuits and benches of commit
+4484782 with documents changed alone, took 156 min 7 s and 157 min 20 s,
+both SIGNOFF PASS, peaks 17,096 and 17,092 MiB used. In the second the
 spec phase of poise_rf took 8,115 s and its planted faults 1,192 s. The
 fourteen whole-circuit runs took 966 to 1,528 s each, three at once, and the
 spec phase's runs add up to about three times its length, so its three slots
@@ -253,18 +253,17 @@ Both changes shorten reading alone: about 64 s of each whole-circuit run and
 most of the time, are as before, and three whole-circuit runs at once remain
 what 19 GB allows.
 
-The clean-clone CI at commit 4e96319, with both changes (2026-12-25, idle
-8-core machine, `.ci/run` with an empty HOME, nothing else running), took
+The clean-clone CI with both changes (2026-12-25, idle 8-core machine, `.ci/run` with an empty HOME, nothing else running), took
 148 min 44 s, both configurations SIGNOFF PASS, peak 17,127 MiB used. Its
 spec phase took 7,598 s against 8,115 s and its planted faults 1,199 s
 against 1,192 s: the model fault's five corners took about 4 minutes each,
 as before. CI stays over its 120 minutes on this machine.
 
-## Where the floor is, after commit 704a002
+## Where the floor is (2026-12-25)
 
 We looked again for a cut that keeps every row, sample and fault. The runs
 below used the macro bench's deck at tt as `signoff sim` writes it (working
-tree at 704a002, 2026-12-25), cut to its first 40 or 60 ns, with ngspice's
+tree of 2026-12-25, with both changes above), cut to its first 40 or 60 ns, with ngspice's
 rusage after the transient.
 
 - Memory is held by the kit's transistors. A deck of nothing but
@@ -302,7 +301,7 @@ cycles, the droop bench 26 and the power bench 33.5, and the mismatch
 samples add three runs. The CI machine ran commit 4484782 in 7,166 s, 34 s
 inside its limit, where the same commit took 100 min 3 s here.
 
-The clean-clone CI at commit 704a002 (2026-12-25, idle 8-core machine,
+A second clean-clone CI of that tree (2026-12-25, idle 8-core machine,
 `.ci/run` with an empty HOME, nothing else running) took 151 min 29 s, both
 configurations SIGNOFF PASS, peak 17,159 MiB used. Its spec phase took
 7,836 s and its planted faults 1,118 s. The whole-circuit runs took 1,035
@@ -318,7 +317,7 @@ windows listed after commit 6ed5505: the own rows on short benches
 write_margin, about 2,700 s of runs) judged in a configuration that runs
 beside poise_rf rather than in its three slots.
 
-## Short benches, after commit 14b6a5c
+## Short benches (2026-12-25)
 
 The macro bench alone at tt took 21 min 26 s on this machine on
 2026-12-25 (`signoff sim ... macro --corner tt --samples 0`, short benches
@@ -353,13 +352,69 @@ The weak_cell bench at tt took 254 s and held 2.1 GB, delay_line 131 s and
 170 s and 242 MB, and the model bench 258 s with its read paths at 1.48 GB
 each (`signoff sim` one at a time, beside the macro run above).
 
-The clean-clone CI at commit b937ad0, with the shorter sense_regen runs
-(2026-12-25 to 26, idle 8-core machine, `.ci/run` with an empty HOME,
+The clean-clone CI with the shorter sense_regen runs, on the circuits and
+benches of commit 49435ca (2026-12-25 to 26, idle 8-core machine, `.ci/run` with an empty HOME,
 nothing else running), took 156 min 20 s, both configurations SIGNOFF PASS,
 peak 17,120 MiB used (read from `free -m` every 5 s). Its spec phase took
 7,926 s and its planted faults 1,334 s, the model fault's five corners in a
 row again the longest. The first three macro runs took 21 minutes each,
-three at once, within the 1,035 to 1,472 s of the whole-circuit runs at
-704a002, so this machine ran at about the speed of that day, and the cut of
-about 250 s of sense_regen runs does not show against the spread of the
-runs.
+three at once, within the 1,035 to 1,472 s of the whole-circuit runs in
+the second run of the section before, so this machine ran at about the
+speed of that day, and the cut of about 250 s of sense_regen runs does not
+show against the spread of the runs.
+
+## Bias start-up beside poise_rf (2026-12-26)
+
+The macro bench alone at tt took 12 min 45 s on this machine on 2026-12-26
+(`signoff sim ... macro --corner tt --samples 0`, working tree of that day,
+a timing_core run beside it for part of the time), against 1,112 s and
+1,286 s alone on 2026-12-25: the machine ran about 1.5 times faster than
+on the runs above.
+
+Memory, looked at again on a deck of 200 nfet_01v8 instances (W = 0.42,
+L = 0.15) with sign-off's header and start-up file: 175 MB. After
+subcircuit expansion ngspice keeps one model card an instance, the bin
+that fits (`listing e` shows nshort_model.48 alone for each instance), yet
+each instance holds 0.77 MB. A copy of the kit's subcircuit with that card
+alone held 29 MB for the 200, and the same copy with the other 47 cards
+turned into comment lines 186 MB: ngspice copies every line of the
+subcircuit's text into each instance, comments and unused cards included,
+and keeps them. The compatibility modes hsa, hs and spe gave the same, ps
+more. Sign-off supplies the kit's models, so this stays, and three
+whole-circuit runs at once remain what 19 GB allows.
+
+The own rows on short benches were tried in a configuration beside
+poise_rf, as proposed above:
+
+- A configuration must include locked limits (sign-off's lock check), so
+  only poise_rf and timing_core can hold rows. timing_core's kind, analog,
+  runs a bench that uses a cell with no layout on schematics alone and
+  fails its rows ("has no layout yet; met on the schematic"). In
+  `signoff run signoff/timing_core.toml -j 4` on the working tree of
+  2026-12-26, with the rows moved there, sense_regen (which uses rf_cell,
+  rf_out_latch and rf_done_stack) and delay_line's mismatch samples (rf_cell,
+  rf_code_buf, rf_sae_flag, rf_done_stack and rf_wordline) failed so, with
+  other figures than on the drawn amplifier and line (sense_regen_tau
+  0.076 ns at sf_hot against 0.088 ns, DNL 0.392 against 0.370 LSB). They
+  stay in poise_rf.
+- bias_start uses the drawn bias, lines and wordline delays alone. In the
+  same run it gave the same figures as in poise_rf (75.8 ns at sf_hot,
+  15.65 uA at ff_cold). Kept: bias_settle and bias_current_mismatch are
+  judged in timing_core, and `make test` starts timing_core on one core
+  beside poise_rf in place of before it. Its largest run, bias_start,
+  holds 590 MB.
+
+The clean-clone CI at commit 15692ef, with this change (2026-12-26, idle
+8-core machine, `.ci/run` with an empty HOME, nothing else running, memory
+read from `free -m` every 5 s), took 79 min 12 s, both configurations
+SIGNOFF PASS, with the same figures as the runs of 2026-12-25. timing_core
+took its 556 s of spec runs and was done about 10 minutes after the start.
+poise_rf's spec phase took 4,173 s and its planted faults 563 s. The
+fourteen whole-circuit runs took 609 to 845 s each, 10,161 s in all,
+against 17,455 s in the second run of 2026-12-25: the machine's speed, not
+the change, made most of the difference. The 35 bias_start runs that left
+poise_rf's slots took 12 to 23 s each, 635 s in all, about 3.5 minutes of
+the three slots. The peak was 17,901 MiB used (04:50), and the readings
+were above 17,600 MiB from 04:45 to 04:54, while timing_core's bias_start
+and delay_line runs went beside the first three macro runs: 219 MiB under
+the 19 GB. Once timing_core was done the readings stayed under 17,300 MiB.
