@@ -344,8 +344,10 @@ of that day, or slower.
   sign-off's start-up file: 182 MB with the kit's subcircuit, which carries
   48 binned model cards into every instance, and 79 MB, as for one instance,
   with a copy that keeps only the card those sizes use, at the same drain
-  current. So the 0.5 to 0.8 MB a transistor is the binned cards, copied
-  into each instance. Sign-off supplies the kit's models, so this stays.
+  current. So the 0.5 to 0.8 MB a transistor comes with the kit's
+  subcircuit, copied into each instance; the last section finds that it is
+  the subcircuit's text, unused cards included. Sign-off supplies the kit's
+  models, so this stays.
 
 The weak_cell bench at tt took 254 s and held 2.1 GB, delay_line 131 s and
 786 MB, bias_start 24 s and 589 MB, write_margin 4 s and 320 MB, sense_regen
